@@ -1,0 +1,51 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS := vga_bias vga_ctrl vga_stage vga_cmfb vga_coupling
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON := .venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all characterise netlist test pytest signoff
+.DELETE_ON_ERROR:
+
+all: characterise
+
+characterise: netlist $(PYTHON)
+	$(PYTHON) -m capvega.characterise
+
+netlist: $(CELLS:%=build/cells/%.spice)
+
+# the old netlist is removed first so that a failed run cannot leave it to pass the checks
+build/cells/%.spice: cells/%.sch
+	rm -f $@
+	mkdir -p $(HOME)/.xschem build/cells
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells -N $*.spice $<
+	test -f $@ || { echo "$@ was not written" >&2; exit 1; }
+	grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*" >&2; exit 1; }
+
+$(PYTHON): requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+test: netlist pytest signoff
+
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+# every configuration is run whole; OPEN (all failures pending) and PASS pass, anything else fails
+signoff: netlist $(PYTHON)
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "make: $$config ended with: $$verdict" >&2; status=1 ;; \
+	  esac; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status

@@ -1,0 +1,192 @@
+capvega gain at 100 MHz across the control sweep
+
+.include cells/vga_top.spice
+
+* supplies and reference currents
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+iref vdd iref 20u
+irefl vddl irefl 20u
+
+* input balun and 50 ohm legs
+vsig sig 0 dc 0 ac 1
+esp sp 0 sig 0 0.5
+esn sn 0 sig 0 -0.5
+rsp sp inp 50
+rsn sn inn 50
+
+* control driver centred on vctlcm
+vhalfp halfp 0 dc 0.2
+vhalfn halfn 0 dc -0.2
+ecp cp halfp vctlcm 0 1
+ecn cn halfn vctlcm 0 1
+rcp cp vctlp 1k
+rcn cn vctln 1k
+rlcp cp lvctlp 1k
+rlcn cn lvctln 1k
+
+xdut vdd 0 inp inn outp outn vctlp vctln vctlcm iref vga_top
+xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save inp inn outp outn xdut.xs1.tail
+
+* points that never get a result stay at -inf and are rejected by the post-script
+let steps = 41
+let sweep_vctl = vector(steps)
+let sweep_gain = ln(vector(steps) * 0)
+
+let k = 0
+while k < steps
+  let const.sweep_vctl[k] = -0.4 + 0.8 * k / (steps - 1)
+  let half = const.sweep_vctl[k] / 2
+  let minus_half = -half
+  alter vhalfp dc = $&half
+  alter vhalfn dc = $&minus_half
+  ac lin 1 100meg 100meg
+  let const.sweep_gain[k] = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  destroy
+  let k = k + 1
+end
+
+setplot new
+let vctl = const.sweep_vctl
+let gain_db = const.sweep_gain
+setscale vctl
+set wr_singlescale
+set wr_vecnames
+wrdata gain_sweep.txt gain_db
+
+* saturation margin (Vds - Vdsat) of stage devices at nine control points, smallest over both stages
+setplot const
+let sat_fold_input = 1
+let sat_fold_load = 1
+let sat_trim = 1
+let sat_cascode = 1
+let sat_load = 1
+let sat_tail = 1
+let points = 9
+let op_vctl = vector(points)
+let op_tail = vector(points)
+let j = 0
+while j < points
+  let const.op_vctl[j] = -0.4 + 0.1 * j
+  let half = const.op_vctl[j] / 2
+  let minus_half = -half
+  alter vhalfp dc = $&half
+  alter vhalfn dc = $&minus_half
+  op
+  let margin = abs(@n.xdut.xs1.xmfan.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs1.xmfan.nsg13_lv_pmos[vdss])
+  if margin < const.sat_fold_input
+    let const.sat_fold_input = margin
+  end
+  let margin = abs(@n.xdut.xs1.xmfap.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs1.xmfap.nsg13_lv_pmos[vdss])
+  if margin < const.sat_fold_input
+    let const.sat_fold_input = margin
+  end
+  let margin = abs(@n.xdut.xs2.xmfan.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs2.xmfan.nsg13_lv_pmos[vdss])
+  if margin < const.sat_fold_input
+    let const.sat_fold_input = margin
+  end
+  let margin = abs(@n.xdut.xs2.xmfap.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs2.xmfap.nsg13_lv_pmos[vdss])
+  if margin < const.sat_fold_input
+    let const.sat_fold_input = margin
+  end
+  let margin = abs(@n.xdut.xs1.xmfbn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs1.xmfbn.nsg13_lv_pmos[vdss])
+  if margin < const.sat_fold_load
+    let const.sat_fold_load = margin
+  end
+  let margin = abs(@n.xdut.xs1.xmfbp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs1.xmfbp.nsg13_lv_pmos[vdss])
+  if margin < const.sat_fold_load
+    let const.sat_fold_load = margin
+  end
+  let margin = abs(@n.xdut.xs2.xmfbn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs2.xmfbn.nsg13_lv_pmos[vdss])
+  if margin < const.sat_fold_load
+    let const.sat_fold_load = margin
+  end
+  let margin = abs(@n.xdut.xs2.xmfbp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs2.xmfbp.nsg13_lv_pmos[vdss])
+  if margin < const.sat_fold_load
+    let const.sat_fold_load = margin
+  end
+  let margin = abs(@n.xdut.xs1.xmcn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs1.xmcn.nsg13_lv_pmos[vdss])
+  if margin < const.sat_trim
+    let const.sat_trim = margin
+  end
+  let margin = abs(@n.xdut.xs1.xmcp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs1.xmcp.nsg13_lv_pmos[vdss])
+  if margin < const.sat_trim
+    let const.sat_trim = margin
+  end
+  let margin = abs(@n.xdut.xs2.xmcn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs2.xmcn.nsg13_lv_pmos[vdss])
+  if margin < const.sat_trim
+    let const.sat_trim = margin
+  end
+  let margin = abs(@n.xdut.xs2.xmcp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs2.xmcp.nsg13_lv_pmos[vdss])
+  if margin < const.sat_trim
+    let const.sat_trim = margin
+  end
+  let margin = abs(@n.xdut.xs1.xmkn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs1.xmkn.nsg13_lv_pmos[vdss])
+  if margin < const.sat_cascode
+    let const.sat_cascode = margin
+  end
+  let margin = abs(@n.xdut.xs1.xmkp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs1.xmkp.nsg13_lv_pmos[vdss])
+  if margin < const.sat_cascode
+    let const.sat_cascode = margin
+  end
+  let margin = abs(@n.xdut.xs2.xmkn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs2.xmkn.nsg13_lv_pmos[vdss])
+  if margin < const.sat_cascode
+    let const.sat_cascode = margin
+  end
+  let margin = abs(@n.xdut.xs2.xmkp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xs2.xmkp.nsg13_lv_pmos[vdss])
+  if margin < const.sat_cascode
+    let const.sat_cascode = margin
+  end
+  let margin = abs(@n.xdut.xs1.xmln.nsg13_lv_nmos[vds]) - abs(@n.xdut.xs1.xmln.nsg13_lv_nmos[vdss])
+  if margin < const.sat_load
+    let const.sat_load = margin
+  end
+  let margin = abs(@n.xdut.xs1.xmlp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xs1.xmlp.nsg13_lv_nmos[vdss])
+  if margin < const.sat_load
+    let const.sat_load = margin
+  end
+  let margin = abs(@n.xdut.xs2.xmln.nsg13_lv_nmos[vds]) - abs(@n.xdut.xs2.xmln.nsg13_lv_nmos[vdss])
+  if margin < const.sat_load
+    let const.sat_load = margin
+  end
+  let margin = abs(@n.xdut.xs2.xmlp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xs2.xmlp.nsg13_lv_nmos[vdss])
+  if margin < const.sat_load
+    let const.sat_load = margin
+  end
+  let margin = abs(@n.xdut.xs1.xmt.nsg13_lv_nmos[vds]) - abs(@n.xdut.xs1.xmt.nsg13_lv_nmos[vdss])
+  if margin < const.sat_tail
+    let const.sat_tail = margin
+  end
+  let margin = abs(@n.xdut.xs2.xmt.nsg13_lv_nmos[vds]) - abs(@n.xdut.xs2.xmt.nsg13_lv_nmos[vdss])
+  if margin < const.sat_tail
+    let const.sat_tail = margin
+  end
+  let const.op_tail[j] = v(xdut.xs1.tail)
+  destroy
+  let j = j + 1
+end
+
+let sat_fold_input_mv = const.sat_fold_input * 1000
+echo "sat_fold_input_mv = $&sat_fold_input_mv"
+let sat_fold_load_mv = const.sat_fold_load * 1000
+echo "sat_fold_load_mv = $&sat_fold_load_mv"
+let sat_trim_mv = const.sat_trim * 1000
+echo "sat_trim_mv = $&sat_trim_mv"
+let sat_cascode_mv = const.sat_cascode * 1000
+echo "sat_cascode_mv = $&sat_cascode_mv"
+let sat_load_mv = const.sat_load * 1000
+echo "sat_load_mv = $&sat_load_mv"
+let sat_tail_mv = const.sat_tail * 1000
+echo "sat_tail_mv = $&sat_tail_mv"
+let tail_vds_max_gain_mv = const.op_tail[8] * 1000
+echo "tail_vds_max_gain_mv = $&tail_vds_max_gain_mv"
+
+.endc
+
+.end

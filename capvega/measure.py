@@ -1,0 +1,220 @@
+"""Figures of the VGA testbenches, computed from simulated data."""
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+
+class MeasurementError(ValueError):
+    """A figure is undefined for the data given."""
+
+
+def _vectors(*arrays):
+    vectors = [np.asarray(array, dtype=float) for array in arrays]
+    length = len(vectors[0])
+    for vector in vectors:
+        if vector.ndim != 1 or len(vector) != length or length == 0:
+            raise MeasurementError("vectors must be one-dimensional, not empty and of equal length")
+        if not np.all(np.isfinite(vector)):
+            raise MeasurementError("vectors must hold finite values")
+    return vectors
+
+
+def _rising(values, what):
+    if len(values) < 2 or np.any(np.diff(values) <= 0):
+        raise MeasurementError(f"{what} must rise strictly and hold two points or more")
+
+
+def fit_window(gain_db, window_db=26.0):
+    """Mask of the points that lie within window_db/2 of the middle of the measured span."""
+    (gain,) = _vectors(gain_db)
+    middle = 0.5 * (gain.max() + gain.min())
+    return np.abs(gain - middle) <= 0.5 * window_db
+
+
+def fit_error_db(vctl, gain_db, window_db=26.0):
+    """Largest error from the least-squares straight line of gain (dB) against vctl over the fit window."""
+    control, gain = _vectors(vctl, gain_db)
+    inside = fit_window(gain, window_db)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError("fewer than three sweep points lie in the fit window")
+    slope, intercept = np.polyfit(control[inside], gain[inside], 1)
+    error = gain[inside] - (slope * control[inside] + intercept)
+    return float(np.max(np.abs(error)))
+
+
+def is_monotonic(gain_db):
+    """True when the gain rises at every step of the sweep."""
+    (gain,) = _vectors(gain_db)
+    if len(gain) < 2:
+        raise MeasurementError("a sweep needs two points or more")
+    return bool(np.all(np.diff(gain) > 0))
+
+
+def band_top(frequency, gain_db, start=30e6, window_db=1.0):
+    """Top of the band from start in which max minus min of the gain stays within window_db.
+
+    The gain is taken as linear in log frequency between points, and the crossing is
+    interpolated on that line.
+    """
+    f, gain = _vectors(frequency, gain_db)
+    _rising(f, "frequency")
+    if not f[0] <= start < f[-1]:
+        raise MeasurementError(f"the sweep does not cover {start:g} Hz")
+
+    log_f = np.log(f)
+    log_start = np.log(start)
+    above = f > start
+    x = np.concatenate(([log_start], log_f[above]))
+    g = np.concatenate(([np.interp(log_start, log_f, gain)], gain[above]))
+
+    high = low = g[0]
+    for k in range(1, len(g)):
+        if g[k] - low > window_db:
+            bound = low + window_db
+        elif high - g[k] > window_db:
+            bound = high - window_db
+        else:
+            high = max(high, g[k])
+            low = min(low, g[k])
+            continue
+        fraction = (bound - g[k - 1]) / (g[k] - g[k - 1])
+        return float(np.exp(x[k - 1] + fraction * (x[k] - x[k - 1])))
+    raise MeasurementError(f"the gain stays within {window_db:g} dB up to the end of the sweep")
+
+
+def fundamental_amplitude(time, signal, frequency):
+    """Peak amplitude of the component at frequency, over the whole periods that end at the last sample."""
+    t, y = _vectors(time, signal)
+    _rising(t, "time")
+    period = 1.0 / frequency
+    count = int(np.floor((t[-1] - t[0]) / period * (1 + 1e-9)))
+    if count < 1:
+        raise MeasurementError("the waveform is shorter than one period")
+
+    begin = t[-1] - count * period
+    later = t > begin
+    tw = np.concatenate(([begin], t[later]))
+    yw = np.concatenate(([np.interp(begin, t, y)], y[later]))
+    product = yw * np.exp(-2j * np.pi * frequency * tw)
+    integral = np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(tw))
+    return float(2.0 * abs(integral) / (count * period))
+
+
+def compression_point(input_amplitude, output_amplitude, drop_db=1.0):
+    """Output amplitude where the gain has fallen drop_db below the small-signal gain.
+
+    The small-signal gain is that of the smallest input step. Gain and input level,
+    both in dB, are joined by a monotone cubic (PCHIP), because a straight line
+    between steps 2 dB apart misses the bend of the compression curve by about 1%.
+    Returns the output amplitude and the small-signal gain in dB.
+    """
+    a_in, a_out = _vectors(input_amplitude, output_amplitude)
+    _rising(a_in, "input amplitude")
+    if np.any(a_in <= 0) or np.any(a_out <= 0):
+        raise MeasurementError("amplitudes must be positive")
+
+    level_db = 20 * np.log10(a_in)
+    gain_db = 20 * np.log10(a_out) - level_db
+    small_signal_db = gain_db[0]
+    target = small_signal_db - drop_db
+    compressed = np.flatnonzero(gain_db <= target)
+    if len(compressed) == 0:
+        raise MeasurementError(f"the gain never falls {drop_db:g} dB below its small-signal value")
+
+    k = compressed[0]
+    if gain_db[k] == target:
+        level = level_db[k]
+    else:
+        curve = PchipInterpolator(level_db, gain_db)
+        level = brentq(lambda x: curve(x) - target, level_db[k - 1], level_db[k])
+    return float(10 ** ((level + target) / 20)), float(small_signal_db)
+
+
+def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
+    """Loop gain from the two AC runs of Tian's probe.
+
+    The probe is a voltage source vprobe between node x (its positive terminal) and
+    the other side of the loop, and a current source that injects into node x. The
+    voltage run has vprobe at AC 1 and the current source at 0, the current run the
+    reverse. Each run gives v(x) and i(vprobe), the current into the positive
+    terminal. The result is the return ratio, positive at low frequency for a
+    negative-feedback loop (M. Tian et al., "Striving for small-signal stability",
+    IEEE Circuits and Devices Magazine, 2001).
+    """
+    v1, i1, v2, i2 = (np.asarray(value, dtype=complex) for value in (v_voltage, i_voltage, v_current, i_current))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        loop = -1.0 / (1.0 - 1.0 / (2.0 * (i1 * v2 - v1 * i2) + v1 + i2))
+    if not np.all(np.isfinite(loop)):
+        raise MeasurementError("the probe runs give an undefined loop gain")
+    return loop
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees, 180 plus the phase of the loop gain at unity gain.
+
+    The phase is unwrapped from the lowest frequency, where a negative-feedback loop
+    must have a positive real part. With several unity-gain crossings the smallest
+    margin is returned.
+    """
+    (f,) = _vectors(frequency)
+    loop = np.asarray(loop_gain, dtype=complex)
+    if loop.shape != f.shape or not np.all(np.isfinite(loop)):
+        raise MeasurementError("the loop gain must be finite and match the frequencies")
+    _rising(f, "frequency")
+    if loop[0].real <= 0:
+        raise MeasurementError("the loop is not negative feedback at the lowest frequency")
+
+    magnitude_db = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    sign = magnitude_db >= 0
+    crossings = np.flatnonzero(sign[1:] != sign[:-1]) + 1
+    if len(crossings) == 0:
+        raise MeasurementError("the loop gain never crosses unity")
+
+    margins = []
+    for k in crossings:
+        fraction = magnitude_db[k - 1] / (magnitude_db[k - 1] - magnitude_db[k])
+        margins.append(180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1]))
+    return float(min(margins))
+
+
+def smallest_margin(loops):
+    """Smallest phase margin over loops, a mapping of name to (frequency, loop gain).
+
+    Returns the margin and the name of its loop.
+    """
+    if not loops:
+        raise MeasurementError("no loop given")
+    margins = {name: phase_margin(*data) for name, data in loops.items()}
+    name = min(margins, key=margins.get)
+    return margins[name], name
+
+
+def noise_contributions(densities, output_total, input_total, tolerance=0.01):
+    """Input-referred noise density of each instance, largest first.
+
+    densities maps the name of each device-level noise source (ngspice's onoise_ vectors
+    without the prefix, such as n.xdut.xs1.xm1.nsg13_lv_nmos) to its output density.
+    Sources are summed in power over the instance that holds them (xdut.xs1.xm1). Their
+    sum must give the output total, or the list is incomplete.
+    """
+    if not densities:
+        raise MeasurementError("no noise sources given")
+    if not (output_total > 0 and input_total > 0):
+        raise MeasurementError("the total output and input noise must be positive")
+    power = {}
+    for name, density in densities.items():
+        if not np.isfinite(density) or density < 0:
+            raise MeasurementError(f"noise density of {name} is not a finite non-negative number")
+        parts = name.split(".")
+        if len(parts) < 3:
+            raise MeasurementError(f"noise source name {name} names no instance")
+        instance = ".".join(parts[1:-1])
+        power[instance] = power.get(instance, 0.0) + density**2
+    total = np.sqrt(sum(power.values()))
+    if abs(total / output_total - 1) > tolerance:
+        raise MeasurementError(f"the sources sum to {total:.4g} V/rtHz, not the output total {output_total:.4g}")
+    gain = output_total / input_total
+    shares = {instance: np.sqrt(value) / gain for instance, value in power.items()}
+    return dict(sorted(shares.items(), key=lambda item: -item[1]))

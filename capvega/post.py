@@ -1,0 +1,189 @@
+"""Figures from the data that a bench deck writes into its run folder.
+
+Run from the project root as `python -m capvega.post BENCH`, with SIGNOFF_DIR naming
+the run folder. Figures are printed as `name = number` lines.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from capvega import measure
+
+TONE_HZ = 100e6
+SWEEP_POINTS = 41
+SWEEP_LIMIT = 0.4
+COMPRESSION_STEPS = 25
+
+
+class DataError(Exception):
+    """A file that a deck writes is missing, empty or garbled."""
+
+
+def read_table(path, names):
+    """Columns of a wrdata file whose header line holds exactly names."""
+    if not path.is_file():
+        raise DataError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise DataError(f"{path} is empty")
+    header = lines[0].split()
+    if header != names:
+        raise DataError(f"{path}: header {' '.join(header)!r}, expected {' '.join(names)!r}")
+    if len(lines) < 2:
+        raise DataError(f"{path} holds no data")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise DataError(f"{path}, line {number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise DataError(f"{path}, line {number}: not a number") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise DataError(f"{path} holds a value that is not finite")
+    return table.T
+
+
+def gain(run):
+    vctl, gain_db = read_table(run / "gain_sweep.txt", ["vctl", "gain_db"])
+    expected = np.linspace(-SWEEP_LIMIT, SWEEP_LIMIT, SWEEP_POINTS)
+    if len(vctl) != SWEEP_POINTS or np.max(np.abs(vctl - expected)) > 1e-6:
+        raise DataError(f"gain_sweep.txt: vctl is not the {SWEEP_POINTS}-point sweep from -0.4 to +0.4 V")
+    return {
+        "gain_max_db": gain_db[-1],
+        "gain_min_db": gain_db[0],
+        "range_db": gain_db[-1] - gain_db[0],
+        "monotonic": int(measure.is_monotonic(gain_db)),
+        "fit_error_db": measure.fit_error_db(vctl, gain_db),
+    }
+
+
+def band(run):
+    frequency, gain_db = read_table(run / "band.txt", ["frequency", "gain_db"])
+    return {"f1db_mhz": measure.band_top(frequency, gain_db) / 1e6}
+
+
+def compression(run):
+    paths = sorted(run.glob("compression_*.txt"))
+    expected = [f"compression_{step:02d}.txt" for step in range(COMPRESSION_STEPS)]
+    found = [path.name for path in paths]
+    if found != expected:
+        wrong = sorted(set(expected) ^ set(found))
+        raise DataError(f"expected {expected[0]} to {expected[-1]} in {run}; missing or extra: {', '.join(wrong)}")
+
+    input_amplitude = []
+    output_amplitude = []
+    for path in paths:
+        time, vin, vout = read_table(path, ["time", "vin", "vout"])
+        input_amplitude.append(measure.fundamental_amplitude(time, vin, TONE_HZ))
+        output_amplitude.append(measure.fundamental_amplitude(time, vout, TONE_HZ))
+    output, small_signal_db = measure.compression_point(input_amplitude, output_amplitude)
+    return {"gain_ss_db": small_signal_db, "op1db_vppd": 2 * output}
+
+
+def function(run):
+    amplitude = {}
+    for window in ("min", "step", "max"):
+        time, vout = read_table(run / f"function_{window}.txt", ["time", "vout"])
+        amplitude[window] = measure.fundamental_amplitude(time, vout, TONE_HZ)
+    if amplitude["min"] <= 0:
+        raise measure.MeasurementError("no output at minimum gain")
+    return {
+        "span_db": 20 * np.log10(amplitude["max"] / amplitude["min"]),
+        "span_step_db": 20 * np.log10(amplitude["step"] / amplitude["min"]),
+    }
+
+
+def cmfb(run):
+    columns = ["frequency", "node_v", "node_v", "probe_i", "probe_i"]
+    loops = {}
+    for path in sorted(run.glob("tian_*_voltage.txt")):
+        name = path.name[len("tian_"):-len("_voltage.txt")]
+        f1, v1_re, v1_im, i1_re, i1_im = read_table(path, columns)
+        f2, v2_re, v2_im, i2_re, i2_im = read_table(run / f"tian_{name}_current.txt", columns)
+        if len(f1) != len(f2) or np.any(f1 != f2):
+            raise DataError(f"the two probe runs of loop {name} have different frequencies")
+        loop_gain = measure.tian_loop_gain(v1_re + 1j * v1_im, i1_re + 1j * i1_im, v2_re + 1j * v2_im, i2_re + 1j * i2_im)
+        loops[name] = (f1, loop_gain)
+    if not loops:
+        raise DataError(f"no tian_*_voltage.txt in {run}")
+
+    figures = {f"pm_{name}_deg": measure.phase_margin(*data) for name, data in loops.items()}
+    figures["pm_min_deg"], _ = measure.smallest_margin(loops)
+    return figures
+
+
+NOISE_LISTED = 8
+
+
+def read_printed(path):
+    """Values of an ngspice `print all` of a one-point plot, as name = value lines."""
+    if not path.is_file():
+        raise DataError(f"{path} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("-"):
+            continue
+        name, equals, value = line.partition("=")
+        if not equals:
+            raise DataError(f"{path}, line {number}: not a name = value line")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise DataError(f"{path}, line {number}: not a number") from None
+    if not values:
+        raise DataError(f"{path} is empty")
+    return values
+
+
+def noise(run):
+    values = read_printed(run / "noise_contributions.txt")
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        if name not in values:
+            raise DataError(f"noise_contributions.txt has no {name}")
+    device_level = re.compile(r"^onoise_(.+\.(n?sg13_lv_[np]mos|nr1|r1))$")
+    densities = {}
+    for name, value in values.items():
+        match = device_level.match(name)
+        if match:
+            densities[match.group(1)] = value
+    shares = measure.noise_contributions(densities, values["onoise_spectrum"], values["inoise_spectrum"])
+    figures = {}
+    for instance, density in list(shares.items())[:NOISE_LISTED]:
+        figures["noise_" + instance.replace(".", "_") + "_nv"] = density * 1e9
+    return figures
+
+
+BENCHES = {"gain": gain, "band": band, "compression": compression, "function": function, "cmfb": cmfb, "noise": noise}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python -m capvega.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"post {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+
+    try:
+        figures = BENCHES[bench](Path(folder))
+    except (DataError, measure.MeasurementError, OSError) as error:
+        print(f"post {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,118 @@
+"""Writes the run folders that tests/test_post.py reads, in the layout that the decks write.
+
+Run from the project root: python tests/cases/make_cases.py
+"""
+
+import shutil
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).parent
+TONE_HZ = 100e6
+
+
+def write(path, names, columns, mangle=None):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [" ".join(f"{name:<17s}" for name in names)]
+    lines += [" ".join(f"{value: .10e}" for value in row) for row in np.column_stack(columns)]
+    if mangle:
+        lines = mangle(lines)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def sweep():
+    vctl = np.linspace(-0.4, 0.4, 41)
+    gain_db = 40 * vctl - 4
+    gain_db[25] += 0.5
+    return vctl, gain_db
+
+
+def loop_gain(frequency, dc_gain, poles):
+    loop = np.full(len(frequency), dc_gain, dtype=complex)
+    for pole in poles:
+        loop /= 1 + 1j * frequency / pole
+    return loop
+
+
+def tian_files(folder, name, frequency, loop):
+    """Tian's two probe runs on a loop whose amplifier drives node x from node y.
+
+    The loop is seen at the probe as admittances y11 at x and y22 at y and a
+    forward transadmittance y12, so that its return ratio is y12 / (y11 + y22).
+    """
+    y11 = 1e-4 + 2j * np.pi * frequency * 0.2e-12
+    y22 = 2e-5 + 2j * np.pi * frequency * 0.1e-12
+    y12 = loop * (y11 + y22)
+    total = y11 + y12 + y22
+    runs = {"voltage": ((y12 + y22) / total, -y11 * y22 / total), "current": (1 / total, y22 / total)}
+    names = ["frequency", "node_v", "node_v", "probe_i", "probe_i"]
+    for run, (v, i) in runs.items():
+        write(folder / f"tian_{name}_{run}.txt", names, [frequency, v.real, v.imag, i.real, i.imag])
+
+
+def main():
+    for folder in HERE.iterdir():
+        if folder.is_dir():
+            shutil.rmtree(folder)
+
+    vctl, gain_db = sweep()
+    write(HERE / "gain" / "gain_sweep.txt", ["vctl", "gain_db"], [vctl, gain_db])
+    dip = gain_db.copy()
+    dip[30] = dip[29] - 0.1
+    write(HERE / "gain_dip" / "gain_sweep.txt", ["vctl", "gain_db"], [vctl, dip])
+    write(HERE / "gain_short" / "gain_sweep.txt", ["vctl", "gain_db"], [vctl[:-1], gain_db[:-1]])
+    write(HERE / "gain_header" / "gain_sweep.txt", ["frequency", "gain_db"], [vctl, gain_db])
+    write(HERE / "gain_garbled" / "gain_sweep.txt", ["vctl", "gain_db"], [vctl, gain_db],
+          mangle=lambda lines: lines[:12] + [lines[12].replace("0e", "Oe", 1)] + lines[13:])
+    unset = gain_db.copy()
+    unset[7] = -np.inf
+    write(HERE / "gain_unset" / "gain_sweep.txt", ["vctl", "gain_db"], [vctl, unset])
+    write(HERE / "gain_cut" / "gain_sweep.txt", ["vctl", "gain_db"], [vctl, gain_db],
+          mangle=lambda lines: lines[:20] + [lines[20][:10]])
+    (HERE / "gain_empty").mkdir()
+    (HERE / "gain_empty" / "gain_sweep.txt").write_text("")
+
+    frequency = 1e6 * 10 ** (np.arange(348) / 100)
+    band_db = 6 - 10 * np.log10(1 + (frequency / 1e9) ** 2)
+    write(HERE / "band" / "band.txt", ["frequency", "gain_db"], [frequency, band_db])
+
+    period = 1 / TONE_HZ
+    time = np.linspace(0, 4 * period, 101) + 50e-9
+    for step, amplitude in enumerate(1e-3 * 300 ** (np.arange(25) / 24)):
+        vin = amplitude * np.sin(2 * np.pi * TONE_HZ * time)
+        vout = 0.25 * np.tanh(6 * vin / 0.25) + 0.02
+        write(HERE / "compression" / f"compression_{step:02d}.txt", ["time", "vin", "vout"], [time, vin, vout])
+
+    time = np.linspace(0, 10 * period, 201)
+    for window, amplitude, start in (("min", 0.5e-3, 900e-9), ("step", 20e-3, 1900e-9), ("max", 25e-3, 900e-9)):
+        phase = 2 * np.pi * TONE_HZ * (time + start)
+        vout = amplitude * np.sin(phase + 0.3) + 0.1 * amplitude * np.sin(2 * phase) + 0.004
+        write(HERE / "function" / f"function_{window}.txt", ["time", "vout"], [time + start, vout])
+
+    frequency = 1e3 * 10 ** (np.arange(141) / 20)
+    two_pole = loop_gain(frequency, 1000, [1e5, 50e6])
+    one_pole = loop_gain(frequency, 40, [2e6])
+    tian_files(HERE / "cmfb", "stage1_max", frequency, two_pole)
+    tian_files(HERE / "cmfb", "stage2_min", frequency, one_pole)
+    tian_files(HERE / "cmfb_reversed", "stage1_max", frequency, one_pole)
+    tian_files(HERE / "cmfb_reversed", "stage2_min", frequency, two_pole)
+
+    # an output total of 50 nV from sources of 30 and 40 nV, and a gain of 20
+    noise = [
+        ("frequency", 1e8), ("inoise_spectrum", 2.5e-9), ("onoise_spectrum", 5e-8),
+        ("onoise_n.xdut.xs1.xm1.nsg13_lv_nmos", 3e-8), ("onoise_n.xdut.xs1.xm1.nsg13_lv_nmos_idid", 2.9e-8),
+        ("onoise_n.xdut.xs1.xm1.nsg13_lv_nmos_igig", 7.6811457479e-9), ("onoise_n.xdut.xs1.xrlp.nr1", 4e-8),
+        ("onoise_n.xdut.xs1.xrlp.nr1_body", 4e-8), ("onoise_r.xdut.xcp1.xcp.r1", 0.0),
+    ]
+    lines = [f"{name} = {value:.10e}" for name, value in noise]
+    for folder, kept in (("noise", lines), ("noise_incomplete", [line for line in lines if "xrlp.nr1 =" not in line])):
+        (HERE / folder).mkdir()
+        (HERE / folder / "noise_contributions.txt").write_text("\n".join(kept) + "\n")
+    (HERE / "noise_garbled").mkdir()
+    garbled = [line.replace("4.0000000000e-08", "4.0O00000000e-08", 1) if "xrlp.nr1 =" in line else line for line in lines]
+    (HERE / "noise_garbled" / "noise_contributions.txt").write_text("\n".join(garbled) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,162 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def post(bench, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    done = subprocess.run([sys.executable, "-m", "capvega.post", bench], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return done.returncode, figures, done.stderr
+
+
+def passes(bench, folder):
+    code, figures, stderr = post(bench, folder)
+    assert code == 0, stderr
+    return figures
+
+
+def fails(bench, folder):
+    code, figures, stderr = post(bench, folder)
+    assert code != 0
+    assert figures == {}
+    assert stderr.startswith(f"post {bench}: ")
+    return stderr
+
+
+def test_gain_figures():
+    figures = passes("gain", CASES / "gain")
+    leverage = 1 / 33 + 0.1**2 / np.sum(np.linspace(-0.32, 0.32, 33) ** 2)
+    assert figures["gain_max_db"] == pytest.approx(12, abs=1e-6)
+    assert figures["gain_min_db"] == pytest.approx(-20, abs=1e-6)
+    assert figures["range_db"] == pytest.approx(32, abs=1e-6)
+    assert figures["monotonic"] == 1
+    assert figures["fit_error_db"] == pytest.approx(0.5 * (1 - leverage), rel=1e-4)
+
+
+def test_gain_with_dip_is_not_monotonic():
+    assert passes("gain", CASES / "gain_dip")["monotonic"] == 0
+
+
+def test_band_figure():
+    expected = 1e3 * np.sqrt((1 + 0.03**2) * 10**0.1 - 1)
+    assert passes("band", CASES / "band")["f1db_mhz"] == pytest.approx(expected, rel=1e-3)
+
+
+def tanh_fundamental(amplitude):
+    value, _ = quad(lambda angle: 0.25 * np.tanh(24 * amplitude * np.sin(angle)) * np.sin(angle), 0, np.pi)
+    return 2 * value / np.pi
+
+
+def test_compression_figures():
+    figures = passes("compression", CASES / "compression")
+    level = brentq(lambda a: 20 * np.log10(tanh_fundamental(a) / (6 * a)) + 1, 1e-3, 0.3)
+    assert figures["op1db_vppd"] == pytest.approx(2 * tanh_fundamental(level), rel=3e-3)
+    assert figures["gain_ss_db"] == pytest.approx(20 * np.log10(6), abs=0.01)
+
+
+def test_function_figures():
+    figures = passes("function", CASES / "function")
+    assert figures["span_db"] == pytest.approx(20 * np.log10(25 / 0.5), abs=1e-3)
+    assert figures["span_step_db"] == pytest.approx(20 * np.log10(20 / 0.5), abs=1e-3)
+
+
+def two_pole_margin():
+    def loop(f):
+        return 1000 / ((1 + 1j * f / 1e5) * (1 + 1j * f / 50e6))
+
+    crossing = brentq(lambda f: abs(loop(f)) - 1, 1e3, 1e10)
+    return 180 + np.degrees(np.angle(loop(crossing)))
+
+
+@pytest.mark.parametrize("case, worst", [("cmfb", "stage1_max"), ("cmfb_reversed", "stage2_min")])
+def test_cmfb_smallest_margin_in_either_order(case, worst):
+    figures = passes("cmfb", CASES / case)
+    other = {"stage1_max": "stage2_min", "stage2_min": "stage1_max"}[worst]
+    assert figures["pm_min_deg"] == pytest.approx(two_pole_margin(), abs=0.1)
+    assert figures[f"pm_{worst}_deg"] == pytest.approx(two_pole_margin(), abs=0.1)
+    assert figures[f"pm_{other}_deg"] == pytest.approx(180 - np.degrees(np.arctan(np.sqrt(40**2 - 1))), abs=0.1)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("gain_garbled", "line 13: not a number"),
+    ("gain_cut", "line 21: 1 fields"),
+    ("gain_unset", "not finite"),
+    ("gain_short", "41-point sweep"),
+    ("gain_header", "header"),
+    ("gain_empty", "is empty"),
+])
+def test_garbled_gain_sweep_fails(case, message):
+    assert message in fails("gain", CASES / case)
+
+
+@pytest.mark.parametrize("bench", ["gain", "band", "compression", "function", "cmfb"])
+def test_missing_files_fail(bench, tmp_path):
+    message = fails(bench, tmp_path)
+    assert "missing" in message or "no tian_" in message
+
+
+def test_missing_compression_step_fails(tmp_path):
+    shutil.copytree(CASES / "compression", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "compression_13.txt").unlink()
+    assert "compression_13.txt" in fails("compression", tmp_path)
+
+
+def test_missing_probe_run_fails(tmp_path):
+    shutil.copytree(CASES / "cmfb", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "tian_stage2_min_current.txt").unlink()
+    assert "tian_stage2_min_current.txt is missing" in fails("cmfb", tmp_path)
+
+
+def test_undefined_compression_fails(tmp_path):
+    time = np.linspace(0, 40e-9, 101)
+    for step in range(25):
+        vin = 1e-3 * (step + 1) * np.sin(2 * np.pi * 100e6 * time)
+        rows = "\n".join(f"{t:.10e} {a:.10e} {5 * a:.10e}" for t, a in zip(time, vin))
+        (tmp_path / f"compression_{step:02d}.txt").write_text("time vin vout\n" + rows + "\n")
+    assert "never falls 1 dB" in fails("compression", tmp_path)
+
+
+def test_unset_run_folder_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    done = subprocess.run([sys.executable, "-m", "capvega.post", "gain"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_DIR" in done.stderr
+
+
+def test_unknown_bench_fails():
+    code, figures, _ = post("noise", CASES / "gain")
+    assert code != 0
+    assert figures == {}
+
+
+def test_noise_refers_each_instance_to_the_input():
+    # sources of 30 and 40 nV at the output sum to 50 nV, and the gain is 20
+    figures = passes("noise", CASES / "noise")
+    assert list(figures) == ["noise_xdut_xs1_xrlp_nv", "noise_xdut_xs1_xm1_nv", "noise_xdut_xcp1_xcp_nv"]
+    assert figures["noise_xdut_xs1_xrlp_nv"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["noise_xdut_xs1_xm1_nv"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_noise_fails_when_sources_miss_the_total():
+    assert "not the output total" in fails("noise", CASES / "noise_incomplete")
+
+
+def test_noise_fails_on_garbled_or_missing_file(tmp_path):
+    assert "not a number" in fails("noise", CASES / "noise_garbled")
+    assert "missing" in fails("noise", tmp_path)
