@@ -32,7 +32,7 @@ xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
 
 .control
 set num_threads=1
-save inp inn outp outn xdut.xs1.tail
+save inp inn outp outn xdut.xs1.tail xdut.o1p xdut.o1n vctlcm
 
 * points that never get a result stay at -inf and are rejected by the post-script
 let steps = 41
@@ -168,6 +168,37 @@ while j < points
     let const.sat_tail = margin
   end
   let const.op_tail[j] = v(xdut.xs1.tail)
+
+* operating point of the first stage at both ends and the centre of the control range
+  if j = 0 | j = 4 | j = 8
+    if j = 0
+      set end = min
+    end
+    if j = 4
+      set end = centre
+    end
+    if j = 8
+      set end = max
+    end
+    let input_ua = @n.xdut.xs1.xm1.nsg13_lv_nmos[ids] * 1e6
+    let input_gm_ms = @n.xdut.xs1.xm1.nsg13_lv_nmos[gm] * 1e3
+    let load_ua = @n.xdut.xs1.xmlp.nsg13_lv_nmos[ids] * 1e6
+    let load_vov_mv = (@n.xdut.xs1.xmlp.nsg13_lv_nmos[vgs] - @n.xdut.xs1.xmlp.nsg13_lv_nmos[vth]) * 1000
+    let output_cm_mv = (v(xdut.o1p) + v(xdut.o1n)) / 2 * 1000
+    echo "op_input_ua_$end = $&input_ua"
+    echo "op_input_gm_ms_$end = $&input_gm_ms"
+    echo "op_load_ua_$end = $&load_ua"
+    echo "op_load_vov_mv_$end = $&load_vov_mv"
+    echo "op_output_cm_mv_$end = $&output_cm_mv"
+  end
+  if j = 4
+    let vov0_mv = (v(vctlcm) - @n.xdut.xctrl.xm15r.nsg13_lv_nmos[vth]) * 1000
+    let reference_ua = @n.xdut.xctrl.xm15r.nsg13_lv_nmos[ids] * 1e6
+    let vctlcm_mv = v(vctlcm) * 1000
+    echo "vov0_mv = $&vov0_mv"
+    echo "reference_ua = $&reference_ua"
+    echo "vctlcm_mv = $&vctlcm_mv"
+  end
   destroy
   let j = j + 1
 end

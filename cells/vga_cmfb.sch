@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {cm sense, 25 kohm} 175 -448 0 0 0.2 0.2 {}
+T {cm sense, 27 kohm} 175 -448 0 0 0.2 0.2 {}
 T {keeps sense pole out of loop} 395 -462 0 0 0.2 0.2 {}
-T {cm sense, 25 kohm} 175 -270 0 0 0.2 0.2 {}
+T {cm sense, 27 kohm} 175 -270 0 0 0.2 0.2 {}
 T {keeps sense pole out of loop} 395 -270 0 0 0.2 0.2 {}
 T {estimated wire load} 555 -350 0 0 0.2 0.2 {}
 T {error pair, l 4 um, weak inversion} 790 -330 0 1 0.2 0.2 {}

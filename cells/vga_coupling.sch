@@ -7,11 +7,11 @@ E {}
 T {estimated plate load} 135 -410 0 0 0.2 0.2 {}
 T {2 pf series cap, bottom plate on input} 210 -530 0 0 0.2 0.2 {}
 T {estimated wire load} 475 -410 0 0 0.2 0.2 {}
-T {40 kohm to vcmi, corner near 2 mhz} 635 -388 0 0 0.2 0.2 {}
+T {43 kohm to vcmi, corner near 2 mhz} 635 -388 0 0 0.2 0.2 {}
 T {estimated plate load} 135 -10 0 0 0.2 0.2 {}
 T {2 pf series cap, bottom plate on input} 210 -130 0 0 0.2 0.2 {}
 T {estimated wire load} 475 -10 0 0 0.2 0.2 {}
-T {40 kohm to vcmi, corner near 2 mhz} 635 12 0 0 0.2 0.2 {}
+T {43 kohm to vcmi, corner near 2 mhz} 635 12 0 0 0.2 0.2 {}
 N 0 -460 270 -460 {lab=inp}
 N 330 -460 780 -460 {lab=outp}
 N 0 -60 270 -60 {lab=inn}

@@ -99,13 +99,17 @@ def test_band_top_of_one_pole():
     assert measure.band_top(frequency, gain) == pytest.approx(expected, rel=1e-3)
 
 
+def second_order_db(frequency, resonance, quality):
+    s = 1j * frequency / resonance
+    return 20 * np.log10(np.abs(1 / (1 + s / quality + s**2)))
+
+
 def test_band_top_below_a_peak():
     frequency = band_frequencies()
     resonance, quality = 400e6, 0.85
 
     def level(f):
-        s = 1j * f / resonance
-        return 20 * np.log10(np.abs(1 / (1 + s / quality + s**2)))
+        return second_order_db(f, resonance, quality)
 
     top = resonance * np.sqrt(1 - 1 / (2 * quality**2))
     peak = level(top)
@@ -127,8 +131,7 @@ def test_band_top_of_gain_rising_over_one_db():
     resonance, quality = 400e6, 1.2
 
     def level(f):
-        s = 1j * f / resonance
-        return 20 * np.log10(np.abs(1 / (1 + s / quality + s**2)))
+        return second_order_db(f, resonance, quality)
 
     expected = brentq(lambda f: level(f) - level(30e6) - 1, 30e6, resonance)
     assert measure.band_top(frequency, level(frequency)) == pytest.approx(expected, rel=1e-3)
