@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all characterise netlist test pytest signoff
+.PHONY: all characterise crossings netlist test pytest signoff
 .DELETE_ON_ERROR:
 
 all: characterise
@@ -49,3 +49,14 @@ signoff: netlist $(PYTHON)
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# once before the corners count as closed, outside CI: the short benches at the crossings of the ranges
+CROSSINGS := ss_cold_bcs ff_hot_low ff_cold_wcs ss_hot_bcs
+CROSSING_BENCHES := gain band cmfb noise compression
+
+crossings: netlist $(PYTHON)
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim signoff/crossings/vga.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner-$$bench | grep -E '^row' | grep -v stretch; \
+	  done; \
+	done
