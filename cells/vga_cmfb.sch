@@ -12,8 +12,8 @@ T {estimated wire load} 555 -350 0 0 0.2 0.2 {}
 T {error pair, l 4 um, weak inversion} 790 -330 0 1 0.2 0.2 {}
 T {error pair, l 4 um, weak inversion} 1110 -364 0 0 0.2 0.2 {}
 T {error-pair tail from vbn} 960 -144 0 0 0.2 0.2 {}
-T {pmos mirror load, l 4 um for gain} 810 -564 0 1 0.2 0.2 {}
-T {pmos mirror load, l 4 um for gain} 1090 -564 0 0 0.2 0.2 {}
+T {pmos mirror load, small so its pole stays high} 810 -564 0 1 0.2 0.2 {}
+T {pmos mirror load, small so its pole stays high} 1090 -564 0 0 0.2 0.2 {}
 T {loop compensation, about 1 pf} 1255 -660 0 0 0.2 0.2 {}
 T {estimated wire load} 1375 -450 0 0 0.2 0.2 {}
 T {replica load current from vlp} 1610 -564 0 1 0.2 0.2 {}
@@ -140,16 +140,16 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 -600 0 1 {name=Me4
-l=4u
-w=8u
+l=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -600 0 0 {name=Me5
-l=4u
-w=8u
+l=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
