@@ -57,3 +57,8 @@ Noise of 8.2 nV/rtHz at ss_hot
 ------------------------------
 
 Cause: after the trim and sense changes the first stage's input pair, rsil and load-current fold each gave 1.7 to 2.5 nV/rtHz at the input. Fix: both stages were scaled by 1.3 in current and width, with the input devices at W 24 um. The noise is 6.99 nV/rtHz at ss_hot, and the supply current rose to 2.79 mA at tt.
+
+CMFB margin under 45 degrees at a crossing
+------------------------------------------
+
+Cause: the 4 um PMOS mirror of the error amplifier, chosen for loop gain, put 0.53 pF on a 50 uS node, a pole at 15 MHz, and with the sense pole at 28 MHz the margin was 44.2 degrees at ss, 1.08 V, -40 C with bcs resistors. The review of the first cut found it. Fix: the mirror is 2 um by 1 um, which gives 63.0 degrees at ss_cold and 60.1 degrees at that crossing with the operating point unchanged.

@@ -15,29 +15,29 @@ The ports, operating conditions and the full results are in the [datasheet](doc/
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads, no layout yet), from the run `signoff run signoff/vga.toml` made by `make test` on 2026-12-22 with the circuit of commit 19970d2. Worst is over the corners tt, ss at 1.08 V and -40 C (ss_cold), ss at 1.08 V and 85 C (ss_hot) and ff at 1.32 V and 85 C (ff_hot), and the mismatch rows use 30 fixed-seed samples.
+Every figure below comes from the schematic (xschem netlists with estimated wire loads, no layout yet), from the run `signoff run signoff/vga.toml` made by `make test` on 2026-12-22 with the circuit of commit a65c122. Worst is over the corners tt, ss at 1.08 V and -40 C (ss_cold), ss at 1.08 V and 85 C (ss_hot) and ff at 1.32 V and 85 C (ff_hot), and the mismatch rows use 30 fixed-seed samples.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Gain span in transient from power-up, typical | at least 32 dB | 37.6 dB | tt |
-| Gain span in transient from power-up | at least 32 dB | 33.9 dB | ff_hot |
-| Gain at vctl = +0.4 V, 100 MHz | at least 12 dB | 12.3 dB | ff_hot |
+| Gain span in transient from power-up | at least 32 dB | 33.8 dB | ff_hot |
+| Gain at vctl = +0.4 V, 100 MHz | at least 12 dB | 12.2 dB | ff_hot |
 | Gain at vctl = -0.4 V, 100 MHz | at most -20 dB | -20.7 dB | ss_hot |
 | Gain rises at every control step | 1 | 1 | every corner |
-| 1-dB band from 30 MHz at maximum gain | at least 300 MHz | 336 MHz | ss_hot |
+| 1-dB band from 30 MHz at maximum gain | at least 300 MHz | 337 MHz | ss_hot |
 | Error from a dB-linear fit, central 26 dB | at most 1 dB | 0.54 dB | ss_cold |
 | Output 1-dB compression at maximum gain | at least 0.3 Vppd | 0.38 Vppd | ss_cold |
 | Input noise at 100 MHz, maximum gain | at most 8 nV/rtHz | 6.99 nV/rtHz | ss_hot |
 | Monotonic gain under mismatch | every sample | every sample | ss_cold |
 | Gain range under mismatch | at least 28 dB | 39.2 dB | ss_cold |
 | Output offset sigma at maximum gain | at most 20 mV | 7.9 mV | ss_cold |
-| Supply current, worst control setting | at most 3.5 mA | 2.79 mA | tt |
-| CMFB phase margin, both stages, both gain ends | at least 45 deg | 51.3 deg | ss_cold |
+| Supply current, worst control setting | at most 3.5 mA | 2.80 mA | tt |
+| CMFB phase margin, both stages, both gain ends | at least 45 deg | 63.0 deg | ss_cold |
 | Model against transistors | at most 0.5 dB | not measured | the model is not built yet |
-| Stretch: 1-dB band to 500 MHz | at least 500 MHz | 336 MHz | ss_hot (missed) |
+| Stretch: 1-dB band to 500 MHz | at least 500 MHz | 337 MHz | ss_hot (missed) |
 | Stretch: gain range of 40 dB | at least 40 dB | 33.8 dB | ff_hot (missed) |
 
-The verdict of that run is SIGNOFF OPEN, because the model row has no bench yet. What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints: the Python model and its row, the drawn core and its extraction, the planted faults, and the crossing runs.
+The verdict of that run is SIGNOFF OPEN, because the model row has no bench yet. What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints: the Python model and its row, the drawn core and its extraction, the planted faults still to come, and the misses at the crossings of the ranges (doc/crossings.rst). The project's own rows on fold and tail headroom are met at every corner, and the planted tail-width fault is caught by gain_max.
 
 ## Tools
 
@@ -59,6 +59,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 |---|---|
 | `make` | netlists the cells, sets up .venv, and runs the typical-corner characterisation: gain against control, frequency response and noise at tt, with the plots doc/plots/gain_vs_control.png and doc/plots/frequency_response.png |
 | `make test` | what CI runs: netlists from source, runs the pytest tests, then `signoff run` whole on every configuration in signoff/ and prints signoff/pending; it fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN |
+| `make crossings` | outside CI: the short benches at the crossings of the ranges that the locked corners leave out (signoff/crossings/vga.toml), recorded in doc/crossings.rst |
 | `signoff sim signoff/vga.toml BENCH --corner tt --samples 0` | one bench at one corner while designing |
 
 The two plots in doc/plots are written by `make` (capvega/characterise.py) and committed as the datasheet's curves.
@@ -72,6 +73,6 @@ CI (`.ci/run`) installs make, patch and git where they are missing and calls `ma
 | cells/ | leaf cells as xschem schematics (vga_bias, vga_ctrl, vga_stage, vga_cmfb, vga_coupling) and the hand-written vga_top.spice |
 | benches/ | one plain ngspice deck for each bench: gain, band, compression, noise, offset, supply, function, cmfb |
 | capvega/ | measurement code that turns what the decks write into figures (post.py, measure.py) and the characterisation script |
-| signoff/ | vga.toml (the configuration), vga.limits.toml (the locked limits, never edited here), pending |
-| tests/ | pytest tests of the measurement code; tests/cases holds the inputs that the project writes, made by tests/cases/make_cases.py |
-| doc/ | datasheet, design review, design notes and plots |
+| signoff/ | vga.toml (the configuration), vga.limits.toml (the locked limits, never edited here), pending, and crossings/vga.toml for the crossing runs |
+| tests/ | pytest tests of the measurement code; tests/cases holds the inputs that the project writes, made by tests/cases/make_cases.py; tests/faults holds the planted faults |
+| doc/ | datasheet, design review, design notes, crossing runs and plots |
