@@ -64,7 +64,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 
 The two plots in doc/plots are written by `make` (capvega/characterise.py) and committed as the datasheet's curves.
 
-CI (`.ci/run`) installs make, patch and git where they are missing and calls `make test`. A whole CI run took 147 s (2.5 minutes) on an 8-core machine, from a clean clone of commit 374215e with an empty HOME. On a 2-core machine expect three to four times as long.
+CI (`.ci/run`) installs make, patch and git where they are missing and calls `make test`. A whole CI run took 147 s (2.5 minutes) on an 8-core machine, from a clean clone of commit 374215e with an empty HOME. It was not timed on a 2-core machine.
 
 ## Layout of the repository
 
