@@ -57,6 +57,7 @@ CROSSING_BENCHES := gain band cmfb noise compression
 crossings: netlist $(PYTHON)
 	@for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim signoff/crossings/vga.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner-$$bench | grep -E '^row'; \
+	    signoff sim signoff/crossings/vga.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner-$$bench | grep -E '^row' \
+	      || { echo "make: no rows from $$bench at $$corner" >&2; exit 1; }; \
 	  done; \
 	done
