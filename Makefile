@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := vga_bias vga_ctrl vga_stage vga_cmfb vga_coupling
+CELLS := vga_bias vga_ctrl vga_ctlfb vga_stage vga_cmfb vga_coupling
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -32,7 +32,7 @@ xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
 
 .control
 set num_threads=1
-save inp inn outp outn xdut.xs1.tail xdut.o1p xdut.o1n vctlcm
+save inp inn outp outn xdut.xs1.tail xdut.o1p xdut.o1n vctlcm xdut.vcr
 
 * points that never get a result stay at -inf and are rejected by the post-script
 let steps = 41
@@ -192,7 +192,7 @@ while j < points
     echo "op_output_cm_mv_$end = $&output_cm_mv"
   end
   if j = 4
-    let vov0_mv = (v(vctlcm) - @n.xdut.xctrl.xm15r.nsg13_lv_nmos[vth]) * 1000
+    let vov0_mv = (v(xdut.vcr) - @n.xdut.xctrl.xm15r.nsg13_lv_nmos[vth]) * 1000
     let reference_ua = @n.xdut.xctrl.xm15r.nsg13_lv_nmos[ids] * 1e6
     let vctlcm_mv = v(vctlcm) * 1000
     echo "vov0_mv = $&vov0_mv"

@@ -6,6 +6,7 @@ S {}
 E {}
 T {iref input diode} 110 -164 0 1 0.2 0.2 {}
 T {copies iref into the vbp diode} 370 -164 0 0 0.2 0.2 {}
+T {wide cascode on iref holds mbn2 vds against the supply} 370 -344 0 0 0.2 0.2 {}
 T {vbp diode, 1:1 with mx and mcf} 350 -524 0 1 0.2 0.2 {}
 T {replica load current from vlp} 730 -524 0 0 0.2 0.2 {}
 T {replica load at the load current density} 710 -164 0 1 0.2 0.2 {}
@@ -66,7 +67,8 @@ N 1640 -100 1780 -100 {lab=vss}
 N 120 -100 360 -100 {lab=vss}
 N 120 -260 120 -230 {lab=iref}
 N 240 -200 320 -200 {lab=iref}
-N 360 -480 360 -230 {lab=vbp}
+N 360 -480 360 -330 {lab=vbp}
+N 360 -270 360 -230 {lab=nbc}
 N 720 -260 720 -230 {lab=ra}
 N 720 -420 720 -260 {lab=ra}
 N 900 -310 900 -230 {lab=vcg}
@@ -106,6 +108,17 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -300 0 0 {name=Mbnc
+l=1u
+w=160u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -300 0 0 {name=l7 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 360 -300 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 360 -250 0 1 {name=l9 sig_type=std_logic lab=nbc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -560 0 1 {name=Mbp
 l=1u
 w=10u

@@ -4,147 +4,38 @@ K {}
 V {}
 S {}
 E {}
-T {level-shift current from vbp} 130 -584 0 0 0.2 0.2 {}
-T {rppd drop sets control overdrive} 135 -388 0 0 0.2 0.2 {}
-T {threshold replica, wide and long} 110 -184 0 1 0.2 0.2 {}
-T {vctlcm decoupling} 255 -462 0 0 0.2 0.2 {}
-T {m15 replica at vctlcm} 410 -184 0 0 0.2 0.2 {}
-T {reference-current diode} 450 -584 0 0 0.2 0.2 {}
-T {r times w equals the stage fold} 775 -688 0 0 0.2 0.2 {}
-T {vfa diode, stage fold is 8.3x} 770 -584 0 0 0.2 0.2 {}
-T {copies input current to vfa} 750 -184 0 1 0.2 0.2 {}
-T {estimated wire load} 875 -370 0 0 0.2 0.2 {}
-T {copies input current to vtn} 1050 -584 0 0 0.2 0.2 {}
-T {tail diode, l as stage tail} 1030 -184 0 0 0.2 0.2 {}
-T {estimated wire load} 1135 -370 0 0 0.2 0.2 {}
-T {wide diode, low vsg keeps pair saturated} 1410 -584 0 0 0.2 0.2 {}
-T {control pair, l 4 um for square law} 1350 -184 0 1 0.2 0.2 {}
-T {offset current, w 1:10 to pair} 1610 -184 0 1 0.2 0.2 {}
-T {wide diode, low vsg keeps pair saturated} 1990 -584 0 1 0.2 0.2 {}
-T {control pair, l 4 um for square law} 2050 -184 0 0 0.2 0.2 {}
-T {offset current, w 1:10 to pair} 1790 -184 0 0 0.2 0.2 {}
-T {copies load current to nbn} 2390 -584 0 0 0.2 0.2 {}
-T {load-current diode, l 2 um} 2370 -184 0 1 0.2 0.2 {}
-T {l 2 um against drain-voltage error} 2650 -184 0 0 0.2 0.2 {}
-T {vlp diode, short l as the fold} 2690 -584 0 0 0.2 0.2 {}
-T {estimated wire load} 2755 -370 0 0 0.2 0.2 {}
-N -100 -800 120 -800 {lab=vdd}
-N -100 -100 120 -100 {lab=vss}
-N 0 -620 80 -620 {lab=vbp}
-N 20 -520 120 -520 {lab=vctlcm}
-N 120 -590 120 -520 {lab=vctlcm}
-N 120 -400 120 -280 {lab=th}
-N 160 -280 160 -220 {lab=th}
-N 120 -280 160 -280 {lab=th}
-N 120 -520 320 -520 {lab=vctlcm}
-N 320 -520 320 -220 {lab=vctlcm}
-N 320 -220 360 -220 {lab=vctlcm}
-N 240 -460 240 -100 {lab=vss}
-N 440 -620 440 -540 {lab=vrp}
-N 400 -540 440 -540 {lab=vrp}
-N 400 -590 400 -540 {lab=vrp}
-N 400 -340 540 -340 {lab=vrp}
-N 760 -800 760 -760 {lab=vdd}
-N 760 -700 760 -650 {lab=sfa}
-N 760 -620 840 -620 {lab=vdd}
-N 720 -620 720 -540 {lab=vfa}
-N 720 -540 760 -540 {lab=vfa}
-N 760 -590 760 -540 {lab=vfa}
-N 760 -420 920 -420 {lab=vfa}
-N 1020 -590 1020 -420 {lab=vtn}
-N 800 -220 900 -220 {lab=vtn}
-N 900 -280 900 -220 {lab=vtn}
-N 900 -280 1020 -280 {lab=vtn}
-N 1020 -420 1180 -420 {lab=vtn}
-N 1060 -620 1320 -620 {lab=na}
-N 2040 -620 2080 -620 {lab=nb}
-N 1320 -620 1320 -540 {lab=na}
-N 1320 -540 1400 -540 {lab=na}
-N 1400 -590 1400 -540 {lab=na}
-N 1280 -220 1360 -220 {lab=vctlp}
-N 1620 -320 1620 -250 {lab=na}
-N 1400 -800 1400 -620 {lab=vdd}
-N 2080 -620 2080 -540 {lab=nb}
-N 2000 -540 2080 -540 {lab=nb}
-N 2000 -590 2000 -540 {lab=nb}
-N 2040 -220 2120 -220 {lab=vctln}
-N 1780 -320 1780 -250 {lab=nb}
-N 1780 -320 2000 -320 {lab=nb}
-N 2000 -800 2000 -620 {lab=vdd}
-N 1660 -220 1740 -220 {lab=vctlcm}
-N 2380 -590 2380 -280 {lab=nbn}
-N 2420 -220 2500 -220 {lab=nbn}
-N 2500 -280 2500 -220 {lab=nbn}
-N 2380 -280 2500 -280 {lab=nbn}
-N 2680 -620 2680 -540 {lab=vlp}
-N 2640 -540 2680 -540 {lab=vlp}
-N 2640 -590 2640 -540 {lab=vlp}
-N 2640 -420 2840 -420 {lab=vlp}
-N 120 -220 120 -100 {lab=vss}
-N 400 -220 400 -100 {lab=vss}
-N 760 -220 760 -100 {lab=vss}
-N 1020 -220 1020 -100 {lab=vss}
-N 1400 -220 1400 -100 {lab=vss}
-N 2000 -220 2000 -100 {lab=vss}
-N 1620 -220 1620 -100 {lab=vss}
-N 1780 -220 1780 -100 {lab=vss}
-N 2380 -220 2380 -100 {lab=vss}
-N 2640 -220 2640 -100 {lab=vss}
-N 120 -800 120 -620 {lab=vdd}
-N 400 -800 400 -620 {lab=vdd}
-N 1020 -800 1020 -620 {lab=vdd}
-N 2380 -800 2380 -620 {lab=vdd}
-N 2640 -800 2640 -620 {lab=vdd}
-N 2640 -800 2880 -800 {lab=vdd}
-N 2380 -800 2640 -800 {lab=vdd}
-N 1400 -800 2000 -800 {lab=vdd}
-N 400 -800 760 -800 {lab=vdd}
-N 120 -800 400 -800 {lab=vdd}
-N 2000 -100 2380 -100 {lab=vss}
-N 120 -100 240 -100 {lab=vss}
-N 120 -520 120 -460 {lab=vctlcm}
-N 120 -280 120 -250 {lab=th}
-N 400 -540 400 -340 {lab=vrp}
-N 760 -420 760 -250 {lab=vfa}
-N 760 -540 760 -420 {lab=vfa}
-N 1020 -280 1020 -250 {lab=vtn}
-N 1020 -420 1020 -280 {lab=vtn}
-N 900 -220 980 -220 {lab=vtn}
-N 1320 -620 1360 -620 {lab=na}
-N 2080 -620 2340 -620 {lab=nb}
-N 1400 -320 1400 -250 {lab=na}
-N 1400 -540 1400 -320 {lab=na}
-N 1400 -320 1620 -320 {lab=na}
-N 2000 -320 2000 -250 {lab=nb}
-N 2000 -540 2000 -320 {lab=nb}
-N 2380 -280 2380 -250 {lab=nbn}
-N 2500 -220 2600 -220 {lab=nbn}
-N 2640 -540 2640 -420 {lab=vlp}
-N 2000 -800 2380 -800 {lab=vdd}
-N 1020 -800 1400 -800 {lab=vdd}
-N 760 -800 1020 -800 {lab=vdd}
-N 2640 -100 2880 -100 {lab=vss}
-N 2380 -100 2640 -100 {lab=vss}
-N 1020 -100 1400 -100 {lab=vss}
-N 760 -100 1020 -100 {lab=vss}
-N 240 -100 400 -100 {lab=vss}
-N 400 -340 400 -250 {lab=vrp}
-N 2640 -420 2640 -250 {lab=vlp}
-N 1620 -100 1780 -100 {lab=vss}
-N 1400 -100 1620 -100 {lab=vss}
-N 400 -100 760 -100 {lab=vss}
-N 1780 -100 2000 -100 {lab=vss}
-C {iopin.sym} -100 -800 2 0 {name=p1 lab=vdd}
-C {iopin.sym} -100 -100 2 0 {name=p2 lab=vss}
-C {ipin.sym} 1280 -220 0 0 {name=p3 lab=vctlp}
-C {ipin.sym} 2120 -220 2 0 {name=p4 lab=vctln}
-C {opin.sym} 20 -520 2 0 {name=p5 lab=vctlcm}
-C {ipin.sym} 0 -620 0 0 {name=p6 lab=vbp}
-C {opin.sym} 1180 -420 0 0 {name=p7 lab=vtn}
-C {opin.sym} 920 -420 0 0 {name=p8 lab=vfa}
-C {opin.sym} 2840 -420 0 0 {name=p9 lab=vlp}
-C {opin.sym} 540 -340 0 0 {name=p10 lab=vrp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -620 0 0 {name=Mx
+T {reference current from vbp} 140 -850 0 0 0.2 0.2 {}
+T {vctlcm tap, lifts the level-shift sources} 140 -700 0 0 0.2 0.2 {}
+T {rppd drop sets control overdrive} 140 -550 0 0 0.2 0.2 {}
+T {threshold replica, wide for a flat overdrive over temperature} 140 -400 0 0 0.2 0.2 {}
+T {reference decoupling} 140 -250 0 0 0.2 0.2 {}
+T {m15 replica at the reference} 540 -400 0 0 0.2 0.2 {}
+T {reference-current diode} 540 -850 0 0 0.2 0.2 {}
+T {level shift, twice rlt} 940 -700 0 0 0.2 0.2 {}
+T {level shift, twice rlt} 1340 -700 0 0 0.2 0.2 {}
+T {level-shift source, long for matching} 940 -850 0 0 0.2 0.2 {}
+T {level-shift source, long for matching} 1340 -850 0 0 0.2 0.2 {}
+T {gate common-mode sense, 30x the level shift} 940 -550 0 0 0.2 0.2 {}
+T {gate common-mode sense, 30x the level shift} 1340 -550 0 0 0.2 0.2 {}
+T {sense bypass} 1040 -550 0 0 0.2 0.2 {}
+T {sense bypass} 1440 -550 0 0 0.2 0.2 {}
+T {estimated wire load} 1040 -400 0 0 0.2 0.2 {}
+T {estimated wire load} 1440 -400 0 0 0.2 0.2 {}
+T {r times w equals the stage fold} 1840 -1000 0 0 0.2 0.2 {}
+T {vfa diode, stage fold is 8.3x} 1840 -850 0 0 0.2 0.2 {}
+T {copies input current to vfa} 1840 -400 0 0 0.2 0.2 {}
+T {estimated wire load} 1940 -550 0 0 0.2 0.2 {}
+T {copies input current to vtn} 2240 -850 0 0 0.2 0.2 {}
+T {tail diode, l as stage tail} 2240 -400 0 0 0.2 0.2 {}
+T {estimated wire load} 2340 -550 0 0 0.2 0.2 {}
+T {wide diode, low vsg keeps pair saturated} 2640 -850 0 0 0.2 0.2 {}
+T {control pair, l 4 um for square law} 2640 -400 0 0 0.2 0.2 {}
+T {offset current, w 1:10 to pair} 2940 -400 0 0 0.2 0.2 {}
+T {offset current, w 1:10 to pair} 3240 -400 0 0 0.2 0.2 {}
+T {control pair, l 4 um for square law} 3540 -400 0 0 0.2 0.2 {}
+T {vlp diode fed by the pair, short l as the fold} 3540 -850 0 0 0.2 0.2 {}
+T {estimated wire load} 3640 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 0 {name=Mx
 l=1u
 w=10u
 ng=2
@@ -152,39 +43,66 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 120 -430 0 0 {name=Rl
+C {lab_pin.sym} 120 -830 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 -800 0 0 {name=l2 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 120 -770 0 1 {name=l3 sig_type=std_logic lab=vcr}
+C {lab_pin.sym} 120 -800 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 100 -650 0 0 {name=Rlt
 w=1u
-l=53u
+l=23u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 -220 0 1 {name=Mth
+C {lab_pin.sym} 100 -680 0 1 {name=l5 sig_type=std_logic lab=vcr}
+C {lab_pin.sym} 100 -620 0 1 {name=l6 sig_type=std_logic lab=vctlcm}
+C {sg13g2_pr/rppd.sym} 100 -500 0 0 {name=Rl
+w=1u
+l=46u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 100 -530 0 1 {name=l7 sig_type=std_logic lab=vctlcm}
+C {lab_pin.sym} 100 -470 0 1 {name=l8 sig_type=std_logic lab=th}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -350 0 0 {name=Mth
 l=4u
-w=80u
-ng=8
+w=640u
+ng=64
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 240 -490 0 0 {name=Ccm
+C {lab_pin.sym} 120 -380 0 1 {name=l9 sig_type=std_logic lab=th}
+C {lab_pin.sym} 80 -350 0 0 {name=l10 sig_type=std_logic lab=th}
+C {lab_pin.sym} 120 -320 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 -350 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 100 -200 0 0 {name=Ccm
 model=cap_cmim
 w=30u
 l=30u
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -220 0 0 {name=M15r
+C {lab_pin.sym} 100 -230 0 1 {name=l13 sig_type=std_logic lab=vcr}
+C {lab_pin.sym} 100 -170 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -350 0 0 {name=M15r
 l=4u
-w=4u
+w=6.2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -620 0 1 {name=Mpr
+C {lab_pin.sym} 520 -380 0 1 {name=l15 sig_type=std_logic lab=vrp}
+C {lab_pin.sym} 480 -350 0 0 {name=l16 sig_type=std_logic lab=vcr}
+C {lab_pin.sym} 520 -320 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 -350 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -800 0 0 {name=Mpr
 l=1u
 w=20u
 ng=2
@@ -192,7 +110,111 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 760 -730 0 0 {name=Rfa
+C {lab_pin.sym} 520 -830 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 -800 0 0 {name=l20 sig_type=std_logic lab=vrp}
+C {lab_pin.sym} 520 -770 0 1 {name=l21 sig_type=std_logic lab=vrp}
+C {lab_pin.sym} 520 -800 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 900 -650 0 0 {name=Rlsp
+w=1u
+l=46u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 900 -680 0 1 {name=l23 sig_type=std_logic lab=vctlp}
+C {lab_pin.sym} 900 -620 0 1 {name=l24 sig_type=std_logic lab=gp}
+C {sg13g2_pr/rppd.sym} 1300 -650 0 0 {name=Rlsn
+w=1u
+l=46u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1300 -680 0 1 {name=l25 sig_type=std_logic lab=vctln}
+C {lab_pin.sym} 1300 -620 0 1 {name=l26 sig_type=std_logic lab=gn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=Msp
+l=4u
+w=16u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -830 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 -800 0 0 {name=l28 sig_type=std_logic lab=vsk}
+C {lab_pin.sym} 920 -770 0 1 {name=l29 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 920 -800 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -800 0 0 {name=Msn
+l=4u
+w=16u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 -830 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 -800 0 0 {name=l32 sig_type=std_logic lab=vsk}
+C {lab_pin.sym} 1320 -770 0 1 {name=l33 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1320 -800 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rhigh.sym} 900 -500 0 0 {name=Rsp
+w=0.5u
+l=110u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 900 -530 0 1 {name=l35 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 900 -470 0 1 {name=l36 sig_type=std_logic lab=cms}
+C {sg13g2_pr/rhigh.sym} 1300 -500 0 0 {name=Rsn
+w=0.5u
+l=110u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1300 -530 0 1 {name=l37 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1300 -470 0 1 {name=l38 sig_type=std_logic lab=cms}
+C {sg13g2_pr/cap_cmim.sym} 1000 -500 0 0 {name=Csp
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 -530 0 1 {name=l39 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1000 -470 0 1 {name=l40 sig_type=std_logic lab=cms}
+C {sg13g2_pr/cap_cmim.sym} 1400 -500 0 0 {name=Csn
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 -530 0 1 {name=l41 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1400 -470 0 1 {name=l42 sig_type=std_logic lab=cms}
+C {sg13g2_pr/cap_cpara.sym} 1000 -350 0 0 {name=Cwgp
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 -380 0 1 {name=l43 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1000 -320 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 -350 0 0 {name=Cwgn
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 -380 0 1 {name=l45 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1400 -320 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1800 -950 0 0 {name=Rfa
 w=1u
 l=11.7u
 model=rppd
@@ -201,7 +223,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -620 0 0 {name=Mfa
+C {lab_pin.sym} 1800 -980 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 -920 0 1 {name=l48 sig_type=std_logic lab=sfa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -800 0 0 {name=Mfa
 l=0.5u
 w=10u
 ng=2
@@ -209,28 +233,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -220 0 1 {name=Mfan
-l=0.5u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 860 -390 0 0 {name=Cwfa
-model=cparasitic
-C=15f
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -620 0 1 {name=Mpat
-l=1u
-w=80u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -220 0 0 {name=Mtn
+C {lab_pin.sym} 1820 -830 0 1 {name=l49 sig_type=std_logic lab=sfa}
+C {lab_pin.sym} 1780 -800 0 0 {name=l50 sig_type=std_logic lab=vfa}
+C {lab_pin.sym} 1820 -770 0 1 {name=l51 sig_type=std_logic lab=vfa}
+C {lab_pin.sym} 1820 -800 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -350 0 0 {name=Mfan
 l=0.5u
 w=5u
 ng=1
@@ -238,12 +245,18 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 1120 -390 0 0 {name=Cwtn
+C {lab_pin.sym} 1820 -380 0 1 {name=l53 sig_type=std_logic lab=vfa}
+C {lab_pin.sym} 1780 -350 0 0 {name=l54 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} 1820 -320 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 -350 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1900 -500 0 0 {name=Cwfa
 model=cparasitic
 C=15f
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -620 0 0 {name=Mpa
+C {lab_pin.sym} 1900 -530 0 1 {name=l57 sig_type=std_logic lab=vfa}
+C {lab_pin.sym} 1900 -470 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -800 0 0 {name=Mpat
 l=1u
 w=80u
 ng=8
@@ -251,23 +264,30 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -220 0 0 {name=M15
-l=4u
-w=4u
+C {lab_pin.sym} 2220 -830 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2180 -800 0 0 {name=l60 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2220 -770 0 1 {name=l61 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} 2220 -800 0 1 {name=l62 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -350 0 0 {name=Mtn
+l=0.5u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 -220 0 1 {name=M15o
-l=4u
-w=0.4u
-ng=1
-m=1
-model=sg13_lv_nmos
+C {lab_pin.sym} 2220 -380 0 1 {name=l63 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} 2180 -350 0 0 {name=l64 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} 2220 -320 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 -350 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2300 -500 0 0 {name=Cwtn
+model=cparasitic
+C=15f
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -620 0 1 {name=Mpb
+C {lab_pin.sym} 2300 -530 0 1 {name=l67 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} 2300 -470 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -800 0 0 {name=Mpa
 l=1u
 w=80u
 ng=8
@@ -275,47 +295,59 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -220 0 1 {name=M16
+C {lab_pin.sym} 2620 -830 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2580 -800 0 0 {name=l70 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2620 -770 0 1 {name=l71 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2620 -800 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -350 0 0 {name=M15
 l=4u
-w=4u
+w=6.2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -220 0 0 {name=M16o
+C {lab_pin.sym} 2620 -380 0 1 {name=l73 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2580 -350 0 0 {name=l74 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 2620 -320 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 -350 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -350 0 0 {name=M15o
 l=4u
-w=0.4u
+w=0.62u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -620 0 0 {name=Mpbt
-l=1u
-w=80u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -220 0 1 {name=Mbnd
-l=2u
-w=10u
-ng=2
+C {lab_pin.sym} 2920 -380 0 1 {name=l77 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2880 -350 0 0 {name=l78 sig_type=std_logic lab=vcr}
+C {lab_pin.sym} 2920 -320 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2920 -350 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -350 0 0 {name=M16o
+l=4u
+w=0.62u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2620 -220 0 0 {name=Mlpn
-l=2u
-w=10u
-ng=2
+C {lab_pin.sym} 3220 -380 0 1 {name=l81 sig_type=std_logic lab=vlp}
+C {lab_pin.sym} 3180 -350 0 0 {name=l82 sig_type=std_logic lab=vcr}
+C {lab_pin.sym} 3220 -320 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 -350 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -350 0 0 {name=M16
+l=4u
+w=6.2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 2660 -620 0 1 {name=Mlp
+C {lab_pin.sym} 3520 -380 0 1 {name=l85 sig_type=std_logic lab=vlp}
+C {lab_pin.sym} 3480 -350 0 0 {name=l86 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 3520 -320 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3520 -350 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -800 0 0 {name=Mlp
 l=0.15u
 w=5.5u
 ng=1
@@ -323,18 +355,27 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 2740 -390 0 0 {name=Cwlp
+C {lab_pin.sym} 3520 -830 0 1 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3480 -800 0 0 {name=l90 sig_type=std_logic lab=vlp}
+C {lab_pin.sym} 3520 -770 0 1 {name=l91 sig_type=std_logic lab=vlp}
+C {lab_pin.sym} 3520 -800 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 3600 -500 0 0 {name=Cwlp
 model=cparasitic
 C=15f
 spiceprefix=X
 }
-C {lab_pin.sym} 120 -320 0 0 {name=l1 sig_type=std_logic lab=th}
-C {lab_pin.sym} 760 -675 0 1 {name=l2 sig_type=std_logic lab=sfa}
-C {lab_pin.sym} 840 -620 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 -360 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1120 -360 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1510 -320 0 0 {name=l6 sig_type=std_logic lab=na}
-C {lab_wire.sym} 1890 -320 0 1 {name=l7 sig_type=std_logic lab=nb}
-C {lab_wire.sym} 1680 -220 0 1 {name=l8 sig_type=std_logic lab=vctlcm}
-C {lab_pin.sym} 2380 -420 0 0 {name=l9 sig_type=std_logic lab=nbn}
-C {lab_pin.sym} 2740 -360 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3600 -530 0 1 {name=l93 sig_type=std_logic lab=vlp}
+C {lab_pin.sym} 3600 -470 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {iopin.sym} -200 -1000 2 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 -960 2 0 {name=p2 lab=vss}
+C {ipin.sym} -200 -900 0 0 {name=p3 lab=vctlp}
+C {ipin.sym} -200 -860 0 0 {name=p4 lab=vctln}
+C {opin.sym} -200 -820 0 0 {name=p5 lab=vctlcm}
+C {ipin.sym} -200 -780 0 0 {name=p6 lab=vbp}
+C {opin.sym} -200 -720 0 0 {name=p7 lab=vtn}
+C {opin.sym} -200 -680 0 0 {name=p8 lab=vfa}
+C {opin.sym} -200 -640 0 0 {name=p9 lab=vlp}
+C {opin.sym} -200 -600 0 0 {name=p10 lab=vrp}
+C {opin.sym} -200 -560 0 0 {name=p11 lab=vcr}
+C {opin.sym} -200 -520 0 0 {name=p12 lab=cms}
+C {ipin.sym} -200 -480 0 0 {name=p13 lab=vsk}

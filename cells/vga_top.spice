@@ -1,7 +1,8 @@
 * vga_top: two folded-cascode stages with active-inductor loads, AC-coupled, each with its own cmfb
 .subckt vga_top vdd vss inp inn outp outn vctlp vctln vctlcm iref
 xbias vdd vss iref vlp vrp vbp vcg vcmi vga_bias
-xctrl vdd vss vctlp vctln vctlcm vbp vtn vfa vlp vrp vga_ctrl
+xctrl vdd vss vctlp vctln vctlcm vbp vtn vfa vlp vrp vcr cms vsk vga_ctrl
+xctlfb vdd vss iref vcr cms vsk vga_ctlfb
 
 * first stage
 xcp1 vss inp inn g1p g1n vcmi vga_coupling
