@@ -2,7 +2,8 @@ capvega cmfb loop gain by Tian's probe, both stages at both ends of the control 
 
 * the probe sits in each vcmfb net, so the vga is built here from its leaf cells as in vga_top
 xbias vdd 0 iref vlp vrp vbp vcg vcmi vga_bias
-xctrl vdd 0 vctlp vctln vctlcm vbp vtn vfa vlp vrp vga_ctrl
+xctrl vdd 0 vctlp vctln vctlcm vbp vtn vfa vlp vrp vcr cms skx vga_ctrl
+xctlfb vdd 0 iref vcr cms sky vga_ctlfb
 xcp1 0 inp inn g1p g1n vcmi vga_coupling
 xs1 vdd 0 g1p g1n o1p o1n vtn vfa vlp fb1x vcg vga_stage
 xcm1 vdd 0 o1p o1n vlp iref fb1y vga_cmfb
@@ -15,6 +16,10 @@ vprobe1 fb1x fb1y dc 0 ac 0
 iprobe1 0 fb1x dc 0 ac 0
 vprobe2 fb2x fb2y dc 0 ac 0
 iprobe2 0 fb2x dc 0 ac 0
+
+* control common-mode loop probe, sources' gate side at skx
+vprobe3 skx sky dc 0 ac 0
+iprobe3 0 skx dc 0 ac 0
 
 .include cells/vga_top.spice
 
@@ -139,6 +144,46 @@ let probe_i = i(vprobe2)
 wrdata tian_stage2_min_current.txt node_v probe_i
 destroy all
 alter iprobe2 acmag = 0
+
+* control common-mode loop at both ends of the control range
+save skx vprobe3#branch
+alter vhalfp dc = 0.2
+alter vhalfn dc = -0.2
+
+alter vprobe3 acmag = 1
+ac dec 40 10k 10g
+let node_v = v(skx)
+let probe_i = i(vprobe3)
+wrdata tian_control_max_voltage.txt node_v probe_i
+destroy all
+alter vprobe3 acmag = 0
+
+alter iprobe3 acmag = 1
+ac dec 40 10k 10g
+let node_v = v(skx)
+let probe_i = i(vprobe3)
+wrdata tian_control_max_current.txt node_v probe_i
+destroy all
+alter iprobe3 acmag = 0
+
+alter vhalfp dc = -0.2
+alter vhalfn dc = 0.2
+
+alter vprobe3 acmag = 1
+ac dec 40 10k 10g
+let node_v = v(skx)
+let probe_i = i(vprobe3)
+wrdata tian_control_min_voltage.txt node_v probe_i
+destroy all
+alter vprobe3 acmag = 0
+
+alter iprobe3 acmag = 1
+ac dec 40 10k 10g
+let node_v = v(skx)
+let probe_i = i(vprobe3)
+wrdata tian_control_min_current.txt node_v probe_i
+destroy all
+alter iprobe3 acmag = 0
 
 .endc
 
