@@ -32,7 +32,7 @@ xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
 
 .control
 set num_threads=1
-save inp inn outp outn xdut.xs1.tail xdut.o1p xdut.o1n vctlcm xdut.vcr
+save inp inn outp outn xdut.xs1.tail xdut.o1p xdut.o1n vctlcm xdut.vcr xdut.xctrl.gp xdut.xctrl.gn
 
 * points that never get a result stay at -inf and are rejected by the post-script
 let steps = 41
@@ -190,6 +190,24 @@ while j < points
     echo "op_load_ua_$end = $&load_ua"
     echo "op_load_vov_mv_$end = $&load_vov_mv"
     echo "op_output_cm_mv_$end = $&output_cm_mv"
+  end
+
+* control currents: the ratio of the pair's branches at the ends, effective k and the gate common-mode error at the centre
+  let branch_a = @n.xdut.xctrl.xm15.nsg13_lv_nmos[ids] + @n.xdut.xctrl.xm15o.nsg13_lv_nmos[ids]
+  let branch_b = @n.xdut.xctrl.xm16.nsg13_lv_nmos[ids] + @n.xdut.xctrl.xm16o.nsg13_lv_nmos[ids]
+  if j = 0
+    let control_ratio_min = branch_b / branch_a
+    echo "control_ratio_min = $&control_ratio_min"
+  end
+  if j = 8
+    let control_ratio_max = branch_a / branch_b
+    echo "control_ratio_max = $&control_ratio_max"
+  end
+  if j = 4
+    let k_effective = branch_a / @n.xdut.xctrl.xm15r.nsg13_lv_nmos[ids] - 1
+    let control_cm_error_mv = ((v(xdut.xctrl.gp) + v(xdut.xctrl.gn)) / 2 - v(xdut.vcr)) * 1000
+    echo "k_effective = $&k_effective"
+    echo "control_cm_error_mv = $&control_cm_error_mv"
   end
   if j = 4
     let vov0_mv = (v(xdut.vcr) - @n.xdut.xctrl.xm15r.nsg13_lv_nmos[vth]) * 1000
