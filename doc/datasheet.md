@@ -11,8 +11,8 @@ Every figure on this page comes from the schematic (xschem netlists with estimat
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | inp, inn | input | differential signal, AC-coupled inside (2 pF and 43 kohm to vcmi, corner near 2 MHz), so the source sets no DC level |
 | outp, outn | output | differential signal; the DC level is the load's gate-source voltage (0.38 V at maximum gain to 0.55 V at minimum gain at tt), so the next block must AC-couple, as a second VGA does |
-| vctlp, vctln | input | gain control, vctl = vctlp - vctln from -0.4 V (minimum gain) to +0.4 V (maximum gain), centred on vctlcm |
-| vctlcm | output | control common-mode reference (0.54 V at tt). It is a level shift of about 16 kohm output resistance, decoupled by 1.35 pF inside, with no feedback loop, so any capacitive load is stable. Its DC load must stay below 0.1 uA (a MOS gate or an amplifier input), because 1 uA moves it by about 16 mV and the control slope by about 5% |
+| vctlp, vctln | input | gain control, vctl = vctlp - vctln from -0.4 V (minimum gain) to +0.4 V (maximum gain), centred on vctlcm. A common-mode loop inside holds the control pair's gates on its own reference, so the driver's common mode may be 50 mV off vctlcm either way. Each pin returns the loop's level-shift current (about 8 uA at tt, 4 to 13 uA over that range), which the driver must sink |
+| vctlcm | output | control common-mode reference (0.39 V at tt), a tap of the internal reference resistor about 110 mV below the pair's gate level, with about 13 kohm output resistance. Its DC load must stay below 0.1 uA (a MOS gate or an amplifier input) |
 | iref | input | 20 uA reference current sunk into the IP. The control overdrive is iref times an rppd resistance, so a reference that follows 1/R of rppd (a bandgap voltage across rppd) holds the gain law over the resistor corners, and a fixed one does not (see the crossing runs in doc/crossings.rst) |
 
 ## Operating conditions
