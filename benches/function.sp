@@ -37,7 +37,7 @@ set wr_singlescale
 set wr_vecnames
 save outp outn
 
-* windows of 10 periods at the end of each settled state
+* windows of 10 periods at the end of each settled state, and the whole step response
 tran 0.1n 2000n
 linearize v(outp) v(outn)
 set source = $curplot
@@ -45,12 +45,15 @@ let step = time[1] - time[0]
 let vout = v(outp) - v(outn)
 let min_first = floor(900n / step + 0.5)
 let min_last = floor(1000n / step + 0.5)
+let settle_first = floor(990n / step + 0.5)
 let step_first = floor(1900n / step + 0.5)
 let step_last = floor(2000n / step + 0.5)
 let min_time = time[min_first, min_last]
 let min_vout = vout[min_first, min_last]
 let step_time = time[step_first, step_last]
 let step_vout = vout[step_first, step_last]
+let settle_time = time[settle_first, step_last]
+let settle_vout = vout[settle_first, step_last]
 
 setplot new
 let time = {$source}.min_time
@@ -63,6 +66,12 @@ let time = {$source}.step_time
 let vout = {$source}.step_vout
 setscale time
 wrdata function_step.txt vout
+
+setplot new
+let time = {$source}.settle_time
+let vout = {$source}.settle_vout
+setscale time
+wrdata function_settle.txt vout
 destroy all
 
 * second run: power-up with the control already at maximum gain

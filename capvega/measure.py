@@ -101,6 +101,60 @@ def fundamental_amplitude(time, signal, frequency):
     return float(2.0 * abs(integral) / (count * period))
 
 
+def amplitude_track(time, signal, frequency, points_per_period=20):
+    """Amplitude of the component at frequency over a window of one period centred on each point.
+
+    The signal is resampled at points_per_period points a period, and the windows slide by
+    one point. Returns the window centres and the peak amplitudes.
+    """
+    t, y = _vectors(time, signal)
+    _rising(t, "time")
+    period = 1.0 / frequency
+    step = period / points_per_period
+    count = int(np.floor((t[-1] - t[0]) / step * (1 + 1e-9))) + 1
+    grid = t[0] + step * np.arange(count)
+    if count <= points_per_period:
+        raise MeasurementError("the waveform is shorter than one period")
+    samples = np.interp(grid, t, y) * np.exp(-2j * np.pi * frequency * grid)
+    # trapezoidal rule over each window of one period
+    weights = np.ones(points_per_period + 1)
+    weights[[0, -1]] = 0.5
+    integral = np.convolve(samples, weights[::-1], mode="valid") * step
+    centres = grid[: len(integral)] + 0.5 * period
+    return centres, 2.0 * np.abs(integral) / period
+
+
+def settling_time(time, signal, frequency, start, final_periods=10, window_db=0.5):
+    """Time from start until the amplitude at frequency stays within window_db of its final value.
+
+    The final value is the amplitude over the last final_periods whole periods of the record,
+    over which the amplitude must hold within a fifth of window_db, and the amplitude at each
+    time is taken over one period centred on it.
+    """
+    centres, amplitude = amplitude_track(time, signal, frequency)
+    t, _ = _vectors(time, signal)
+    if not t[0] <= start < t[-1] - final_periods / frequency:
+        raise MeasurementError("the start does not lie in the record ahead of the final periods")
+    last = t > t[-1] - final_periods / frequency * (1 + 1e-9)
+    final = fundamental_amplitude(t[last], np.asarray(signal, dtype=float)[last], frequency)
+    if final <= 0:
+        raise MeasurementError("no output at the end of the record")
+    with np.errstate(divide="ignore"):
+        error_db = np.abs(20 * np.log10(amplitude / final))
+    steady = centres > t[-1] - (final_periods - 0.5) / frequency
+    if np.any(error_db[steady] > window_db / 5):
+        raise MeasurementError("the amplitude still moves over the final periods")
+    outside = np.flatnonzero(error_db > window_db)
+    if len(outside) == 0:
+        raise MeasurementError("the amplitude is within the window over the whole record")
+    k = outside[-1]
+    if k + 1 >= len(centres) or centres[k + 1] > t[-1] - final_periods / frequency:
+        raise MeasurementError(f"the amplitude does not settle within {window_db:g} dB ahead of the final periods")
+    fraction = (error_db[k] - window_db) / (error_db[k] - error_db[k + 1])
+    settled = centres[k] + fraction * (centres[k + 1] - centres[k])
+    return float(max(settled - start, 0.0))
+
+
 def compression_point(input_amplitude, output_amplitude, drop_db=1.0):
     """Output amplitude where the gain has fallen drop_db below the small-signal gain.
 
@@ -150,13 +204,7 @@ def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
     return loop
 
 
-def phase_margin(frequency, loop_gain):
-    """Phase margin in degrees, 180 plus the phase of the loop gain at unity gain.
-
-    The phase is unwrapped from the lowest frequency, where a negative-feedback loop
-    must have a positive real part. With several unity-gain crossings the smallest
-    margin is returned.
-    """
+def _loop_vectors(frequency, loop_gain):
     (f,) = _vectors(frequency)
     loop = np.asarray(loop_gain, dtype=complex)
     if loop.shape != f.shape or not np.all(np.isfinite(loop)):
@@ -164,7 +212,17 @@ def phase_margin(frequency, loop_gain):
     _rising(f, "frequency")
     if loop[0].real <= 0:
         raise MeasurementError("the loop is not negative feedback at the lowest frequency")
+    return f, loop
 
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees, 180 plus the phase of the loop gain at unity gain.
+
+    The phase is unwrapped from the lowest frequency, where a negative-feedback loop
+    must have a positive real part. With several unity-gain crossings the smallest
+    margin is returned.
+    """
+    f, loop = _loop_vectors(frequency, loop_gain)
     magnitude_db = 20 * np.log10(np.abs(loop))
     phase = np.degrees(np.unwrap(np.angle(loop)))
     sign = magnitude_db >= 0
@@ -177,6 +235,26 @@ def phase_margin(frequency, loop_gain):
         fraction = magnitude_db[k - 1] / (magnitude_db[k - 1] - magnitude_db[k])
         margins.append(180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1]))
     return float(min(margins))
+
+
+def low_frequency_gain_db(frequency, loop_gain):
+    """Magnitude of the loop gain in dB at the lowest frequency of the sweep."""
+    _, loop = _loop_vectors(frequency, loop_gain)
+    return float(20 * np.log10(np.abs(loop[0])))
+
+
+def unity_gain_frequency(frequency, loop_gain):
+    """Frequency where the loop gain first falls through unity, interpolated in dB against log frequency."""
+    f, loop = _loop_vectors(frequency, loop_gain)
+    magnitude_db = 20 * np.log10(np.abs(loop))
+    if magnitude_db[0] <= 0:
+        raise MeasurementError("the loop gain is below unity at the lowest frequency")
+    below = np.flatnonzero(magnitude_db < 0)
+    if len(below) == 0:
+        raise MeasurementError("the loop gain never falls below unity")
+    k = below[0]
+    fraction = magnitude_db[k - 1] / (magnitude_db[k - 1] - magnitude_db[k])
+    return float(np.exp(np.log(f[k - 1]) + fraction * (np.log(f[k]) - np.log(f[k - 1]))))
 
 
 def smallest_margin(loops):

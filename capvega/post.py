@@ -14,6 +14,7 @@ import numpy as np
 from capvega import measure
 
 TONE_HZ = 100e6
+STEP_START = 1000e-9
 SWEEP_POINTS = 41
 SWEEP_LIMIT = 0.4
 COMPRESSION_STEPS = 25
@@ -95,9 +96,11 @@ def function(run):
         amplitude[window] = measure.fundamental_amplitude(time, vout, TONE_HZ)
     if amplitude["min"] <= 0:
         raise measure.MeasurementError("no output at minimum gain")
+    time, vout = read_table(run / "function_settle.txt", ["time", "vout"])
     return {
         "span_db": 20 * np.log10(amplitude["max"] / amplitude["min"]),
         "span_step_db": 20 * np.log10(amplitude["step"] / amplitude["min"]),
+        "settle_05db_ns": measure.settling_time(time, vout, TONE_HZ, STEP_START, window_db=0.5) * 1e9,
     }
 
 
@@ -115,7 +118,11 @@ def cmfb(run):
     if not loops:
         raise DataError(f"no tian_*_voltage.txt in {run}")
 
-    figures = {f"pm_{name}_deg": measure.phase_margin(*data) for name, data in loops.items()}
+    figures = {}
+    for name, data in loops.items():
+        figures[f"pm_{name}_deg"] = measure.phase_margin(*data)
+        figures[f"loop_gain_{name}_db"] = measure.low_frequency_gain_db(*data)
+        figures[f"ugf_{name}_mhz"] = measure.unity_gain_frequency(*data) / 1e6
     figures["pm_min_deg"], _ = measure.smallest_margin(loops)
     return figures
 

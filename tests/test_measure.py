@@ -432,3 +432,75 @@ def test_noise_contributions_reject_an_incomplete_list():
         measure.noise_contributions({"n.x1.m1.nsg13_lv_nmos": 3e-9}, 5e-9, 1e-9)
     with pytest.raises(measure.MeasurementError):
         measure.noise_contributions({}, 5e-9, 1e-9)
+
+
+# loop gain and unity-gain frequency
+
+def test_loop_gain_and_crossing_of_two_poles():
+    frequency = log_frequencies()
+    loop = poles_loop(frequency, 1000, [1e5, 50e6])
+    crossing = brentq(lambda f: np.abs(poles_loop(f, 1000, [1e5, 50e6])) - 1, 1e3, 1e10)
+    assert measure.low_frequency_gain_db(frequency, loop) == pytest.approx(60, abs=0.01)
+    assert measure.unity_gain_frequency(frequency, loop) == pytest.approx(crossing, rel=0.005)
+
+
+def test_crossing_of_one_pole_is_gain_bandwidth():
+    frequency = log_frequencies()
+    loop = poles_loop(frequency, 40, [2e6])
+    assert measure.low_frequency_gain_db(frequency, loop) == pytest.approx(20 * np.log10(40), abs=0.01)
+    assert measure.unity_gain_frequency(frequency, loop) == pytest.approx(2e6 * np.sqrt(40**2 - 1), rel=0.001)
+
+
+def test_crossing_takes_first_fall_through_unity():
+    frequency = log_frequencies()
+    assert measure.unity_gain_frequency(frequency, crossing_loop(frequency, (70, 30))) == pytest.approx(1e5, rel=0.01)
+
+
+def test_loop_gain_undefined_for_positive_feedback_or_low_gain():
+    frequency = log_frequencies()
+    with pytest.raises(MeasurementError):
+        measure.low_frequency_gain_db(frequency, poles_loop(frequency, -100, [1e5]))
+    with pytest.raises(MeasurementError):
+        measure.unity_gain_frequency(frequency, poles_loop(frequency, -100, [1e5]))
+    with pytest.raises(MeasurementError):
+        measure.unity_gain_frequency(frequency, poles_loop(frequency, 0.5, [1e5]))
+    with pytest.raises(MeasurementError):
+        measure.unity_gain_frequency(frequency, poles_loop(frequency, 1e6, [1e9]))
+
+
+# settling of the amplitude after a step
+
+def stepped_tone(envelope, step=0.1e-9, start=990e-9, stop=2000e-9):
+    time = np.arange(start, stop + step / 2, step)
+    return time, envelope(np.clip(time - 1000e-9, 0, None)) * np.sin(2 * np.pi * TONE_HZ * time + 0.4) + 0.01
+
+
+def test_settling_of_rising_amplitude():
+    time, vout = stepped_tone(lambda t: 20e-3 - 19e-3 * np.exp(-t / 50e-9))
+    expected = 50 * np.log(19 / 20 / (1 - 10 ** (-0.5 / 20)))
+    assert measure.settling_time(time, vout, TONE_HZ, 1000e-9) * 1e9 == pytest.approx(expected, abs=1)
+
+
+def test_settling_of_overshoot_from_above():
+    time, vout = stepped_tone(lambda t: np.where(t > 0, 20e-3 * (1 + 0.5 * np.exp(-t / 50e-9)), 1e-3))
+    expected = 50 * np.log(0.5 / (10 ** (0.5 / 20) - 1))
+    assert measure.settling_time(time, vout, TONE_HZ, 1000e-9) * 1e9 == pytest.approx(expected, abs=1)
+
+
+def test_settling_window_is_in_db():
+    time, vout = stepped_tone(lambda t: 20e-3 - 19e-3 * np.exp(-t / 50e-9))
+    expected = 50 * np.log(19 / 20 / (1 - 10 ** (-0.1 / 20)))
+    assert measure.settling_time(time, vout, TONE_HZ, 1000e-9, window_db=0.1) * 1e9 == pytest.approx(expected, abs=1)
+
+
+def test_settling_undefined_when_still_moving_or_start_outside():
+    time, vout = stepped_tone(lambda t: 20e-3 - 19e-3 * np.exp(-t / 2000e-9))
+    with pytest.raises(MeasurementError):
+        measure.settling_time(time, vout, TONE_HZ, 1000e-9)
+    time, vout = stepped_tone(lambda t: 20e-3 - 19e-3 * np.exp(-t / 50e-9))
+    with pytest.raises(MeasurementError):
+        measure.settling_time(time, vout, TONE_HZ, 980e-9)
+    with pytest.raises(MeasurementError):
+        measure.settling_time(time, vout, TONE_HZ, 1995e-9)
+    with pytest.raises(MeasurementError):
+        measure.settling_time(time, np.full(len(time), np.nan), TONE_HZ, 1000e-9)

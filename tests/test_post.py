@@ -73,6 +73,23 @@ def test_function_figures():
     figures = passes("function", CASES / "function")
     assert figures["span_db"] == pytest.approx(20 * np.log10(25 / 0.5), abs=1e-3)
     assert figures["span_step_db"] == pytest.approx(20 * np.log10(20 / 0.5), abs=1e-3)
+    settled = 40 * np.log((25 - 0.5) / 25 / (1 - 10 ** (-0.5 / 20)))
+    assert figures["settle_05db_ns"] == pytest.approx(settled, abs=1)
+
+
+def test_function_without_step_response_fails(tmp_path):
+    shutil.copytree(CASES / "function", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "function_settle.txt").unlink()
+    assert "function_settle.txt is missing" in fails("function", tmp_path)
+
+
+def test_function_with_garbled_step_response_fails(tmp_path):
+    shutil.copytree(CASES / "function", tmp_path, dirs_exist_ok=True)
+    path = tmp_path / "function_settle.txt"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert "line 501: not a number" in fails("function", tmp_path)
 
 
 def two_pole_margin():
@@ -90,6 +107,15 @@ def test_cmfb_smallest_margin_in_either_order(case, worst):
     assert figures["pm_min_deg"] == pytest.approx(two_pole_margin(), abs=0.1)
     assert figures[f"pm_{worst}_deg"] == pytest.approx(two_pole_margin(), abs=0.1)
     assert figures[f"pm_{other}_deg"] == pytest.approx(180 - np.degrees(np.arctan(np.sqrt(40**2 - 1))), abs=0.1)
+
+
+def test_cmfb_loop_gain_and_unity_gain_frequency():
+    figures = passes("cmfb", CASES / "cmfb")
+    two_pole_crossing = brentq(lambda f: abs(1000 / ((1 + 1j * f / 1e5) * (1 + 1j * f / 50e6))) - 1, 1e3, 1e10)
+    assert figures["loop_gain_stage1_max_db"] == pytest.approx(60, abs=0.01)
+    assert figures["loop_gain_stage2_min_db"] == pytest.approx(20 * np.log10(40), abs=0.01)
+    assert figures["ugf_stage1_max_mhz"] == pytest.approx(two_pole_crossing / 1e6, rel=0.01)
+    assert figures["ugf_stage2_min_mhz"] == pytest.approx(2 * np.sqrt(40**2 - 1), rel=0.01)
 
 
 @pytest.mark.parametrize("case, message", [

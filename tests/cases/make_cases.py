@@ -90,6 +90,13 @@ def main():
         vout = amplitude * np.sin(phase + 0.3) + 0.1 * amplitude * np.sin(2 * phase) + 0.004
         write(HERE / "function" / f"function_{window}.txt", ["time", "vout"], [time + start, vout])
 
+    # step response: amplitude from 0.5 mV to 25 mV, settling with a time constant of 40 ns from 1000 ns
+    time = 990e-9 + 0.25e-9 * np.arange(4041)
+    after = np.clip(time - 1000e-9, 0, None)
+    envelope = 25e-3 - (25e-3 - 0.5e-3) * np.exp(-after / 40e-9)
+    vout = envelope * np.sin(2 * np.pi * TONE_HZ * time + 0.3) + 0.004
+    write(HERE / "function" / "function_settle.txt", ["time", "vout"], [time, vout])
+
     frequency = 1e3 * 10 ** (np.arange(141) / 20)
     two_pole = loop_gain(frequency, 1000, [1e5, 50e6])
     one_pole = loop_gain(frequency, 40, [2e6])
