@@ -7,15 +7,15 @@ E {}
 T {iref input diode} 110 -164 0 1 0.2 0.2 {}
 T {copies iref into the vbp diode} 370 -164 0 0 0.2 0.2 {}
 T {vbp diode, 1:1 with mx and mcf} 350 -524 0 1 0.2 0.2 {}
-T {replica load current from vlp} 730 -524 0 0 0.2 0.2 {}
+T {replica load current from vlp, 2x so the diode draw stays small} 730 -524 0 0 0.2 0.2 {}
 T {replica load at the load current density} 710 -164 0 1 0.2 0.2 {}
-T {narrow follower, vcg a threshold below ra} 910 -384 0 0 0.2 0.2 {}
-T {follower sink from iref} 910 -164 0 0 0.2 0.2 {}
+T {wide pmos diode in its own well, weak inversion: vcg follows the cascode vsg} 910 -384 0 0 0.2 0.2 {}
+T {diode sink, 2.5 ua from iref} 910 -164 0 0 0.2 0.2 {}
 T {estimated wire load} 1035 -260 0 0 0.2 0.2 {}
-T {tail replica current from vbp} 1310 -524 0 0 0.2 0.2 {}
+T {drop current, 2x iref} 1310 -524 0 0 0.2 0.2 {}
 T {feeds replica at max-gain density} 1510 -524 0 0 0.2 0.2 {}
 T {input replica at maximum-gain density} 1490 -364 0 0 0.2 0.2 {}
-T {tail replica drop} 1495 -188 0 0 0.2 0.2 {}
+T {tail drop, rppd part} 1495 -188 0 0 0.2 0.2 {}
 T {vcmi decoupling} 1655 -422 0 0 0.2 0.2 {}
 T {estimated wire load} 1795 -430 0 0 0.2 0.2 {}
 N -60 -700 360 -700 {lab=vdd}
@@ -34,9 +34,6 @@ N 600 -560 680 -560 {lab=vlp}
 N 720 -530 720 -420 {lab=ra}
 N 760 -260 760 -200 {lab=ra}
 N 720 -260 760 -260 {lab=ra}
-N 720 -420 860 -420 {lab=ra}
-N 900 -420 980 -420 {lab=vss}
-N 900 -700 900 -450 {lab=vdd}
 N 900 -390 900 -310 {lab=vcg}
 N 900 -310 1140 -310 {lab=vcg}
 N 1020 -250 1020 -100 {lab=vss}
@@ -72,7 +69,6 @@ N 720 -420 720 -260 {lab=ra}
 N 900 -310 900 -230 {lab=vcg}
 N 1480 -460 1480 -430 {lab=vcmi}
 N 1480 -480 1480 -460 {lab=vcmi}
-N 1480 -320 1480 -260 {lab=tr}
 N 1300 -700 1480 -700 {lab=vdd}
 N 720 -700 900 -700 {lab=vdd}
 N 1780 -100 1980 -100 {lab=vss}
@@ -116,31 +112,23 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -560 0 0 {name=Mrs
 l=0.15u
-w=2.4u
-ng=1
+w=4.8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 -200 0 1 {name=Mrl
 l=0.5u
-w=1.2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 -420 0 0 {name=Msf
-l=1u
-w=4u
-ng=1
+w=2.4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -200 0 0 {name=Mss
-l=1u
-w=4u
+l=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -153,23 +141,23 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -560 0 0 {name=Mcf
 l=1u
-w=10u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -560 0 1 {name=Mcs
 l=1u
-w=30u
-ng=4
+w=6u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -400 0 0 {name=Mci
 l=0.28u
-w=1.27u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -177,7 +165,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1480 -230 0 0 {name=Rt
 w=1u
-l=17u
+l=11u
 model=rppd
 body=vss
 spiceprefix=X
@@ -196,9 +184,44 @@ model=cparasitic
 C=10f
 spiceprefix=X
 }
-C {lab_wire.sym} 790 -420 0 1 {name=l1 sig_type=std_logic lab=ra}
-C {lab_pin.sym} 980 -420 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 -200 0 0 {name=l3 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1260 -560 0 0 {name=l4 sig_type=std_logic lab=vbp}
 C {lab_wire.sym} 1380 -320 0 1 {name=l5 sig_type=std_logic lab=tr}
 C {lab_pin.sym} 1560 -400 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -420 0 0 {name=Mkd
+l=0.15u
+w=80u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 860 -420 0 0 {name=l114 sig_type=std_logic lab=vcg}
+C {lab_pin.sym} 900 -450 0 0 {name=l115 sig_type=std_logic lab=sk}
+C {lab_pin.sym} 900 -420 0 1 {name=l116 sig_type=std_logic lab=sk}
+C {sg13g2_pr/rppd.sym} 780 -480 0 0 {name=Roff
+w=1u
+l=107.7u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 780 -510 0 0 {name=l117 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 780 -450 0 0 {name=l118 sig_type=std_logic lab=sk}
+T {sets the cascode margin, 28 kohm} 795 -488 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 -260 0 0 {name=l119 sig_type=std_logic lab=trs}
+C {sg13g2_pr/rsil.sym} 1600 -290 0 0 {name=Rts
+w=0.5u
+l=200u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1600 -320 0 0 {name=l120 sig_type=std_logic lab=tr}
+C {lab_pin.sym} 1600 -260 0 0 {name=l121 sig_type=std_logic lab=trs}
+T {tail drop, rsil part for a rising drop at hot} 1615 -298 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 -420 0 1 {name=l130 sig_type=std_logic lab=ra}

@@ -9,9 +9,9 @@ T {keeps sense pole out of loop} 395 -462 0 0 0.2 0.2 {}
 T {cm sense, 27 kohm} 175 -270 0 0 0.2 0.2 {}
 T {keeps sense pole out of loop} 395 -270 0 0 0.2 0.2 {}
 T {estimated wire load} 555 -350 0 0 0.2 0.2 {}
-T {error pair, l 4 um, weak inversion} 790 -330 0 1 0.2 0.2 {}
-T {error pair, l 4 um, weak inversion} 1110 -364 0 0 0.2 0.2 {}
-T {error-pair tail from vbn} 960 -144 0 0 0.2 0.2 {}
+T {error pair, w/l 20 in weak inversion, low vgs for tail headroom} 790 -330 0 1 0.2 0.2 {}
+T {error pair, w/l 20 in weak inversion, low vgs for tail headroom} 1110 -364 0 0 0.2 0.2 {}
+T {error-pair tail, 10 ua in weak inversion, copy of me9} 960 -144 0 0 0.2 0.2 {}
 T {pmos mirror load, small so its pole stays high} 810 -564 0 1 0.2 0.2 {}
 T {pmos mirror load, small so its pole stays high} 1090 -564 0 0 0.2 0.2 {}
 T {loop compensation, about 1 pf} 1255 -660 0 0 0.2 0.2 {}
@@ -35,7 +35,6 @@ N 820 -340 950 -340 {lab=et}
 N 1080 -370 1080 -340 {lab=et}
 N 950 -180 950 -60 {lab=vss}
 N 950 -340 950 -210 {lab=et}
-N 0 -180 910 -180 {lab=vbn}
 N 820 -760 820 -600 {lab=vdd}
 N 1080 -760 1080 -600 {lab=vdd}
 N 860 -600 900 -600 {lab=d1}
@@ -116,16 +115,16 @@ C=5f
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=Me1
-l=4u
-w=20u
+l=2u
+w=40u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 1 {name=Me2
-l=4u
-w=20u
+l=2u
+w=40u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -133,8 +132,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 930 -180 0 0 {name=Me3
 l=1u
-w=4u
-ng=1
+w=40u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -190,3 +189,55 @@ C {lab_wire.sym} 1000 -340 0 1 {name=l4 sig_type=std_logic lab=et}
 C {lab_pin.sym} 900 -550 0 1 {name=l5 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1360 -440 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 1500 -400 0 1 {name=l7 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 910 -180 0 0 {name=l101 sig_type=std_logic lab=nb}
+T {10 ua from vbn} 1940 -144 0 0 0.2 0.2 {}
+T {turns the vbn copy around} 1940 -664 0 0 0.2 0.2 {}
+T {wide diode, low vdsat for the tail} 2140 -144 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -180 0 0 {name=Me6
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1920 -180 1920 -150 {lab=vss}
+C {lab_pin.sym} 1920 -150 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 -180 0 0 {name=l103 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1920 -210 0 0 {name=l104 sig_type=std_logic lab=pb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -600 0 0 {name=Me7
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1920 -630 1920 -600 {lab=vdd}
+C {lab_pin.sym} 1920 -630 0 0 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1880 -600 0 0 {name=l106 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1920 -570 0 0 {name=l107 sig_type=std_logic lab=pb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -600 0 0 {name=Me8
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2120 -630 2120 -600 {lab=vdd}
+C {lab_pin.sym} 2120 -630 0 0 {name=l108 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 -600 0 0 {name=l109 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2120 -570 0 0 {name=l110 sig_type=std_logic lab=nb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -180 0 0 {name=Me9
+l=1u
+w=40u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2120 -180 2120 -150 {lab=vss}
+C {lab_pin.sym} 2120 -150 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 -180 0 0 {name=l112 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2120 -210 0 0 {name=l113 sig_type=std_logic lab=nb}

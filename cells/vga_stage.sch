@@ -5,24 +5,24 @@ V {}
 S {}
 E {}
 T {input pair, wl 6.7 um2 for offset} 180 -294 0 0 0.2 0.2 {}
-T {degeneration for noise, 0.37 kohm} 195 -688 0 0 0.2 0.2 {}
-T {input-current fold, 8.3x vfa diode} 190 -584 0 0 0.2 0.2 {}
+T {degeneration for noise, 0.47 kohm} 195 -688 0 0 0.2 0.2 {}
+T {input-current fold, 6.4x vfa diode, trim gives the rest} 190 -584 0 0 0.2 0.2 {}
 T {load-current fold, short l for headroom} 490 -584 0 0 0.2 0.2 {}
-T {cmfb trim part of the fold} 790 -584 0 0 0.2 0.2 {}
+T {cmfb trim, wide for headroom at ss cold} 790 -584 0 0 0.2 0.2 {}
 T {estimated wire load} 895 -470 0 0 0.2 0.2 {}
-T {short wide cascode, weak inversion at max gain} 490 -404 0 0 0.2 0.2 {}
+T {short wide cascode, its vsg at max gain sets the fold node} 490 -404 0 0 0.2 0.2 {}
 T {active-inductor load, l 0.5 um} 470 -164 0 1 0.2 0.2 {}
-T {gate resistor for the zero, 1.3 kohm} 595 -228 0 0 0.2 0.2 {}
+T {gate resistor for the zero, 1.6 kohm} 595 -228 0 0 0.2 0.2 {}
 T {estimated wire load} 775 -290 0 0 0.2 0.2 {}
 T {input pair, wl 6.7 um2 for offset} -180 -294 0 1 0.2 0.2 {}
-T {degeneration for noise, 0.37 kohm} -195 -688 0 1 0.2 0.2 {}
-T {input-current fold, 8.3x vfa diode} -190 -584 0 1 0.2 0.2 {}
+T {degeneration for noise, 0.47 kohm} -195 -688 0 1 0.2 0.2 {}
+T {input-current fold, 6.4x vfa diode, trim gives the rest} -190 -584 0 1 0.2 0.2 {}
 T {load-current fold, short l for headroom} -490 -584 0 1 0.2 0.2 {}
-T {cmfb trim part of the fold} -790 -584 0 1 0.2 0.2 {}
+T {cmfb trim, wide for headroom at ss cold} -790 -584 0 1 0.2 0.2 {}
 T {estimated wire load} -895 -470 0 1 0.2 0.2 {}
-T {short wide cascode, weak inversion at max gain} -490 -404 0 1 0.2 0.2 {}
+T {short wide cascode, its vsg at max gain sets the fold node} -490 -404 0 1 0.2 0.2 {}
 T {active-inductor load, l 0.5 um} -470 -164 0 0 0.2 0.2 {}
-T {gate resistor for the zero, 1.3 kohm} -595 -228 0 1 0.2 0.2 {}
+T {gate resistor for the zero, 1.6 kohm} -595 -228 0 1 0.2 0.2 {}
 T {estimated wire load} -775 -290 0 1 0.2 0.2 {}
 T {tail, 20.8x the vtn diode} 10 -164 0 0 0.2 0.2 {}
 N -980 -800 -780 -800 {lab=vdd}
@@ -116,7 +116,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 180 -730 0 0 {name=Rfap
 w=2u
-l=2.6u
+l=3.4u
 model=rppd
 body=vss
 spiceprefix=X
@@ -125,7 +125,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -620 0 0 {name=Mfap
 l=0.5u
-w=83u
+w=64u
 ng=16
 m=1
 model=sg13_lv_pmos
@@ -141,8 +141,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -620 0 0 {name=Mcp
 l=0.5u
-w=42u
-ng=8
+w=80u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -154,8 +154,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -440 0 0 {name=Mkp
 l=0.15u
-w=52u
-ng=10
+w=64u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -170,7 +170,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rsil.sym} 580 -270 0 0 {name=Rlp
 w=0.5u
-l=92u
+l=118u
 model=rsil
 body=vss
 spiceprefix=X
@@ -192,7 +192,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} -180 -730 0 1 {name=Rfan
 w=2u
-l=2.6u
+l=3.4u
 model=rppd
 body=vss
 spiceprefix=X
@@ -201,7 +201,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -620 0 1 {name=Mfan
 l=0.5u
-w=83u
+w=64u
 ng=16
 m=1
 model=sg13_lv_pmos
@@ -217,8 +217,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -760 -620 0 1 {name=Mcn
 l=0.5u
-w=42u
-ng=8
+w=80u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -230,8 +230,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -440 0 1 {name=Mkn
 l=0.15u
-w=52u
-ng=10
+w=64u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -246,7 +246,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rsil.sym} -580 -270 0 1 {name=Rln
 w=0.5u
-l=92u
+l=118u
 model=rsil
 body=vss
 spiceprefix=X
@@ -293,7 +293,7 @@ C {lab_pin.sym} -440 -440 0 1 {name=l24 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} -40 -200 0 0 {name=l25 sig_type=std_logic lab=vtn}
 C {sg13g2_pr/rppd.sym} 780 -730 0 0 {name=Rcp
 w=1u
-l=1.5u
+l=1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -302,10 +302,10 @@ m=1
 }
 C {lab_pin.sym} 860 -620 0 1 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -675 0 1 {name=l90s sig_type=std_logic lab=scp}
-T {trim degeneration for noise, 0.46 kohm} 795 -688 0 0 0.2 0.2 {}
+T {trim degeneration, 0.33 kohm} 795 -688 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -780 -730 0 1 {name=Rcn
 w=1u
-l=1.5u
+l=1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -314,4 +314,4 @@ m=1
 }
 C {lab_pin.sym} -860 -620 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -780 -675 0 0 {name=l91s sig_type=std_logic lab=scn}
-T {trim degeneration for noise, 0.46 kohm} -795 -688 0 1 0.2 0.2 {}
+T {trim degeneration, 0.33 kohm} -795 -688 0 1 0.2 0.2 {}
