@@ -50,14 +50,16 @@ signoff: netlist $(PYTHON)
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# once before the corners count as closed, outside CI: the short benches at the crossings of the ranges
-CROSSINGS := ss_cold_bcs ff_hot_low ff_cold_wcs ss_hot_bcs
-CROSSING_BENCHES := gain band cmfb noise compression
+# once before the corners count as closed, outside CI: the short benches at the crossings of the ranges, one run each,
+# for the record in doc/crossings.rst (CI runs the same corners whole through signoff/vga_crossings.toml)
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/vga_crossings.toml | grep -v '^crossing_')
+CROSSING_BENCHES := gain band cmfb noise compression function
 
 crossings: netlist $(PYTHON)
+	@test -n "$(CROSSINGS)" || { echo "make: no corners in signoff/vga_crossings.toml" >&2; exit 1; }
 	@for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim signoff/crossings/vga.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner-$$bench | grep -E '^row' \
-	      || { echo "make: no rows from $$bench at $$corner" >&2; exit 1; }; \
+	    signoff sim signoff/vga_crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner-$$bench | grep -E "^(row|$$bench $$corner:)" \
+	      || { echo "make: no figures from $$bench at $$corner" >&2; exit 1; }; \
 	  done; \
 	done
