@@ -13,7 +13,7 @@ T {wide pmos diode in its own well, weak inversion: vcg follows the cascode vsg}
 T {diode sink, 2.5 ua from iref} 910 -164 0 0 0.2 0.2 {}
 T {estimated wire load} 1035 -260 0 0 0.2 0.2 {}
 T {drop current, 2x iref} 1310 -524 0 0 0.2 0.2 {}
-T {feeds replica at max-gain density} 1510 -524 0 0 0.2 0.2 {}
+T {feeds replica at max-gain density, strong enough to charge the coupling at power-up} 1510 -524 0 0 0.2 0.2 {}
 T {input replica at maximum-gain density} 1490 -364 0 0 0.2 0.2 {}
 T {tail drop, rppd part} 1495 -188 0 0 0.2 0.2 {}
 T {vcmi decoupling} 1655 -422 0 0 0.2 0.2 {}
@@ -149,15 +149,15 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -560 0 1 {name=Mcs
 l=1u
-w=6u
-ng=1
+w=30u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -400 0 0 {name=Mci
 l=0.28u
-w=0.3u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -165,7 +165,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1480 -230 0 0 {name=Rt
 w=1u
-l=11u
+l=11.5u
 model=rppd
 body=vss
 spiceprefix=X
@@ -201,7 +201,7 @@ C {lab_pin.sym} 900 -450 0 0 {name=l115 sig_type=std_logic lab=sk}
 C {lab_pin.sym} 900 -420 0 1 {name=l116 sig_type=std_logic lab=sk}
 C {sg13g2_pr/rppd.sym} 780 -480 0 0 {name=Roff
 w=1u
-l=107.7u
+l=115.4u
 model=rppd
 body=vss
 spiceprefix=X
@@ -214,7 +214,7 @@ T {sets the cascode margin, 28 kohm} 795 -488 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 -260 0 0 {name=l119 sig_type=std_logic lab=trs}
 C {sg13g2_pr/rsil.sym} 1600 -290 0 0 {name=Rts
 w=0.5u
-l=200u
+l=235u
 model=rsil
 body=vss
 spiceprefix=X
@@ -225,3 +225,41 @@ C {lab_pin.sym} 1600 -320 0 0 {name=l120 sig_type=std_logic lab=tr}
 C {lab_pin.sym} 1600 -260 0 0 {name=l121 sig_type=std_logic lab=trs}
 T {tail drop, rsil part for a rising drop at hot} 1615 -298 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -420 0 1 {name=l130 sig_type=std_logic lab=ra}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -560 0 0 {name=Mcr
+l=1u
+w=7.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2020 -590 2020 -560 {lab=vdd}
+C {lab_pin.sym} 2020 -590 0 0 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 -560 0 0 {name=l142 sig_type=std_logic lab=vrp}
+C {lab_pin.sym} 2020 -530 0 0 {name=l143 sig_type=std_logic lab=vcr}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=Mcd
+l=1u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2020 -200 2020 -170 {lab=vss}
+C {lab_pin.sym} 2020 -170 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 -200 0 0 {name=l145 sig_type=std_logic lab=vcr}
+C {lab_pin.sym} 2020 -230 0 0 {name=l146 sig_type=std_logic lab=vcr}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -200 0 0 {name=Mck
+l=1u
+w=40u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2220 -200 2220 -170 {lab=vss}
+C {lab_pin.sym} 2220 -170 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 -200 0 0 {name=l148 sig_type=std_logic lab=vcr}
+C {lab_pin.sym} 2220 -230 0 0 {name=l149 sig_type=std_logic lab=tr}
+T {quarter copy of the replica current} 2040 -524 0 0 0.2 0.2 {}
+T {takes the replica current out of the drop, so rt carries iref alone} 2240 -164 0 0 0.2 0.2 {}
