@@ -36,14 +36,6 @@ set wr_singlescale
 set wr_vecnames
 save inp inn outp outn
 
-* output-stage load current and overdrive at maximum gain
-op
-let load_id_ua = @n.xdut.xs2.xmlp.nsg13_lv_nmos[ids] * 1e6
-let load_vov_mv = (@n.xdut.xs2.xmlp.nsg13_lv_nmos[vgs] - @n.xdut.xs2.xmlp.nsg13_lv_nmos[vth]) * 1000
-echo "load_id_ua = $&load_id_ua"
-echo "load_vov_mv = $&load_vov_mv"
-destroy all
-
 * differential source amplitude from 1 mV to 300 mV peak in 25 log steps
 * each step starts from the operating point, settles for 5 periods and keeps the next 5
 let steps = 25
