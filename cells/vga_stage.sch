@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {input pair, wl 6.7 um2 for offset} 180 -294 0 0 0.2 0.2 {}
-T {degeneration for noise, 0.47 kohm} 195 -688 0 0 0.2 0.2 {}
+T {degeneration for noise, 0.42 kohm} 195 -688 0 0 0.2 0.2 {}
 T {input-current fold, 6.4x vfa diode, trim gives the rest} 190 -584 0 0 0.2 0.2 {}
 T {load-current fold, short l for headroom} 490 -584 0 0 0.2 0.2 {}
 T {cmfb trim, wide for headroom at ss cold} 790 -584 0 0 0.2 0.2 {}
@@ -15,7 +15,7 @@ T {active-inductor load, l 0.5 um} 470 -164 0 1 0.2 0.2 {}
 T {gate resistor for the zero, 1.6 kohm} 595 -228 0 0 0.2 0.2 {}
 T {estimated wire load} 775 -290 0 0 0.2 0.2 {}
 T {input pair, wl 6.7 um2 for offset} -180 -294 0 1 0.2 0.2 {}
-T {degeneration for noise, 0.47 kohm} -195 -688 0 1 0.2 0.2 {}
+T {degeneration for noise, 0.42 kohm} -195 -688 0 1 0.2 0.2 {}
 T {input-current fold, 6.4x vfa diode, trim gives the rest} -190 -584 0 1 0.2 0.2 {}
 T {load-current fold, short l for headroom} -490 -584 0 1 0.2 0.2 {}
 T {cmfb trim, wide for headroom at ss cold} -790 -584 0 1 0.2 0.2 {}
@@ -116,7 +116,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 180 -730 0 0 {name=Rfap
 w=2u
-l=3.4u
+l=3.0u
 model=rppd
 body=vss
 spiceprefix=X
@@ -192,7 +192,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} -180 -730 0 1 {name=Rfan
 w=2u
-l=3.4u
+l=3.0u
 model=rppd
 body=vss
 spiceprefix=X
