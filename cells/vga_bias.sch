@@ -165,7 +165,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1480 -230 0 0 {name=Rt
 w=1u
-l=11.5u
+l=13.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -263,3 +263,41 @@ C {lab_pin.sym} 2180 -200 0 0 {name=l148 sig_type=std_logic lab=vcr}
 C {lab_pin.sym} 2220 -230 0 0 {name=l149 sig_type=std_logic lab=tr}
 T {quarter copy of the replica current} 2040 -524 0 0 0.2 0.2 {}
 T {takes the replica current out of the drop, so rt carries iref alone} 2240 -164 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -560 0 0 {name=Mcb
+l=0.15u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2420 -590 2420 -560 {lab=vdd}
+C {lab_pin.sym} 2420 -590 0 0 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 -560 0 0 {name=l162 sig_type=std_logic lab=vlp}
+C {lab_pin.sym} 2420 -530 0 0 {name=l163 sig_type=std_logic lab=vbd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -200 0 0 {name=Mbd
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2420 -200 2420 -170 {lab=vss}
+C {lab_pin.sym} 2420 -170 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2380 -200 0 0 {name=l165 sig_type=std_logic lab=vbd}
+C {lab_pin.sym} 2420 -230 0 0 {name=l166 sig_type=std_logic lab=vbd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -200 0 0 {name=Mbk
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2620 -200 2620 -170 {lab=vss}
+C {lab_pin.sym} 2620 -170 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2580 -200 0 0 {name=l168 sig_type=std_logic lab=vbd}
+C {lab_pin.sym} 2620 -230 0 0 {name=l169 sig_type=std_logic lab=tr}
+T {copy of the load current} 2440 -524 0 0 0.2 0.2 {}
+T {lowers the drop toward minimum gain, where tail vds raises the tail current} 2640 -164 0 0 0.2 0.2 {}
