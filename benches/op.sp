@@ -41,6 +41,7 @@ let sat_trim = 1
 let sat_cascode = 1
 let sat_load = 1
 let sat_tail = 1
+let sat_bleed = 1
 let points = 9
 let op_vctl = vector(points)
 let op_tail = vector(points)
@@ -132,6 +133,22 @@ while j < points
   if margin < const.sat_load
     let const.sat_load = margin
   end
+  let margin = abs(@n.xdut.xs1.xmbp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xs1.xmbp.nsg13_lv_nmos[vdss])
+  if margin < const.sat_bleed
+    let const.sat_bleed = margin
+  end
+  let margin = abs(@n.xdut.xs1.xmbn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xs1.xmbn.nsg13_lv_nmos[vdss])
+  if margin < const.sat_bleed
+    let const.sat_bleed = margin
+  end
+  let margin = abs(@n.xdut.xs2.xmbp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xs2.xmbp.nsg13_lv_nmos[vdss])
+  if margin < const.sat_bleed
+    let const.sat_bleed = margin
+  end
+  let margin = abs(@n.xdut.xs2.xmbn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xs2.xmbn.nsg13_lv_nmos[vdss])
+  if margin < const.sat_bleed
+    let const.sat_bleed = margin
+  end
   let margin = abs(@n.xdut.xs1.xmt.nsg13_lv_nmos[vds]) - abs(@n.xdut.xs1.xmt.nsg13_lv_nmos[vdss])
   if margin < const.sat_tail
     let const.sat_tail = margin
@@ -214,6 +231,8 @@ let sat_load_mv = const.sat_load * 1000
 echo "sat_load_mv = $&sat_load_mv"
 let sat_tail_mv = const.sat_tail * 1000
 echo "sat_tail_mv = $&sat_tail_mv"
+let sat_bleed_mv = const.sat_bleed * 1000
+echo "sat_bleed_mv = $&sat_bleed_mv"
 let tail_vds_max_gain_mv = const.op_tail[8] * 1000
 echo "tail_vds_max_gain_mv = $&tail_vds_max_gain_mv"
 

@@ -65,7 +65,7 @@ C {lab_pin.sym} 100 -680 0 1 {name=l5 sig_type=std_logic lab=vcr}
 C {lab_pin.sym} 100 -620 0 1 {name=l6 sig_type=std_logic lab=vctlcm}
 C {sg13g2_pr/rppd.sym} 100 -500 0 0 {name=Rl
 w=1u
-l=46u
+l=48u
 model=rppd
 body=vss
 spiceprefix=X
@@ -98,7 +98,7 @@ C {lab_pin.sym} 100 -170 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -350 0 0 {name=M15r
 l=4u
 w=4.4u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -319,7 +319,7 @@ C {lab_pin.sym} 2620 -800 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -350 0 0 {name=M15
 l=4u
 w=4.4u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -355,7 +355,7 @@ C {lab_pin.sym} 3220 -350 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -350 0 0 {name=M16
 l=4u
 w=4.4u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

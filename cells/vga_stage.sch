@@ -5,22 +5,22 @@ V {}
 S {}
 E {}
 T {input pair, wl 6.7 um2 for offset} 180 -294 0 0 0.2 0.2 {}
-T {degeneration for noise, 0.42 kohm} 195 -688 0 0 0.2 0.2 {}
-T {input-current fold, 6.4x vfa diode, trim gives the rest} 190 -584 0 0 0.2 0.2 {}
+T {degeneration for noise, 0.38 kohm} 195 -688 0 0 0.2 0.2 {}
+T {input-current fold and bleed, 7.1x vfa diode, trim gives the rest} 190 -584 0 0 0.2 0.2 {}
 T {load-current fold, short l for headroom} 490 -584 0 0 0.2 0.2 {}
 T {cmfb trim, wide for headroom at ss cold} 790 -584 0 0 0.2 0.2 {}
 T {estimated wire load} 895 -470 0 0 0.2 0.2 {}
-T {short wide cascode, its vsg at max gain sets the fold node} 490 -404 0 0 0.2 0.2 {}
+T {short wide cascode, its vsg at max gain sets the fold node, wide for that headroom} 490 -404 0 0 0.2 0.2 {}
 T {active-inductor load, l 0.5 um} 470 -164 0 1 0.2 0.2 {}
 T {gate resistor for the zero, 1.6 kohm} 595 -228 0 0 0.2 0.2 {}
 T {estimated wire load} 775 -290 0 0 0.2 0.2 {}
 T {input pair, wl 6.7 um2 for offset} -180 -294 0 1 0.2 0.2 {}
-T {degeneration for noise, 0.42 kohm} -195 -688 0 1 0.2 0.2 {}
-T {input-current fold, 6.4x vfa diode, trim gives the rest} -190 -584 0 1 0.2 0.2 {}
+T {degeneration for noise, 0.38 kohm} -195 -688 0 1 0.2 0.2 {}
+T {input-current fold and bleed, 7.1x vfa diode, trim gives the rest} -190 -584 0 1 0.2 0.2 {}
 T {load-current fold, short l for headroom} -490 -584 0 1 0.2 0.2 {}
 T {cmfb trim, wide for headroom at ss cold} -790 -584 0 1 0.2 0.2 {}
 T {estimated wire load} -895 -470 0 1 0.2 0.2 {}
-T {short wide cascode, its vsg at max gain sets the fold node} -490 -404 0 1 0.2 0.2 {}
+T {short wide cascode, its vsg at max gain sets the fold node, wide for that headroom} -490 -404 0 1 0.2 0.2 {}
 T {active-inductor load, l 0.5 um} -470 -164 0 0 0.2 0.2 {}
 T {gate resistor for the zero, 1.6 kohm} -595 -228 0 1 0.2 0.2 {}
 T {estimated wire load} -775 -290 0 1 0.2 0.2 {}
@@ -116,7 +116,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 180 -730 0 0 {name=Rfap
 w=2u
-l=3.0u
+l=2.7u
 model=rppd
 body=vss
 spiceprefix=X
@@ -125,7 +125,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -620 0 0 {name=Mfap
 l=0.5u
-w=64u
+w=71.04u
 ng=16
 m=1
 model=sg13_lv_pmos
@@ -154,7 +154,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -440 0 0 {name=Mkp
 l=0.15u
-w=64u
+w=96u
 ng=16
 m=1
 model=sg13_lv_pmos
@@ -162,7 +162,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 1 {name=Mlp
 l=0.5u
-w=22.6u
+w=24u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -192,7 +192,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} -180 -730 0 1 {name=Rfan
 w=2u
-l=3.0u
+l=2.7u
 model=rppd
 body=vss
 spiceprefix=X
@@ -201,7 +201,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -620 0 1 {name=Mfan
 l=0.5u
-w=64u
+w=71.04u
 ng=16
 m=1
 model=sg13_lv_pmos
@@ -230,7 +230,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -440 0 1 {name=Mkn
 l=0.15u
-w=64u
+w=96u
 ng=16
 m=1
 model=sg13_lv_pmos
@@ -238,7 +238,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -200 0 0 {name=Mln
 l=0.5u
-w=22.6u
+w=24u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -315,3 +315,29 @@ m=1
 C {lab_pin.sym} -860 -620 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -780 -675 0 0 {name=l91s sig_type=std_logic lab=scn}
 T {trim degeneration, 0.33 kohm} -795 -688 0 1 0.2 0.2 {}
+T {cascode bleed, 8% of the input current: fold pole and output swing at max gain} 1010 -164 0 0 0.2 0.2 {}
+T {cascode bleed, 8% of the input current: fold pole and output swing at max gain} -1010 -164 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=Mbp
+l=0.5u
+w=4.16u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -230 0 1 {name=l40 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 980 -200 0 0 {name=l41 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} 1020 -170 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 -200 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -200 0 1 {name=Mbn
+l=0.5u
+w=4.16u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1020 -230 0 0 {name=l44 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -980 -200 0 1 {name=l45 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} -1020 -170 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1020 -200 0 0 {name=l47 sig_type=std_logic lab=vss}
