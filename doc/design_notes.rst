@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while the first cut was sized, each with its cause and fix. All were found in ngspice runs of the whole VGA, at the corner named, before the schematics were drawn.
+Failures met while the VGA was sized and drawn, each with its cause and fix. Those of the first cut were found in ngspice runs of the whole VGA, at the corner named, before the schematics were drawn. Those of the second cut were found in runs of the whole VGA at the locked corners, at the crossings of signoff/vga_crossings.toml and at six more conditions inside the specification's ranges (tt with wcs passives, tt at 1.08 V with bcs, ff at 1.32 V and -40 C with bcs, ss at 1.32 V and -40 C with wcs, sf at 1.32 V and 85 C, fs at 1.32 V and -40 C), and those of the drawn core in the layout runs.
 
 Operating point did not converge
 --------------------------------
@@ -62,3 +62,127 @@ CMFB margin under 45 degrees at a crossing
 ------------------------------------------
 
 Cause: the 4 um PMOS mirror of the error amplifier, chosen for loop gain, put 0.53 pF on a 50 uS node, a pole at 15 MHz, and with the sense pole at 28 MHz the margin was 44.2 degrees at ss, 1.08 V, -40 C with bcs resistors. The review of the first cut found it. Fix: the mirror is 2 um by 1 um, which gives 63.0 degrees at ss_cold and 60.1 degrees at that crossing with the operating point unchanged.
+
+Second cut
+==========
+
+Control overdrive followed the supply
+-------------------------------------
+
+Cause: Mbn2 in vga_bias, with L = 1 um, had its drain one PMOS Vsg below vdd, so its copy of iref rose 7% from 1.08 to 1.32 V, and Vov0 with it (320 mV at 1.08 V, 355 mV at 1.32 V, ss and -40 C). Fix: a wide cascode Mbnc (160/1 um, gate on iref) holds Mbn2 near 0.2 V. Vov0 now moves about 7 mV over the supply range. A second cascode on the diode side, tried later to match the two Vds, raised the copy by 25% and moved Vov0 with the rppd sheet alone, which lost the range at the wcs corners, so it was not kept.
+
+A gate-tied cascode starved the mirror
+--------------------------------------
+
+Cause: cascodes of 40/0.5 and 40/4 um with their gates on the mirror's own gate had too much Vgs, so Mx and Mbn2 went 20 to 150 mV into triode and Vov0 fell to about 0.13 V. Fix: the 160/1 um cascode on the NMOS side only.
+
+Threshold replica drifted with temperature
+------------------------------------------
+
+Cause: Mth at 80/4 um added about 15 mV to Vov0 from -40 to 85 C. Fix: Mth is 320/4 um, which roughly halves the drift.
+
+Control common-mode loop left an offset
+---------------------------------------
+
+Cause: the error amplifier's mirror ran at another current density than the gate sources Msp/Msn, and its 1 um pair had too little gain, so the pair's gates sat 5 to 8 mV off the reference. Fix: pair and mirror at L = 4 um, the mirror at the density of Msp. The error is under 1.2 mV.
+
+One-mirror load-current path cost the minimum gain
+--------------------------------------------------
+
+Cause: feeding vlp straight from M16 put M16 into triode at 1.08 V and minimum gain (-23 mV at ss_cold) and cost gain_min at ss_hot. Fix: the three-mirror path was kept.
+
+Cascode out of saturation at skewed corners
+-------------------------------------------
+
+Cause: vcg came from an NMOS follower, which set an NMOS threshold against the PMOS cascode's, and skewed process does not track (-36 mV at sf, 1.08 V, 85 C). Fix: vcg is a wide PMOS diode (Mkd, 80/0.15 um, weak inversion) hung below the replica load through Roff, with a fixed 2.5 uA sink and a doubled replica. A 5 um diode first drew 5 to 19% of the replica current and left the replica 20 to 25 mV under the output common mode when hot.
+
+Fold and trim out of saturation at ss_cold, minimum gain
+--------------------------------------------------------
+
+Cause: with a 52 um cascode and a 42 um trim the stack needed 16 mV more than the 0.47 V available at 1.08 V and -40 C. Fix: trim 80 um over 0.33 kohm, cascode wider, input-current degeneration lowered.
+
+Input tail out of saturation when hot with bcs resistors
+--------------------------------------------------------
+
+Cause: the vcmi drop carried the replica current, which scales with K, so it fell when hot and grew when cold. Fix: the drop comes from an iref copy through rppd and rsil, and the replica's own current is sunk back out of the drop node. A copy of the load current lowers the drop toward minimum gain, which the ss_hot gain_min needed (the 0.5 um tail's current rose 6% with its Vds). This slows the settling after a gain step (156 ns to 0.5 dB at tt), because vcmi now moves with the gain through the coupling's 43 kohm and 2 pF.
+
+Power-up span of 30.6 dB at ss_hot
+----------------------------------
+
+Cause: with the vcmi replica cut to 6 uA, vcmi charged the four coupling networks too slowly and was still 0.2 V low 1 us after power-up. Fix: the replica is back at 30 uA.
+
+CMFB error-pair tail in triode at maximum gain
+----------------------------------------------
+
+Cause: the pair (W/L 5) was in moderate inversion with Vgs near 0.28 V, and Me3's saturation voltage was 0.15 to 0.2 V. Fix: pair W/L 32 in weak inversion, tail from a local weak-inversion diode at 10 uA, compensation raised to 1.35 pF to keep the phase margin above 62 degrees.
+
+Trim near cut-off at ff_hot
+---------------------------
+
+Cause: the input-current fold part supplied about 97% of the input current there, so the CMFB could not correct a fold error. Fix: the feed-forward ratio was lowered. The trim now carries 45 to 97 uA at ff_hot.
+
+Passband at the bcs crossings
+-----------------------------
+
+Cause: Vov0 is iref times an rppd, so with bcs resistors the load current at maximum gain falls with the square of the sheet, and rsil falls with it. The active-inductor zero is lost and the fold and output poles sit near 600 to 700 MHz. At the wcs corners the same product R gm_load is 2.2 to 2.6 and the response peaks, so no rsil length serves the whole spread. Three attempts were made and are kept as the record of this miss.
+
+#. rsil alone. Lengths of 110, 125, 140 and 155 um gave 226, 240, 257 and 280 MHz at ss, 1.08 V, 85 C, bcs, with the noise at ss_hot rising from 7.13 to 7.45 nV/rtHz. At 125 um ff, 1.32 V, -40 C, wcs peaked 5.4 dB, and at 155 um sf, 1.32 V, 85 C fell to 209 MHz.
+#. Capacitance on the load gates. 40 and 100 fF with rsil at 125 um gave 262 and 299 MHz there, but tt and ss at the wcs corners fell to 143 to 260 MHz with 3.5 to 7 dB of peaking.
+#. A cascode bleed and a wider load (the second cut as built). An NMOS sink of 8% of the input current at each output lets the cascode carry more than the load current at maximum gain, which raises the fold pole and the gain there by about 1.5 dB. The load was widened to 24 um and Rl to 48 um to spend that gain on load current. ss_hot rose from 404 to 506 MHz, but ss_cold_bcs is 274 MHz, ss, 1.08 V, 85 C, bcs 217 MHz, sf_hot 246 MHz and fs_hot 262 MHz. More load current (a 26 um load with Rl at 51 um) brought those four over 300 MHz, but took gain_max to 10.8 dB at sf, 1.32 V, 85 C and 11.3 dB at ff_hot.
+
+The cure is a reference current that follows 1/R of rppd (a bandgap voltage across rppd), which the datasheet asks of iref. The misses stand in signoff/pending.
+
+Cascode bleed cost the fold headroom
+------------------------------------
+
+Cause: the first bleed, a fifth of the input current, raised the cascode's Vsg at maximum gain, where vcg sits at ground and the fold node is that Vsg, so the input-current fold part left saturation at ss_cold (-5 mV) and fs_cold (-17 mV). Fix: the bleed is 8% of the input current and the cascode 96 um wide. The fold part keeps 41 mV at ss_cold, 26 mV at fs_cold, and 3.5 mV or more in all 30 mismatch samples at ss_cold.
+
+Output compression was set by the load current
+----------------------------------------------
+
+The bleed also sets the output swing. Without it, the signal current of a side could not exceed the load current at maximum gain, so the output compressed near 1.7 times the load overdrive (0.29 Vppd at ss_cold_bcs). The bleed sink carries the output below the point where the load turns off. Compression is now 0.82 Vppd at ss_cold and 0.53 Vppd at ss, 1.08 V, 85 C, bcs.
+
+Device probes failed on the extraction
+--------------------------------------
+
+Cause: the gain and compression benches read operating points by device name (@n.xdut.xs1.xmfan), and an extraction renumbers its devices, one per finger, so ngspice stopped and no gain row got a value. Fix: the device probes moved to a bench of their own (benches/op.sp), which signoff/vga_op.toml runs on the schematics. The extraction is capacitance only, so it leaves the DC operating point as it is.
+
+Drawn core
+==========
+
+Failures met in the layout runs of signoff/vga_core.toml, each mended in the cell's Magic script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - Cell
+     - Cause
+     - Fix
+   * - vga_coupling
+     - The rhigh head sat above the via stack, so the Metal2 link touched neither (LVS open).
+     - The resistor is centred on the stack.
+   * - vga_coupling
+     - The kit's cap_cmim generator clamps w and l to 30 um, with only a message on stderr, so the 36.5 um plates came out small.
+     - The script passes wmax and lmax of 75.
+   * - vga_coupling
+     - TopVia1 was packed too close to the edge of the painted area (TV1.d).
+     - The TopVia1 area is drawn about 0.45 um inside TopMetal1 and Metal5.
+   * - vga_cmfb
+     - Unused gate pads of the 0.15 um devices were under the Metal1 minimum area (M1.d), and gate bars ended at the end gate's via (V1.c).
+     - A 0.24 by 0.38 um stub on each pad, and bars that run 0.25 um past the end gates.
+   * - vga_stage
+     - The first drawing put about 90 fF of wiring on each fold node, against 20 fF estimated, mostly between the Metal2 strips inside the fold and cascode devices, which review finding F1 forbids.
+     - Matched pairs as A B B A quads of one column pitch, fold nodes on short Metal4 spines, drains on Metal1 bars, and strips with contacts over 30% of their length. The fold nodes carry 24 fF each and the outputs 12 fF.
+   * - vga_stage
+     - The rsil EXTBlock was within 0.31 um of the substrate tap's pSD (EXTB.c), and rails ended on their vias (M3.c1).
+     - The rsil moved up 0.4 um, and the rails run past the last via.
+   * - vga_ctrl
+     - rppd strips of 11.5 um extracted as 11.0 um, and rhigh strips of 27.5 um as 27.0 um, so LVS failed on size.
+     - Whole-micron strips.
+   * - vga_ctrl
+     - The control pair was one 4.4 um finger in the schematic and two 2.2 um fingers in the layout, so the extraction carried about 5% less reference current.
+     - The schematic's M15, M16 and M15r have two fingers.
+   * - every cell
+     - A Tcl error in a script left no GDS, and Magic still exits 0.
+     - The Makefile greps the Magic log for errors and checks that the GDS exists.

@@ -43,6 +43,20 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capa
 
 Blank cells are corners that the specification does not judge for that figure. Under mismatch at ss_cold every one of 30 samples kept a monotonic gain, with a range of at least 39.2 dB. The stretch rows are missed: the band at ss_hot is 337 MHz against 500, and the range at ff_hot is 33.8 dB against 40. The noise at tt is from `make`.
 
+## Wiring budget of the stage
+
+The passband at maximum gain is set by the stage's fold nodes (fp, fn), its outputs and its load gates. The table gives the capacitance that each node of both stages can take, on top of the schematic's estimated wire loads (20 fF on each fold node and each output), before the 1-dB band at ss_hot falls to 300 MHz. It was measured on the schematic of commit 8ea4bd3 (506 MHz at ss_hot with no extra load) by adding the capacitance to the node in the band bench. The drawn stage is held to 30 fF of wiring on each fold node and 20 fF on each output.
+
+| Node | Budget |
+|---|---|
+| Fold node alone (fp, fn) | over 120 fF (370 MHz at 120 fF) |
+| Output alone (outp, outn) | about 80 fF (350 MHz at 60 fF) |
+| Fold node and output together | about 60 fF each (349 MHz at 45 fF each) |
+| Stage input gate (inp, inn) | about 100 fF (361 MHz at 60 fF) |
+| Load gate (glp, gln) | about 45 fF (279 MHz at 50 fF, from peaking) |
+
+Capacitance on the load gates lowers the active inductor's zero, so the response peaks past the 1-dB window. At the crossings with bcs resistors and hot or slow devices the band is under 300 MHz with no extra load at all (see signoff/pending).
+
 ## Curves
 
 ![gain against control](plots/gain_vs_control.png)
