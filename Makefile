@@ -3,11 +3,14 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 CELLS := vga_bias vga_ctrl vga_ctlfb vga_stage vga_cmfb vga_coupling
+DRAWN := vga_coupling vga_cmfb vga_stage vga_ctrl vga_ctlfb
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all characterise crossings netlist test pytest signoff
+.PHONY: all characterise crossings netlist layout layout-plots test pytest signoff
 .DELETE_ON_ERROR:
 
 all: characterise
@@ -25,6 +28,21 @@ build/cells/%.spice: cells/%.sch
 	test -f $@ || { echo "$@ was not written" >&2; exit 1; }
 	grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*" >&2; exit 1; }
 
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# each cell is drawn in its own folder, beside the implant patches that its script writes
+build/layout/%.gds: layout/%.tcl
+	rm -rf $@ build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 < /dev/null
+	! grep -iE '^error|invalid command|can.t read|expected|wrong # args' build/layout/$*/magic.log
+	test -f build/layout/$*/$*.gds || { echo "$@ was not written" >&2; exit 1; }
+	cp build/layout/$*/$*.gds $@
+
+# the committed doc/plots/layout_*.png, from the built GDS
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot.py $(DRAWN)
+
 $(PYTHON): requirements.txt
 	python3 -m venv .venv
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -36,7 +54,7 @@ pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration is run whole; OPEN (all failures pending) and PASS pass, anything else fails
-signoff: netlist $(PYTHON)
+signoff: netlist layout $(PYTHON)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

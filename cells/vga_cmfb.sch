@@ -8,14 +8,12 @@ T {cm sense, 27 kohm} 175 -448 0 0 0.2 0.2 {}
 T {keeps sense pole out of loop} 395 -462 0 0 0.2 0.2 {}
 T {cm sense, 27 kohm} 175 -270 0 0 0.2 0.2 {}
 T {keeps sense pole out of loop} 395 -270 0 0 0.2 0.2 {}
-T {estimated wire load} 555 -350 0 0 0.2 0.2 {}
 T {error pair, w/l 32 in weak inversion, low vgs for tail headroom} 790 -330 0 1 0.2 0.2 {}
 T {error pair, w/l 32 in weak inversion, low vgs for tail headroom} 1110 -364 0 0 0.2 0.2 {}
 T {error-pair tail, 10 ua in weak inversion, copy of me9} 960 -144 0 0 0.2 0.2 {}
 T {pmos mirror load, small so its pole stays high} 810 -564 0 1 0.2 0.2 {}
 T {pmos mirror load, small so its pole stays high} 1090 -564 0 0 0.2 0.2 {}
 T {loop compensation, about 1.35 pf} 1255 -660 0 0 0.2 0.2 {}
-T {estimated wire load} 1375 -450 0 0 0.2 0.2 {}
 T {replica load current from vlp} 1610 -564 0 1 0.2 0.2 {}
 T {replica load at the load current density} 1610 -184 0 1 0.2 0.2 {}
 N -40 -760 820 -760 {lab=vdd}
@@ -109,11 +107,6 @@ l=3.6u
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 540 -370 0 0 {name=Cwcm
-model=cparasitic
-C=5f
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=Me1
 l=2u
 w=64u
@@ -159,11 +152,6 @@ model=cap_cmim
 w=30u
 l=30u
 m=1
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 1360 -470 0 0 {name=Cwfb
-model=cparasitic
-C=10f
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -600 0 1 {name=Mrp

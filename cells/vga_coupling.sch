@@ -4,13 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {estimated plate load} 135 -410 0 0 0.2 0.2 {}
 T {2 pf series cap, bottom plate on input} 210 -530 0 0 0.2 0.2 {}
-T {estimated wire load} 475 -410 0 0 0.2 0.2 {}
 T {43 kohm to vcmi, corner near 2 mhz} 635 -388 0 0 0.2 0.2 {}
-T {estimated plate load} 135 -10 0 0 0.2 0.2 {}
 T {2 pf series cap, bottom plate on input} 210 -130 0 0 0.2 0.2 {}
-T {estimated wire load} 475 -10 0 0 0.2 0.2 {}
 T {43 kohm to vcmi, corner near 2 mhz} 635 12 0 0 0.2 0.2 {}
 N 0 -460 270 -460 {lab=inp}
 N 330 -460 780 -460 {lab=outp}
@@ -22,21 +18,11 @@ C {ipin.sym} 0 -60 0 0 {name=p3 lab=inn}
 C {opin.sym} 780 -460 0 0 {name=p4 lab=outp}
 C {opin.sym} 780 -60 0 0 {name=p5 lab=outn}
 C {ipin.sym} -160 170 0 0 {name=p6 lab=vcmi}
-C {sg13g2_pr/cap_cpara.sym} 120 -430 0 0 {name=Cbp
-model=cparasitic
-C=15f
-spiceprefix=X
-}
 C {sg13g2_pr/cap_cmim.sym} 300 -460 1 0 {name=Cp
 model=cap_cmim
 w=36.5u
 l=36.5u
 m=1
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 460 -430 0 0 {name=Cwp
-model=cparasitic
-C=5f
 spiceprefix=X
 }
 C {sg13g2_pr/rhigh.sym} 620 -430 0 0 {name=Rp
@@ -48,21 +34,11 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cpara.sym} 120 -30 0 0 {name=Cbn
-model=cparasitic
-C=15f
-spiceprefix=X
-}
 C {sg13g2_pr/cap_cmim.sym} 300 -60 1 0 {name=Cn
 model=cap_cmim
 w=36.5u
 l=36.5u
 m=1
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 460 -30 0 0 {name=Cwn
-model=cparasitic
-C=5f
 spiceprefix=X
 }
 C {sg13g2_pr/rhigh.sym} 620 -30 0 0 {name=Rn
@@ -74,9 +50,5 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 120 -400 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 460 -400 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -400 0 0 {name=l3 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 460 0 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l6 sig_type=std_logic lab=vcmi}

@@ -10,7 +10,6 @@ T {error pair, l 4 um for gain} 140 -350 0 0 0.2 0.2 {}
 T {error pair, l 4 um for gain} 440 -350 0 0 0.2 0.2 {}
 T {tail, 1:4 to the iref diode} 290 -200 0 0 0.2 0.2 {}
 T {dominant pole, to vdd as the sources} 740 -550 0 0 0.2 0.2 {}
-T {estimated wire load} 740 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -500 0 0 {name=Mla
 l=4u
 w=4.5u
@@ -80,11 +79,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} 700 -530 0 1 {name=l21 sig_type=std_logic lab=vsk}
 C {lab_pin.sym} 700 -470 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 700 -300 0 0 {name=Cwsk
-model=cparasitic
-C=10f
-spiceprefix=X
-}
 C {lab_pin.sym} 700 -330 0 1 {name=l23 sig_type=std_logic lab=vsk}
 C {lab_pin.sym} 700 -270 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {iopin.sym} -200 -700 2 0 {name=p1 lab=vdd}

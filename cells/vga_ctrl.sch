@@ -20,15 +20,11 @@ T {gate common-mode sense, 30x the level shift} 940 -550 0 0 0.2 0.2 {}
 T {gate common-mode sense, 30x the level shift} 1340 -550 0 0 0.2 0.2 {}
 T {sense bypass} 1040 -550 0 0 0.2 0.2 {}
 T {sense bypass} 1440 -550 0 0 0.2 0.2 {}
-T {estimated wire load} 1040 -400 0 0 0.2 0.2 {}
-T {estimated wire load} 1440 -400 0 0 0.2 0.2 {}
 T {r times w equals the stage fold} 1840 -1000 0 0 0.2 0.2 {}
 T {vfa diode, stage fold is 8.3x} 1840 -850 0 0 0.2 0.2 {}
 T {copies input current to vfa} 1840 -400 0 0 0.2 0.2 {}
-T {estimated wire load} 1940 -550 0 0 0.2 0.2 {}
 T {copies input current to vtn} 2240 -850 0 0 0.2 0.2 {}
 T {tail diode, l as stage tail} 2240 -400 0 0 0.2 0.2 {}
-T {estimated wire load} 2340 -550 0 0 0.2 0.2 {}
 T {wide diode, low vsg keeps pair saturated} 2640 -850 0 0 0.2 0.2 {}
 T {control pair, l 4 um for square law} 2640 -400 0 0 0.2 0.2 {}
 T {offset current, w 1:10 to pair} 2940 -400 0 0 0.2 0.2 {}
@@ -39,7 +35,6 @@ T {copies load current to nbn} 3940 -850 0 0 0.2 0.2 {}
 T {load-current diode, l 2 um} 3940 -400 0 0 0.2 0.2 {}
 T {l 2 um against drain-voltage error} 4340 -400 0 0 0.2 0.2 {}
 T {vlp diode, short l as the fold} 4340 -850 0 0 0.2 0.2 {}
-T {estimated wire load} 4440 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 0 {name=Mx
 l=1u
 w=10u
@@ -217,18 +212,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1400 -530 0 1 {name=l45 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1400 -470 0 1 {name=l46 sig_type=std_logic lab=cms}
-C {sg13g2_pr/cap_cpara.sym} 1000 -350 0 0 {name=Cwgp
-model=cparasitic
-C=10f
-spiceprefix=X
-}
 C {lab_pin.sym} 1000 -380 0 1 {name=l47 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1000 -320 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 -350 0 0 {name=Cwgn
-model=cparasitic
-C=10f
-spiceprefix=X
-}
 C {lab_pin.sym} 1400 -380 0 1 {name=l49 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1400 -320 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1800 -950 0 0 {name=Rfa
@@ -266,11 +251,6 @@ C {lab_pin.sym} 1820 -380 0 1 {name=l57 sig_type=std_logic lab=vfa}
 C {lab_pin.sym} 1780 -350 0 0 {name=l58 sig_type=std_logic lab=vtn}
 C {lab_pin.sym} 1820 -320 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 -350 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 -500 0 0 {name=Cwfa
-model=cparasitic
-C=15f
-spiceprefix=X
-}
 C {lab_pin.sym} 1900 -530 0 1 {name=l61 sig_type=std_logic lab=vfa}
 C {lab_pin.sym} 1900 -470 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -800 0 0 {name=Mpat
@@ -297,11 +277,6 @@ C {lab_pin.sym} 2220 -380 0 1 {name=l67 sig_type=std_logic lab=vtn}
 C {lab_pin.sym} 2180 -350 0 0 {name=l68 sig_type=std_logic lab=vtn}
 C {lab_pin.sym} 2220 -320 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 -350 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 -500 0 0 {name=Cwtn
-model=cparasitic
-C=15f
-spiceprefix=X
-}
 C {lab_pin.sym} 2300 -530 0 1 {name=l71 sig_type=std_logic lab=vtn}
 C {lab_pin.sym} 2300 -470 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -800 0 0 {name=Mpa
@@ -424,11 +399,6 @@ C {lab_pin.sym} 4320 -830 0 1 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4280 -800 0 0 {name=l110 sig_type=std_logic lab=vlp}
 C {lab_pin.sym} 4320 -770 0 1 {name=l111 sig_type=std_logic lab=vlp}
 C {lab_pin.sym} 4320 -800 0 1 {name=l112 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 4400 -500 0 0 {name=Cwlp
-model=cparasitic
-C=15f
-spiceprefix=X
-}
 C {lab_pin.sym} 4400 -530 0 1 {name=l113 sig_type=std_logic lab=vlp}
 C {lab_pin.sym} 4400 -470 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {iopin.sym} -200 -1000 2 0 {name=p1 lab=vdd}

@@ -9,21 +9,17 @@ T {degeneration for noise, 0.38 kohm} 195 -688 0 0 0.2 0.2 {}
 T {input-current fold and bleed, 7.1x vfa diode, trim gives the rest} 190 -584 0 0 0.2 0.2 {}
 T {load-current fold, short l for headroom} 490 -584 0 0 0.2 0.2 {}
 T {cmfb trim, wide for headroom at ss cold} 790 -584 0 0 0.2 0.2 {}
-T {estimated wire load} 895 -470 0 0 0.2 0.2 {}
 T {short wide cascode, its vsg at max gain sets the fold node, wide for that headroom} 490 -404 0 0 0.2 0.2 {}
 T {active-inductor load, l 0.5 um} 470 -164 0 1 0.2 0.2 {}
 T {gate resistor for the zero, 1.6 kohm} 595 -228 0 0 0.2 0.2 {}
-T {estimated wire load} 775 -290 0 0 0.2 0.2 {}
 T {input pair, wl 6.7 um2 for offset} -180 -294 0 1 0.2 0.2 {}
 T {degeneration for noise, 0.38 kohm} -195 -688 0 1 0.2 0.2 {}
 T {input-current fold and bleed, 7.1x vfa diode, trim gives the rest} -190 -584 0 1 0.2 0.2 {}
 T {load-current fold, short l for headroom} -490 -584 0 1 0.2 0.2 {}
 T {cmfb trim, wide for headroom at ss cold} -790 -584 0 1 0.2 0.2 {}
-T {estimated wire load} -895 -470 0 1 0.2 0.2 {}
 T {short wide cascode, its vsg at max gain sets the fold node, wide for that headroom} -490 -404 0 1 0.2 0.2 {}
 T {active-inductor load, l 0.5 um} -470 -164 0 0 0.2 0.2 {}
 T {gate resistor for the zero, 1.6 kohm} -595 -228 0 1 0.2 0.2 {}
-T {estimated wire load} -775 -290 0 1 0.2 0.2 {}
 T {tail, 20.8x the vtn diode} 10 -164 0 0 0.2 0.2 {}
 N -980 -800 -780 -800 {lab=vdd}
 N -980 -120 -480 -120 {lab=vss}
@@ -147,11 +143,6 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 880 -490 0 0 {name=Cwfp
-model=cparasitic
-C=20f
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -440 0 0 {name=Mkp
 l=0.15u
 w=96u
@@ -176,11 +167,6 @@ body=vss
 spiceprefix=X
 b=0
 m=1
-}
-C {sg13g2_pr/cap_cpara.sym} 760 -310 0 0 {name=Cwop
-model=cparasitic
-C=20f
-spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 -330 0 0 {name=M1
 l=0.28u
@@ -223,11 +209,6 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} -880 -490 0 1 {name=Cwfn
-model=cparasitic
-C=20f
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -440 0 1 {name=Mkn
 l=0.15u
 w=96u
@@ -252,11 +233,6 @@ body=vss
 spiceprefix=X
 b=0
 m=1
-}
-C {sg13g2_pr/cap_cpara.sym} -760 -310 0 1 {name=Cwon
-model=cparasitic
-C=20f
-spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -200 0 0 {name=Mt
 l=0.5u
