@@ -5,27 +5,30 @@ set in_nf 6
 set tail_w 104
 set tail_l 0.5
 set tail_nf 20
-set load_w 22.6
+set load_w 24
 set load_l 0.5
 set load_nf 8
-set fa_w 83
+set fa_w 71.04
 set fa_l 0.5
 set fa_nf 16
 set fb_w 52
 set fb_l 0.15
 set fb_nf 10
-set trim_w 42
+set trim_w 80
 set trim_l 0.5
-set trim_nf 8
-set casc_w 52
+set trim_nf 16
+set casc_w 96
 set casc_l 0.15
-set casc_nf 10
+set casc_nf 16
 set rsil_w 0.5
-set rsil_l 92
+set rsil_l 118
 set rfa_w 2
-set rfa_l 2.6
+set rfa_l 2.7
 set rtrim_w 1
-set rtrim_l 1.5
+set rtrim_l 1
+set bleed_w 4.16
+set bleed_l 0.5
+set bleed_nf 1
 
 # share of each strip under contacts; a short strip keeps the metal1 between source and drain small
 set cover 30
@@ -334,7 +337,8 @@ pin metal1 vtn $middle [expr {[dict get $tail gate] - 0.15}] [expr {$middle + 1.
 
 # outputs and load gates to the rsil strings, four strips each with both ends at the bottom
 set strings 4
-set piece [expr {$rsil_l / $strings}]
+# Magic extracts each rsil strip 0.5 um shorter than the l it is generated with, so each is drawn 0.5 um longer
+set piece [expr {$rsil_l / $strings + 0.5}]
 set x [expr {$vdd_x + 1.6}]
 set head_y [expr {$tap_y + 2.2}]
 foreach side {p n} out [list $outp_y $outn_y] gnd [list $glp_y $gln_y] from [list $col_a $middle] {
@@ -352,6 +356,7 @@ foreach side {p n} out [list $outp_y $outn_y] gnd [list $glp_y $gln_y] from [lis
     lassign [lindex $heads 0] xa cy head
     set hy [expr {$cy - $head}]
     set drop [expr {$xa - 0.8}]
+    set drops($side) $drop
     rail metal3 $from [expr {$drop + 0.2}] $out
     spine metal4 $drop $out $hy
     cut via3 $drop $out 0.4
@@ -366,6 +371,22 @@ foreach side {p n} out [list $outp_y $outn_y] gnd [list $glp_y $gln_y] from [lis
 set rsil_end $x
 pin metal3 outp [expr {$col_a - 0.2}] [expr {$outp_y - 0.2}] [expr {$col_a + 0.8}] [expr {$outp_y + 0.2}]
 pin metal3 outn [expr {$middle - 0.2}] [expr {$outn_y - 0.2}] [expr {$middle + 0.8}] [expr {$outn_y + 0.2}]
+
+# bleeds in the tail row, each drain straight down in metal5 onto its output's drop
+set tail_y [dict get $tail y]
+set bleed_end [right $tail]
+foreach side {p n} out [list $outp_y $outn_y] {
+    set drop $drops($side)
+    set bleed_x [expr {$drop + ($bleed_nf * ($bleed_l + 0.38) + 0.3) / 2.0 - 0.15}]
+    set bleed [part Mb$side nmos $bleed_w $bleed_l $bleed_nf $bleed_x $tail_y -1]
+    stack {via1 via2 via3 via4} $drop [dict get $bleed drain]
+    spine metal5 $drop [dict get $bleed drain] $out
+    cut via4 $drop $out 0.4
+    set bleed_end [right $bleed]
+}
+rect metal1 [expr {[gatex $tail [expr {$tail_nf - 1}]] - 0.13}] [expr {[dict get $bleed gate] - 0.23}] \
+    [expr {[gatex $bleed 0] + 0.13}] [expr {[dict get $tail gate] + 0.23}]
+rail metal2 [right $tail] $bleed_end $tail_y
 
 # degeneration resistors beside the well, sources below and vdd above
 set x [expr {$x + 1.0}]
@@ -396,7 +417,7 @@ foreach row [list $fa $trim] sources {{sap san} {scp scn}} {
 }
 
 # substrate taps top and bottom, joined on the left
-foreach y [list $tap_y $tap_high] stop [list $rsil_end [expr {[right $tail] + 0.5}]] {
+foreach y [list $tap_y $tap_high] stop [list $rsil_end [expr {$bleed_end + 0.5}]] {
     box values [expr {$vss_x - 0.3}]um [expr {$y - 0.15}]um ${stop}um [expr {$y + 0.15}]um
     sg13g2::subconn_draw
     rail metal1 [expr {$vss_x - 0.3}] $stop $y
