@@ -1,9 +1,10 @@
 # device sizes, totals as in the schematic (pair_nf must be even)
-set pair_w 20
-set pair_l 4
-set pair_nf 4
-set tail_w 4
+set pair_w 64
+set pair_l 2
+set pair_nf 8
+set tail_w 40
 set tail_l 1
+set tail_nf 4
 set mirror_w 2
 set mirror_l 1
 set refsrc_w 2.4
@@ -12,8 +13,12 @@ set refload_w 1.2
 set refload_l 0.5
 set sense_w 0.5
 set sense_l 9.1
+set bias_w 2
+set bias_l 1
+set bias_load_w 4
+set bias_load_l 1
 set sense_cap 3.6
-set comp_cap 26
+set comp_cap 30
 
 cellname rename (UNNAMED) vga_cmfb
 units microns
@@ -155,19 +160,24 @@ proc mim {name size x y} {
 }
 
 # rows and channels
+set pair_f [expr {$pair_w / $pair_nf}]
+set tail_f [expr {$tail_w / $tail_nf}]
+set nmos_half [expr {max($pair_f, $tail_f) / 2.0 + 0.37}]
+set pmos_half [expr {max($mirror_w, $bias_load_w) / 2.0 + 0.37}]
 set tap_y 0.25
 set et_y 0.9
-set nmos_y 4.9
-set cm_y 9.1
-set d1_y 9.9
-set fb_y 10.7
-set ref_y 11.5
-set pmos_y 14.1
-set vdd_y 16.6
-set sense_y 18.4
+set nmos_y [expr {2.03 + $nmos_half}]
+set cm_y [expr {$nmos_y + $nmos_half + 1.33}]
+set d1_y [expr {$cm_y + 0.8}]
+set fb_y [expr {$cm_y + 1.6}]
+set ref_y [expr {$cm_y + 2.4}]
+set nb_y [expr {$cm_y + 3.2}]
+set pb_y [expr {$cm_y + 4.0}]
+set pmos_y [expr {$pb_y + 1.23 + $pmos_half}]
+set vdd_y [expr {$pmos_y + $pmos_half + 1.13}]
+set sense_y [expr {$vdd_y + 1.8}]
 
 # error pair, ABBA ABBA on one diffusion, with a dummy at each end
-set pair_f [expr {$pair_w / $pair_nf}]
 set pair_h [expr {$pair_f + 0.74}]
 set dummy_x 1.0
 dummy Md1 $pair_f $pair_l 0 [expr {$nmos_y - $pair_h / 2.0}] $tap_y
@@ -201,23 +211,45 @@ riser $cm_x $bar_a $cm_y via2
 cut via1 $link_x $bar_b
 riser $link_x $bar_b $ref_y via2
 
-# tail and reference load
+# tail Me3 and its mirror diode Me9, AABBBBAA on one diffusion with the sources on the even strips
 set x [expr {$right + 0.3 + $pair_l + 0.38 + 1.0}]
-set tail [mos Me3 nmos $tail_w $tail_l 1 $x [expr {$nmos_y - ($tail_w + 0.74) / 2.0}]]
-riser [strip $tail 0] $nmos_y $et_y via2
-riser [strip $tail 1] $nmos_y $tap_y via1
-set y [gates $tail {0} 1]
-set x [gate $tail 0]
-pin metal1 vbn [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+set tail [mos Me39 nmos $tail_f $tail_l [expr {2 * $tail_nf}] $x [expr {$nmos_y - ($tail_f + 0.74) / 2.0}]]
+set tail_last [expr {2 * $tail_nf}]
+set fingers {}
+for {set i 0} {$i < $tail_last} {incr i} { lappend fingers $i }
+set y [gates $tail $fingers 1]
+set nb_x [gate $tail [expr {$tail_nf - 1}]]
+cut via1 $nb_x $y
+riser $nb_x $y $nb_y via2
+for {set i 0} {$i <= $tail_last} {incr i} {
+    set x [strip $tail $i]
+    if {$i % 2 == 0} {
+        riser $x $nmos_y $tap_y via1
+    } elseif {$i % 8 == 1 || $i % 8 == 7} {
+        riser $x $nmos_y $et_y via2
+    } else {
+        riser $x $nmos_y $nb_y via2
+    }
+}
 
-set x [expr {[strip $tail 1] + 0.15 + 1.0}]
+# reference load
+set x [expr {[strip $tail $tail_last] + 0.15 + 1.0}]
 set load [mos Mrl nmos $refload_w $refload_l 1 $x [expr {$nmos_y - ($refload_w + 0.74) / 2.0}]]
 riser [strip $load 0] $nmos_y $ref_y via2
 riser [strip $load 1] $nmos_y $tap_y via1
 set y [gates $load {0} 1]
 cut via1 [gate $load 0] $y
 riser [gate $load 0] $y $ref_y via2
-set nmos_end [expr {[strip $load 1] + 0.5}]
+
+# bias source
+set x [expr {[strip $load 1] + 0.15 + 1.0}]
+set bias [mos Me6 nmos $bias_w $bias_l 1 $x [expr {$nmos_y - ($bias_w + 0.74) / 2.0}]]
+riser [strip $bias 0] $nmos_y $pb_y via2
+riser [strip $bias 1] $nmos_y $tap_y via1
+set y [gates $bias {0} 1]
+set x [gate $bias 0]
+pin metal1 vbn [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+set nmos_end [expr {[strip $bias 1] + 0.5}]
 
 # mirror and reference source in one well
 set x0 [expr {[gate $pair [expr {$pair_nf - 1}]] - 1.5}]
@@ -237,9 +269,19 @@ pin metal1 vlp [expr {$x - 0.4}] [expr {$y - 0.15}] [expr {$x + 0.4}] [expr {$y 
 riser [strip $source 0] $pmos_y $ref_y via2
 riser [strip $source 1] $pmos_y $vdd_y via1
 
+# bias diode Me7 and its copy Me8 on one shared source strip
+set x [expr {[strip $source 1] + 3.0}]
+set load_bias [mos Me78 pmos $bias_load_w $bias_load_l 2 $x [expr {$pmos_y - ($bias_load_w + 0.74) / 2.0}]]
+set y [gates $load_bias {0 1} -1]
+cut via1 [gate $load_bias 0] $y
+riser [gate $load_bias 0] $y $pb_y via2
+riser [strip $load_bias 0] $pmos_y $pb_y via2
+riser [strip $load_bias 1] $pmos_y $vdd_y via1
+riser [strip $load_bias 2] $pmos_y $nb_y via2
+
 set well_x1 [expr {[strip $mirror 0] - 1.4}]
-set well_x2 [expr {[strip $source 1] + 1.4}]
-rect nwell $well_x1 [expr {$ref_y + 0.1}] $well_x2 [expr {$vdd_y + 0.9}]
+set well_x2 [expr {[strip $load_bias 2] + 1.4}]
+rect nwell $well_x1 [expr {$pb_y + 0.1}] $well_x2 [expr {$vdd_y + 0.9}]
 rect nsc [expr {$well_x1 + 0.6}] [expr {$vdd_y - 0.1}] [expr {$well_x2 - 0.6}] [expr {$vdd_y + 0.1}]
 rect nsd [expr {$well_x1 + 0.53}] [expr {$vdd_y - 0.17}] [expr {$well_x2 - 0.53}] [expr {$vdd_y + 0.17}]
 
@@ -279,10 +321,12 @@ rect metal4 [expr {$x - 0.2}] [expr {$cm_y - 0.2}] [expr {$x + 0.2}] [expr {$sen
 cut via3 $x $cm_y 0.3
 cut via3 $x $sense_y 0.3
 rail metal3 [expr {$x - 0.2}] 14.0 $sense_y
-rail metal3 [expr {[strip $pair 1] - 0.2}] [expr {[strip $tail 0] + 0.2}] $et_y
+rail metal3 [expr {[strip $pair 1] - 0.2}] [expr {[strip $tail [expr {$tail_last - 1}]] + 0.2}] $et_y
 rail metal3 [expr {[strip $pair 0] - 0.2}] [expr {[strip $pair $last] + 0.2}] $d1_y
 pin metal3 vcmfb [expr {[strip $pair 2] - 0.2}] [expr {$fb_y - 0.2}] [expr {$s + 1.2}] [expr {$fb_y + 0.2}]
 rail metal3 [expr {[strip $source 0] - 0.2}] [expr {[gate $load 0] + 0.2}] $ref_y
+rail metal3 [expr {[strip $load_bias 2] - 0.2}] [expr {[strip $tail [expr {$tail_last - 3}]] + 0.2}] $nb_y
+rail metal3 [expr {[strip $load_bias 0] - 0.2}] [expr {[strip $bias 0] + 0.2}] $pb_y
 pin metal1 vdd [expr {$well_x1 + 0.48}] [expr {$vdd_y - 0.2}] [expr {$s + 2.0}] [expr {$vdd_y + 0.2}]
 
 box values 0um [expr {$tap_y - 0.15}]um ${nmos_end}um [expr {$tap_y + 0.15}]um
