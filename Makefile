@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: characterise
 
-characterise: netlist $(PYTHON)
+characterise: netlist layout $(PYTHON)
 	$(PYTHON) -m capvega.characterise
 
 netlist: $(CELLS:%=build/cells/%.spice)

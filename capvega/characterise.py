@@ -1,4 +1,4 @@
-"""Typical-corner characterisation of the VGA schematic: gain against control, frequency response and noise.
+"""Typical-corner characterisation of the VGA, with the drawn cells from their extraction: gain against control, frequency response and noise.
 
 Run from the project root as `python -m capvega.characterise`. Each bench is run once at tt by
 `signoff sim`, and the plots in doc/plots are drawn from the data the decks wrote.
@@ -44,7 +44,7 @@ def plot_gain(run, figures):
     axis.plot(vctl, gain_db, "o-", markersize=3)
     axis.set_xlabel("vctl (V)")
     axis.set_ylabel("gain at 100 MHz (dB)")
-    axis.set_title(f"gain against control, schematic at tt (fit error {figures['fit_error_db']:.2f} dB)", fontsize=9)
+    axis.set_title(f"gain against control, extracted core at tt (fit error {figures['fit_error_db']:.2f} dB)", fontsize=9)
     axis.grid(True, alpha=0.4)
     figure.tight_layout()
     figure.savefig(PLOTS / "gain_vs_control.png")
@@ -59,7 +59,7 @@ def plot_band(run, figures):
     axis.axvline(figures["f1db_mhz"], color="grey", linestyle="--")
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title(f"response at maximum gain, schematic at tt (1-dB band to {figures['f1db_mhz']:.0f} MHz)", fontsize=9)
+    axis.set_title(f"response at maximum gain, extracted core at tt (1-dB band to {figures['f1db_mhz']:.0f} MHz)", fontsize=9)
     axis.grid(True, which="both", alpha=0.4)
     figure.tight_layout()
     figure.savefig(PLOTS / "frequency_response.png")
