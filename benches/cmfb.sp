@@ -53,7 +53,7 @@ set wr_singlescale
 set wr_vecnames
 save fb1x fb2x xcm1.et xcm2.et o1p o1n outp outn xcm1.vref xcm2.vref vprobe1#branch vprobe2#branch
 
-* maximum gain: error-pair tail headroom and saturation margin, common mode against reference, then the probes
+* maximum gain: error-pair tail headroom, common mode against reference, then the probes
 alter vhalfp dc = 0.2
 alter vhalfn dc = -0.2
 op
@@ -61,12 +61,8 @@ let tail1 = v(xcm1.et) * 1000
 let tail2 = v(xcm2.et) * 1000
 let cmerr1 = ((v(o1p) + v(o1n)) / 2 - v(xcm1.vref)) * 1000
 let cmerr2 = ((v(outp) + v(outn)) / 2 - v(xcm2.vref)) * 1000
-let tail_margin1 = (v(xcm1.et) - @n.xcm1.xme3.nsg13_lv_nmos[vdss]) * 1000
-let tail_margin2 = (v(xcm2.et) - @n.xcm2.xme3.nsg13_lv_nmos[vdss]) * 1000
 echo "cmfb_tail1_max_mv = $&tail1"
 echo "cmfb_tail2_max_mv = $&tail2"
-echo "cmfb_sat_tail1_max_mv = $&tail_margin1"
-echo "cmfb_sat_tail2_max_mv = $&tail_margin2"
 echo "cmfb_cm_error1_max_mv = $&cmerr1"
 echo "cmfb_cm_error2_max_mv = $&cmerr2"
 destroy all

@@ -32,7 +32,7 @@ xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
 
 .control
 set num_threads=1
-save xdut.xs1.tail xdut.o1p xdut.o1n vctlcm xdut.vcr xdut.xctrl.gp xdut.xctrl.gn
+save xdut.xs1.tail xdut.o1p xdut.o1n vctlcm xdut.vcr xdut.xctrl.gp xdut.xctrl.gn xdut.xcm1.et xdut.xcm2.et
 
 * saturation margin (Vds - Vdsat) of stage devices at nine control points, smallest over both stages
 let sat_fold_input = 1
@@ -182,8 +182,12 @@ while j < points
     echo "op_output_cm_mv_$end = $&output_cm_mv"
   end
 
-* output-stage load at maximum gain, where it sets the output compression
+* output-stage load at maximum gain, where it sets the output compression, and the cmfb error-pair tails there
   if j = 8
+    let cmfb_tail1 = (v(xdut.xcm1.et) - @n.xdut.xcm1.xme3.nsg13_lv_nmos[vdss]) * 1000
+    let cmfb_tail2 = (v(xdut.xcm2.et) - @n.xdut.xcm2.xme3.nsg13_lv_nmos[vdss]) * 1000
+    echo "cmfb_sat_tail1_max_mv = $&cmfb_tail1"
+    echo "cmfb_sat_tail2_max_mv = $&cmfb_tail2"
     let load2_ua = @n.xdut.xs2.xmlp.nsg13_lv_nmos[ids] * 1e6
     let load2_vov_mv = (@n.xdut.xs2.xmlp.nsg13_lv_nmos[vgs] - @n.xdut.xs2.xmlp.nsg13_lv_nmos[vth]) * 1000
     echo "op_load2_ua_max = $&load2_ua"

@@ -79,7 +79,7 @@ def main():
         return 1
 
     print()
-    print("| Figure (schematic, tt) | Value |")
+    print("| Figure (extracted core, tt) | Value |")
     print("|---|---|")
     print(f"| gain at vctl = +0.4 V | {gain['gain_max_db']:.2f} dB |")
     print(f"| gain at vctl = -0.4 V | {gain['gain_min_db']:.2f} dB |")

@@ -1,34 +1,119 @@
 Crossing runs
 =============
 
-The locked corners pair slow devices with slow passives and fast with fast. The ranges of the specification also allow the crossings below, and each was run once outside CI with ``make crossings`` (configuration signoff/crossings/vga.toml) on 2026-12-22, on the schematic of commit a65c122. The short benches gain, band, cmfb, noise and compression were run at each crossing with no mismatch. The function, offset and supply benches were not run there.
+The locked corners pair slow devices with slow passives and fast with fast. The ranges of the specification also allow the crossings below. Each short bench (gain, band, cmfb, noise, compression and function) was run once at each of them outside CI with ``make crossings`` on 2026-12-23, on the schematic of commit 8ea4bd3 with its estimated wire loads, with no mismatch. CI runs the same corners whole through signoff/vga_crossings.toml, on the schematics without wire loads, and its rows are listed there.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Process, supply, temperature, passives
-     - Missed there
+     - gain_max (dB)
+     - gain_min (dB)
+     - Fit error (dB)
+     - Band (MHz)
+     - Loop margin (deg)
+     - Noise (nV/rtHz)
+     - Compression (Vppd)
+     - Span from power-up (dB)
    * - ss_cold_bcs
      - ss, 1.08 V, -40 C, bcs
-     - passband 254 MHz (limit 300), compression 0.29 Vppd (limit 0.3)
+     - 22.9
+     - -32.7
+     - 0.36
+     - **274**
+     - 62.5
+     - 3.93
+     - 0.76
+     - 55.7
+   * - ss_hot_low_bcs
+     - ss, 1.08 V, 85 C, bcs
+     - 16.7
+     - -27.9
+     - 0.38
+     - **217**
+     - 70.3
+     - 7.51
+     - 0.53
+     - 45.0
    * - ff_hot_low
      - ff, 1.08 V, 85 C, bcs
-     - tail headroom -14 mV (the project's own row, limit 0)
+     - 14.3
+     - -25.1
+     - 0.46
+     - 369
+     - 72.3
+     - 7.54
+     - 0.53
+     - 39.4
    * - ff_cold_wcs
      - ff, 1.32 V, -40 C, wcs
-     - gain 11.2 dB at maximum (limit 12) and -17.0 dB at minimum (limit -20), fit error 1.13 dB (limit 1)
+     - 15.0
+     - -22.5
+     - 0.42
+     - 353
+     - 67.6
+     - 4.25
+     - 1.09
+     - 37.6
    * - ss_hot_bcs
      - ss, 1.32 V, 85 C, bcs
-     - nothing
+     - 14.9
+     - -28.0
+     - 0.40
+     - 303
+     - 74.4
+     - 7.70
+     - 0.59
+     - 43.2
+   * - sf_cold
+     - sf, 1.08 V, -40 C, wcs
+     - 18.3
+     - -24.8
+     - 0.47
+     - 920
+     - 68.2
+     - 4.03
+     - 0.89
+     - 43.0
+   * - sf_hot
+     - sf, 1.08 V, 85 C, bcs resistors
+     - 15.4
+     - -27.3
+     - 0.42
+     - **246**
+     - 74.1
+     - 7.57
+     - 0.53
+     - 43.2
+   * - fs_cold
+     - fs, 1.08 V, -40 C, wcs
+     - 18.8
+     - -23.2
+     - 0.39
+     - 969
+     - 66.7
+     - 3.86
+     - 1.01
+     - 42.1
+   * - fs_hot
+     - fs, 1.08 V, 85 C, bcs resistors
+     - 16.1
+     - -25.6
+     - 0.42
+     - **262**
+     - 72.7
+     - 7.24
+     - 0.55
+     - 42.0
 
-Every other row of those benches was met at the four crossings, the stretch rows aside. Before the CMFB mirror was shortened (see the design notes) the CMFB margin at ss_cold_bcs was 44.1 degrees. It is now 60.1 degrees.
+Figures in bold miss their row (passband at least 300 MHz). Every other row of these benches is met at every crossing: gain at least 12 dB and at most -20 dB, fit error under 1 dB, monotonic gain, loop margins over 45 degrees (the CMFB of both stages and the control common-mode loop), noise under 8 nV/rtHz, compression over 0.3 Vppd and a span over 32 dB. The operating-point rows (fold, cascode and tail headroom) are judged at these corners by signoff/vga_op.toml. The offset and supply benches were not run at the crossings.
+
+Against the first record (schematic of commit a65c122), ff_cold_wcs now meets its gain rows (11.2 and -17.0 dB before) and its fit error (1.13 dB before), ff_hot_low its tail headroom (-14 mV before), and ss_cold_bcs its compression (0.29 Vppd before). Those cases are kept as rows in signoff/vga_crossings.toml and signoff/vga_op.toml.
 
 Causes
 ------
 
-The control overdrive Vov0 is a 20 uA drop across rppd plus the small overdrive of the threshold replica. A fixed bench iref lets Vov0 follow the sheet resistance of rppd, so it reads 0.386 V at ff_cold_wcs and 0.268 V at ss_cold_bcs against 0.336 V at tt. At ff_cold_wcs the slope a falls and the span shrinks to 28 dB. At ss_cold_bcs the slope rises, the load overdrive at maximum gain falls to 50 mV, and the band and compression fall with it. The locked corners hide this because slow devices come with high resistance there and the two shifts partly cancel.
+The control overdrive Vov0 is a copy of iref across rppd plus the small overdrive of the threshold replica. The copy is now cascoded, so Vov0 no longer follows the supply, but a fixed bench iref still lets it follow the rppd sheet: 0.24 V at ss_cold_bcs against 0.30 V at tt. The span was widened to meet the range rows at the wcs corners, where Vov0 is highest.
 
-At ff_hot_low the input devices need less gate voltage but the vcmi replica sits on an rppd drop that is low at bcs, so the tail leaves saturation at maximum gain.
-
-The review of the first cut found the same spread and a further miss of the band at ss, 1.08 V, 85 C with bcs resistors (V1 and V3 in the design review). None of these is mended yet. They stand in signoff/pending under crossings. The cure for the first two is a reference current that follows 1/R of rppd, which a bandgap voltage across an rppd resistor gives, or a generator that sets Vov0 from a ratio of resistors.
+With bcs resistors the load current at maximum gain falls with the square of the sheet, and rsil falls with it, so R gm_load drops and the active-inductor zero is lost where the devices are also hot or slow. At the wcs corners the same product peaks the response, so no rsil length serves both ends. The design notes keep the three attempts made. The cure is a reference current that follows 1/R of rppd, which a bandgap voltage across an rppd resistor gives. The misses stand in signoff/pending.

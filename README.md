@@ -15,29 +15,31 @@ The ports, operating conditions and the full results are in the [datasheet](doc/
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads, no layout yet), from the run `signoff run signoff/vga.toml` made by `make test` on 2026-12-22 with the circuit of commit a65c122. Worst is over the corners tt, ss at 1.08 V and -40 C (ss_cold), ss at 1.08 V and 85 C (ss_hot) and ff at 1.32 V and 85 C (ff_hot), and the mismatch rows use 30 fixed-seed samples.
+The table gives the worst figure over the locked corners tt, ss at 1.08 V and -40 C (ss_cold), ss at 1.08 V and 85 C (ss_hot) and ff at 1.32 V and 85 C (ff_hot), with the mismatch rows over 30 fixed-seed samples. The extracted column comes from the run `signoff run signoff/vga.toml` made by `make test` on 2026-12-23 at commit 8c360c2, with vga_coupling, vga_cmfb, vga_stage, vga_ctrl and vga_ctlfb simulated from their extraction (capacitance only) and vga_bias as a schematic. That run could not read the CMFB margin, because the cmfb bench then still probed a device by name, so that figure comes from `signoff sim signoff/vga.toml cmfb` at each locked corner on the same extraction after the probe moved to the op bench. The schematic column comes from `signoff sim` runs of one bench at one corner on the schematic of commit 8ea4bd3, with its estimated wire loads.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Gain span in transient from power-up, typical | at least 32 dB | 37.6 dB | tt |
-| Gain span in transient from power-up | at least 32 dB | 33.8 dB | ff_hot |
-| Gain at vctl = +0.4 V, 100 MHz | at least 12 dB | 12.2 dB | ff_hot |
-| Gain at vctl = -0.4 V, 100 MHz | at most -20 dB | -20.7 dB | ss_hot |
-| Gain rises at every control step | 1 | 1 | every corner |
-| 1-dB band from 30 MHz at maximum gain | at least 300 MHz | 337 MHz | ss_hot |
-| Error from a dB-linear fit, central 26 dB | at most 1 dB | 0.54 dB | ss_cold |
-| Output 1-dB compression at maximum gain | at least 0.3 Vppd | 0.38 Vppd | ss_cold |
-| Input noise at 100 MHz, maximum gain | at most 8 nV/rtHz | 6.99 nV/rtHz | ss_hot |
-| Monotonic gain under mismatch | every sample | every sample | ss_cold |
-| Gain range under mismatch | at least 28 dB | 39.2 dB | ss_cold |
-| Output offset sigma at maximum gain | at most 20 mV | 7.9 mV | ss_cold |
-| Supply current, worst control setting | at most 3.5 mA | 2.80 mA | tt |
-| CMFB phase margin, both stages, both gain ends | at least 45 deg | 63.0 deg | ss_cold |
-| Model against transistors | at most 0.5 dB | not measured | the model is not built yet |
-| Stretch: 1-dB band to 500 MHz | at least 500 MHz | 337 MHz | ss_hot (missed) |
-| Stretch: gain range of 40 dB | at least 40 dB | 33.8 dB | ff_hot (missed) |
+| Row | Limit | Extracted | Where | Schematic | Where |
+|---|---|---|---|---|---|
+| Gain span in transient from power-up, typical | at least 32 dB | 41.4 dB | tt | 41.8 dB | tt |
+| Gain span in transient from power-up | at least 32 dB | 37.0 dB | ss_hot | 37.5 dB | ss_hot |
+| Gain at vctl = +0.4 V, 100 MHz | at least 12 dB | 13.0 dB | ff_hot | 13.1 dB | ff_hot |
+| Gain at vctl = -0.4 V, 100 MHz | at most -20 dB | -21.6 dB | ss_hot | -21.8 dB | ss_hot |
+| Gain rises at every control step | 1 | 1 | every corner | 1 | every corner |
+| 1-dB band from 30 MHz at maximum gain | at least 300 MHz | 558 MHz | ss_hot | 506 MHz | ss_hot |
+| Error from a dB-linear fit, central 26 dB | at most 1 dB | 0.46 dB | ss_hot | 0.47 dB | ss_hot |
+| Output 1-dB compression at maximum gain | at least 0.3 Vppd | 0.64 Vppd | ss_hot | 0.66 Vppd | ss_hot |
+| Input noise at 100 MHz, maximum gain | at most 8 nV/rtHz | 7.42 nV/rtHz | ss_hot | 7.37 nV/rtHz | ss_hot |
+| Monotonic gain under mismatch | every sample | every sample | ss_cold | every sample | ss_cold |
+| Gain range under mismatch | at least 28 dB | 40.2 dB | ss_cold | 41.1 dB | ss_cold |
+| Output offset sigma at maximum gain | at most 20 mV | 8.4 mV | ss_cold | 8.8 mV | ss_cold (the only corner run) |
+| Supply current, worst control setting | at most 3.5 mA | 2.84 mA | tt | 2.81 mA | tt |
+| Loop phase margin, CMFB of both stages and the control loop, both gain ends | at least 45 deg | 65.0 deg | ss_cold | 66.5 deg | ss_cold |
+| Model against transistors | at most 0.5 dB | not measured | the model is not built yet | not measured | |
+| Stretch: 1-dB band to 500 MHz | at least 500 MHz | 558 MHz | ss_hot (met) | 506 MHz | ss_hot (met) |
+| Stretch: gain range of 40 dB | at least 40 dB | 37.1 dB | ss_hot (missed) | 37.4 dB | ss_hot (missed) |
 
-The verdict of that run is SIGNOFF OPEN, because the model row has no bench yet. What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints: the Python model and its row, the drawn core and its extraction, the planted faults still to come, and the misses at the crossings of the ranges (doc/crossings.rst). The project's own rows on fold and tail headroom are met at every corner, and the planted tail-width fault is caught by gain_max.
+The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_hot with the control common mode 50 mV above and below vctlcm: gain_max 13.0 dB or more, gain_min -25.0 dB or less and supply 2.85 mA or less. Each drawn cell passes DRC and LVS in signoff/vga_core.toml, with a short bench of its own, and the planted layout fault (the CMFB error pair drawn AABB) is caught by LVS. The operating point of every stage device, the CMFB tails and the fold parts under mismatch are judged on the schematics in signoff/vga_op.toml, because an extraction renumbers the devices that the op bench reads, and the extraction adds only capacitance. The crossings of the ranges are judged in signoff/vga_crossings.toml on the schematics (doc/crossings.rst), where the planted tail-width fault is caught by crossing_gain_max.
+
+The verdict of signoff/vga.toml is SIGNOFF OPEN while the model row has no bench. What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints: the Python model and its row, the circuit fault that must move a model figure, the passband at the crossings with bcs resistors and hot or slow devices (260 MHz at ss, 1.08 V, 85 C, bcs), and the control ratio of vga_ctrl's own bench at ff_hot (6.30 against 6.31).
 
 ## Tools
 
@@ -68,7 +70,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 
 The two curves in doc/plots are written by `make` (capvega/characterise.py) and the layout pictures by `make layout-plots`, and both are committed as the datasheet's figures.
 
-CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole CI run took 147 s (2.5 minutes) on an 8-core machine, from a clean clone of commit 374215e with an empty HOME. It was not timed on a 2-core machine.
+CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. `make test` took 28.5 minutes of wall time on an 8-core machine at commit 8c360c2 (176 CPU-minutes), most of it the transients of signoff/vga.toml on the extracted core, which take ten to thirty times as long as on the schematic. A run held to two cores was not made. From that CPU time it would take at least 90 minutes, within CI's limit of two hours but over its aim of 30 minutes.
 
 ## Layout of the repository
 

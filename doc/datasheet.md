@@ -2,7 +2,7 @@
 
 The VGA gives a continuous, dB-linear gain from below -20 dB to above +12 dB at 100 MHz, set by a differential control voltage, with a 1-dB passband above 300 MHz at maximum gain. It runs from the 1.2 V core supply of IHP SG13G2 and draws under 3 mA. No trim is used.
 
-Every figure on this page comes from the schematic (xschem netlists with estimated wire loads, no layout yet). The corner table is from the run `signoff run signoff/vga.toml` made by `make test` on 2026-12-22 with the circuit of commit a65c122, and the plots and the noise at tt are from `make` (capvega/characterise.py) on the same circuit. The operating points are printed by the gain bench in the same signoff run.
+Each section names the run and the netlist that its figures come from. The curves are written by `make` (capvega/characterise.py).
 
 ## Ports
 
@@ -26,22 +26,22 @@ Every figure on this page comes from the schematic (xschem netlists with estimat
 
 ## Results over the corners
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs), ss_hot (ss, 1.08 V, 85 C, wcs) and ff_hot (ff, 1.32 V, 85 C, bcs).
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs), ss_hot (ss, 1.08 V, 85 C, wcs) and ff_hot (ff, 1.32 V, 85 C, bcs). The figures come from the extracted core (vga_coupling, vga_cmfb, vga_stage, vga_ctrl and vga_ctlfb extracted with capacitance only, vga_bias as a schematic), from the run `signoff run signoff/vga.toml` made by `make test` on 2026-12-23 at commit 8c360c2. The loop margins come from `signoff sim signoff/vga.toml cmfb` at each corner on the same extraction, because that run could not read them.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Gain at vctl = +0.4 V (dB) | at least 12 | 15.7 | 19.0 | 15.5 | 12.2 |
-| Gain at vctl = -0.4 V (dB) | at most -20 | -21.8 | -23.7 | -20.7 | -21.6 |
-| Gain span from power-up, transient (dB) | at least 32 | 37.6 | 43.0 | 36.4 | 33.8 |
-| Fit error over the central 26 dB (dB) | at most 1 | 0.48 | 0.54 | 0.49 | 0.53 |
-| 1-dB band from 30 MHz at maximum gain (MHz) | at least 300 | 543 | 406 | 337 | 567 |
-| Output 1-dB compression at maximum gain (Vppd) | at least 0.3 | | 0.38 | 0.45 | |
-| Input noise at 100 MHz, maximum gain (nV/rtHz) | at most 8 | 5.35 | | 6.99 | |
-| Output offset sigma, 30 samples (mV) | at most 20 | up to 7.9 over the four corners | | | |
-| Supply current, worst control setting (mA) | at most 3.5 | 2.80 | | | |
-| CMFB phase margin, smallest (deg) | at least 45 | 74.1 | 63.0 | 75.3 | 89.7 |
+| Gain at vctl = +0.4 V (dB) | at least 12 | 16.4 | 19.8 | 15.5 | 13.0 |
+| Gain at vctl = -0.4 V (dB) | at most -20 | -25.1 | -25.1 | -21.6 | -25.1 |
+| Gain span from power-up, transient (dB) | at least 32 | 41.4 | 43.9 | 37.0 | 38.1 |
+| Fit error over the central 26 dB (dB) | at most 1 | 0.41 | 0.40 | 0.46 | 0.43 |
+| 1-dB band from 30 MHz at maximum gain (MHz) | at least 300 | 739 | 786 | 558 | 643 |
+| Output 1-dB compression at maximum gain (Vppd) | at least 0.3 | | 0.74 | 0.64 | |
+| Input noise at 100 MHz, maximum gain (nV/rtHz) | at most 8 | | | 7.42 | |
+| Output offset sigma, 30 samples (mV) | at most 20 | 7.3 | 8.4 | 6.7 | 6.4 |
+| Supply current, worst control setting (mA) | at most 3.5 | 2.84 | | | |
+| Loop phase margin, smallest of both CMFB loops and the control loop (deg) | at least 45 | 69.4 | 65.0 | 71.4 | 74.2 |
 
-Blank cells are corners that the specification does not judge for that figure. Under mismatch at ss_cold every one of 30 samples kept a monotonic gain, with a range of at least 39.2 dB. The stretch rows are missed: the band at ss_hot is 337 MHz against 500, and the range at ff_hot is 33.8 dB against 40. The noise at tt is from `make`.
+Blank cells are corners that the specification does not judge for that figure. Under mismatch at ss_cold every one of 30 samples kept a monotonic gain, with a range of at least 40.2 dB. The stretch row of a 500 MHz band is met (558 MHz at ss_hot), and the stretch row of a 40 dB range is missed (37.1 dB at ss_hot). With the control common mode 50 mV above or below vctlcm, gain_max stays at 13.0 dB or more and gain_min at -25.0 dB or less at tt and ff_hot, and the supply at 2.85 mA or less. The crossings of the ranges are recorded in doc/crossings.rst.
 
 ## Wiring budget of the stage
 
@@ -59,24 +59,26 @@ Capacitance on the load gates lowers the active inductor's zero, so the response
 
 ## Curves
 
+The curves are from `make` (capvega/characterise.py) on the extracted core at tt, at commit 8c360c2 with the datasheet changes of the same day.
+
 ![gain against control](plots/gain_vs_control.png)
 
 ![frequency response at maximum gain](plots/frequency_response.png)
 
 ## Operating point at tt
 
-First stage, per side, printed by the gain bench at 1.2 V and 27 C.
+First stage, per side, printed by the op bench (`signoff sim signoff/vga_op.toml op --corner tt`) on the schematic of commit 8ea4bd3 at 1.2 V and 27 C. The extraction adds only capacitance, so the DC point is the same.
 
 | Quantity | vctl = +0.4 V | vctl = 0 | vctl = -0.4 V |
 |---|---|---|---|
-| Input device current | 497 uA | 226 uA | 69 uA |
-| Load current | 91 uA | 262 uA | 520 uA |
-| Input gm | 4.4 mS | 2.7 mS | 1.2 mS |
-| Load overdrive | 0.09 V | 0.18 V | 0.26 V |
-| Output common mode | 0.38 V | 0.47 V | 0.55 V |
+| Input device current | 455 uA | 192 uA | 52 uA |
+| Load current | 82 uA | 249 uA | 516 uA |
+| Input gm | 4.1 mS | 2.4 mS | 0.98 mS |
+| Load overdrive | 0.084 V | 0.17 V | 0.26 V |
+| Output common mode | 0.36 V | 0.45 V | 0.54 V |
 
-The currents scale with the device factor K over the corners while the overdrives hold, because the control overdrive Vov0 is fixed by a resistor drop. The gain bench prints Vov0 and I_R at every corner: 0.336 V and 19.6 uA at tt, 0.320 V and 25.2 uA at ss_cold, 0.351 V and 14.5 uA at ss_hot, 0.345 V and 15.5 uA at ff_hot.
+The cascode bleed adds 8% of the input current through the common-gate device, 36 uA at maximum gain. The currents scale with the device factor K over the corners while the overdrives hold, because the control overdrive Vov0 is set by a resistor drop. The op bench prints Vov0 and I_R at every corner: 0.300 V and 17.1 uA at tt, 0.303 V and 24.4 uA at ss_cold, 0.329 V and 14.0 uA at ss_hot, 0.292 V and 12.5 uA at ff_hot. The control ratio at both ends is 10.1 at tt, with an effective k of 0.106.
 
 ## Noise contributions
 
-At ss_hot and maximum gain the largest input-referred contributions are the first stage's input devices (2.46 nV/rtHz each), its rsil load resistors (2.10 each), its load-current fold parts (1.67 each) and its load devices (1.54 each). The noise bench prints the eight largest at every run.
+At ss_hot and maximum gain the largest input-referred contributions, from the noise bench on the schematic of commit 8ea4bd3, are the first stage's input devices (2.47 nV/rtHz each), its rsil load resistors (2.33 each), its load-current fold parts (1.65 each) and its load devices (1.48 each), of 7.37 nV/rtHz in all. On the extraction the same bench names each finger apart, so its list is one of fingers (1.19 nV/rtHz each for the largest), with 7.42 nV/rtHz in all.
