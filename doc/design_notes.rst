@@ -147,6 +147,15 @@ Device probes failed on the extraction
 
 Cause: the gain and compression benches read operating points by device name (@n.xdut.xs1.xmfan), and an extraction renumbers its devices, one per finger, so ngspice stopped and no gain row got a value. Fix: the device probes moved to a bench of their own (benches/op.sp), which signoff/vga_op.toml runs on the schematics. The extraction is capacitance only, so it leaves the DC operating point as it is.
 
+Design targets not reached
+--------------------------
+
+The second cut was sized against targets with room for layout, over the locked corners, the crossings and the six further conditions named above. These are not rows, and the rows hold. Where a target was not reached, the best figure on the schematic of commit 8ea4bd3 is:
+
+* Passband of 360 MHz or more: missed at ss_cold_bcs (274 MHz), ss, 1.08 V, 85 C, bcs (217 MHz), sf_hot (246 MHz), fs_hot (262 MHz), tt at 1.08 V with bcs (305 MHz), ss, 1.32 V, 85 C, bcs (303 MHz), ff_cold_wcs (353 MHz) and sf at 1.32 V, 85 C (324 MHz). The first four are under the 300 MHz row and stand in signoff/pending.
+* gain_max of 13 dB or more: 12.7 dB at sf, 1.32 V, 85 C, and 13.0 dB on the extraction at ff_hot.
+* Saturation margins of 30 mV or more: the input-current fold part keeps 26 mV at fs_cold, the input tail 23 mV at ff, 1.32 V, -40 C, bcs, and the CMFB error-pair tail 21 mV at fs_hot. Each is above zero at every condition run, and the fold parts stay saturated in all 30 mismatch samples at ss_cold (3.5 mV at the worst sample).
+
 Drawn core
 ==========
 
