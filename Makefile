@@ -70,7 +70,7 @@ signoff: netlist layout $(PYTHON)
 
 # once before the corners count as closed, outside CI: the short benches at the crossings of the ranges, one run each,
 # for the record in doc/crossings.rst (CI runs the same corners whole through signoff/vga_crossings.toml)
-CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/vga_crossings.toml | grep -v '^crossing_')
+CROSSINGS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^name = / { gsub(/"/, "", $$3); print $$3 }' signoff/vga_crossings.toml)
 CROSSING_BENCHES := gain band cmfb noise compression function
 
 crossings: netlist $(PYTHON)
