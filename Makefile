@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all characterise crossings netlist layout layout-plots test pytest signoff
+.PHONY: all characterise crossings netlist layout layout-plots records test pytest signoff
 .DELETE_ON_ERROR:
 
 all: characterise
@@ -81,3 +81,13 @@ crossings: netlist $(PYTHON)
 	      || { echo "make: no figures from $$bench at $$corner" >&2; exit 1; }; \
 	  done; \
 	done
+
+# outside CI: the model's long records (fine gain law, noise spectrum, offset statistics) from its block runs at the
+# locked corners on the extracted core, written to doc/model_records.md
+RECORD_CORNERS := tt ss_cold ss_hot ff_hot
+
+records: netlist layout $(PYTHON)
+	rm -rf build/records
+	mkdir -p build/records
+	printf '%s\n' $(RECORD_CORNERS) | xargs -P 4 -I{} sh -c 'signoff sim signoff/vga.toml model --corner {} --samples 0 --out build/records/model-{} > build/records/model-{}.log 2>&1 || { cat build/records/model-{}.log >&2; exit 1; }'
+	$(PYTHON) -m capvega.records build/records doc/model_records.md
