@@ -27,8 +27,8 @@ T {copies input current to vtn} 2240 -850 0 0 0.2 0.2 {}
 T {tail diode, l as stage tail} 2240 -400 0 0 0.2 0.2 {}
 T {wide diode, low vsg keeps pair saturated} 2640 -850 0 0 0.2 0.2 {}
 T {control pair, l 4 um for square law} 2640 -400 0 0 0.2 0.2 {}
-T {offset current, w 1:10 to pair} 2940 -400 0 0 0.2 0.2 {}
-T {offset current, w 1:10 to pair} 3240 -400 0 0 0.2 0.2 {}
+T {offset current, w 1:11 to pair, as the mirrors add to i_b} 2940 -400 0 0 0.2 0.2 {}
+T {offset current, w 1:11 to pair, as the mirrors add to i_b} 3240 -400 0 0 0.2 0.2 {}
 T {control pair, l 4 um for square law} 3540 -400 0 0 0.2 0.2 {}
 T {wide diode, low vsg keeps pair saturated} 3540 -850 0 0 0.2 0.2 {}
 T {copies load current to nbn} 3940 -850 0 0 0.2 0.2 {}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 2620 -320 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 -350 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -350 0 0 {name=M15o
 l=4u
-w=0.44u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -317,7 +317,7 @@ C {lab_pin.sym} 2920 -320 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2920 -350 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -350 0 0 {name=M16o
 l=4u
-w=0.44u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -4,7 +4,7 @@ set pair_l 4
 set pair_nf 2
 set ref_w 4.4
 set replica_w 1.1
-set offset_w 0.44
+set offset_w 0.4
 set thr_w 320
 set thr_l 4
 set thr_nf 32
@@ -314,6 +314,12 @@ set count [dict create]
 foreach tag $order {
     dict incr count $tag
     set d [mos [dict get $names $tag]_[dict get $count $tag] nmos [dict get $widths $tag] $pair_l 1 $x $nmos_y]
+    if {[dict get $widths $tag] < 0.5} {
+        # a strip this short is under the metal1 minimum area (M1.d), so its pad is drawn as on a 0.44 um device
+        foreach i {0 1} {
+            rect metal1 [expr {[strip $d $i] - 0.15}] [expr {$nmos_y - 0.15}] [expr {[strip $d $i] + 0.15}] [expr {$nmos_y + 0.15}]
+        }
+    }
     set bar [gates $d 1]
     up [dict get $drains $tag] [strip $d 0] $nmos_y
     riser [strip $d 1] $nmos_y $tap1_y via1
