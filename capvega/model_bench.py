@@ -209,8 +209,14 @@ def build(folder, roles):
     stage_top, _, coupling_next_top, _ = predictions[-1]
     centre = points[SWEEP_POINTS // 2]
 
+    # the same chain with the bare law of the control currents in place of each stage's gm ratio
+    gm_ratio = np.array([point["gm_in"] / point["gm_load"] for point in points])
+    law = model.gain_law(vctl / 2, k, a, gm_ratio[SWEEP_POINTS // 2])
+    law_db = model_db - 2 * model.db(gm_ratio) + 2 * model.db(law)
+
     figures = {
         "error_db": model.agreement_db(model_db, gain_db),
+        "law_error_db": model.agreement_db(law_db, gain_db),
         "k": k,
         "a": a,
         "vov0_mv": 1e3 / a,
