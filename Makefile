@@ -15,8 +15,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: characterise
 
+# CURVES can name some of the plots (frequency_response noise compression cmfb_loop gain_vs_control)
 characterise: netlist layout $(PYTHON)
-	$(PYTHON) -m capvega.characterise
+	$(PYTHON) -m capvega.characterise $(CURVES)
 
 netlist: $(CELLS:%=build/cells/%.spice)
 

@@ -1,93 +1,352 @@
-"""Typical-corner characterisation of the VGA, with the drawn cells from their extraction: gain against control, frequency response and noise.
+"""Curves of the datasheet, from runs of the VGA with the drawn cells from their extraction.
 
-Run from the project root as `python -m capvega.characterise`. Each bench is run once at tt by
-`signoff sim`, and the plots in doc/plots are drawn from the data the decks wrote.
+Run from the project root as `python -m capvega.characterise [PLOT ...]`, with no PLOT for all of
+them. Every bench is run by `signoff sim` into its own folder under build/characterise, and the
+plots in doc/plots are drawn from the files that the decks wrote.
 """
 
+import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
 
-from capvega.post import DataError, read_table
+from capvega import measure
+from capvega.post import COMPRESSION_STEPS, SWEEP_LIMIT, SWEEP_POINTS, TONE_HZ, DataError, read_table
 
 OUT = Path("build/characterise")
 PLOTS = Path("doc/plots")
 CONFIG = "signoff/vga.toml"
+CHARACTERISATION = "benches/characterise.toml"
+WORKERS = 2
+SIZE = (5, 3.4)
+DPI = 110
+NOISE_LIMIT_NV = 8.0
+MARGIN_LIMIT_DEG = 45.0
+LOCKED_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+GAIN_ENDS = {"max": "+0.4 V", "mid": "0 V", "min": "-0.4 V"}
+LOOPS = {"stage1": "stage 1 CMFB", "stage2": "stage 2 CMFB", "control": "control CM"}
 
 
-def simulate(bench):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "--out", str(OUT / bench)]
+class RunError(Exception):
+    """A run that failed or left no data."""
+
+
+@dataclass(frozen=True)
+class Run:
+    config: str
+    bench: str
+    corner: str
+    needs: tuple = ()
+
+    @property
+    def out(self):
+        return OUT / f"{self.bench}-{self.corner}"
+
+    @property
+    def folder(self):
+        return self.out / "spec" / self.bench / self.corner
+
+    def __str__(self):
+        return f"{self.bench} at {self.corner}"
+
+
+def parse_figures(output, bench, corner):
+    """Figures from the line `BENCH CORNER: name=value, ...` that `signoff sim` prints.
+
+    Returns None when there is no such line, and raises RunError when the line is a failure.
+    """
+    prefix = f"{bench} {corner}: "
+    for line in output.splitlines():
+        if not line.startswith(prefix):
+            continue
+        figures = {}
+        for item in line[len(prefix):].split(", "):
+            name, equals, value = item.partition("=")
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise RunError(line[len(prefix):]) from None
+            if not equals or not np.isfinite(figures[name]):
+                raise RunError(line[len(prefix):])
+        return figures
+    return None
+
+
+def simulate(run):
+    if run.out.exists():
+        shutil.rmtree(run.out)
+    command = ["signoff", "sim", run.config, run.bench, "--corner", run.corner, "--samples", "0", "--out", str(run.out)]
     done = subprocess.run(command, capture_output=True, text=True)
-    print(done.stdout, end="")
-    figures = {}
-    for line in done.stdout.splitlines():
-        if line.startswith(f"{bench} tt: "):
-            for item in line.split(": ", 1)[1].split(", "):
-                name, _, value = item.partition("=")
-                try:
-                    figures[name] = float(value)
-                except ValueError:
-                    raise DataError(f"{bench}: could not read {item!r}") from None
-    if done.returncode != 0 or not figures:
-        raise DataError(f"{bench} at tt gave no figures:\n{done.stderr}")
-    return figures, OUT / bench / "spec" / bench / "tt"
+    output = done.stdout + done.stderr
+    if f"there is no bench {run.bench}" in output:
+        raise RunError(f"{run.config} has no bench named {run.bench}, so its curve cannot be drawn")
+    figures = parse_figures(done.stdout, run.bench, run.corner)
+    if done.returncode != 0:
+        lines = [line for line in output.splitlines() if line.strip()]
+        raise RunError(f"signoff sim exited with {done.returncode}: {lines[-1] if lines else 'no output'}")
+    if not figures:
+        raise RunError("no figures were printed")
+    missing = [name for name in run.needs if name not in figures]
+    if missing:
+        raise RunError(f"no {', '.join(missing)} was printed")
+    return figures
 
 
-def plot_gain(run, figures):
-    vctl, gain_db = read_table(run / "gain_sweep.txt", ["vctl", "gain_db"])
-    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
-    axis.plot(vctl, gain_db, "o-", markersize=3)
-    axis.set_xlabel("vctl (V)")
-    axis.set_ylabel("gain at 100 MHz (dB)")
-    axis.set_title(f"gain against control, extracted core at tt (fit error {figures['fit_error_db']:.2f} dB)", fontsize=9)
-    axis.grid(True, alpha=0.4)
+def title(axis, text, corners):
+    axis.set_title(f"{text}\nextracted core at {', '.join(corners)}", fontsize=8)
+
+
+def save(figure, name):
     figure.tight_layout()
-    figure.savefig(PLOTS / "gain_vs_control.png")
+    figure.savefig(PLOTS / name, dpi=DPI)
     plt.close(figure)
 
 
-def plot_band(run, figures):
-    frequency, gain_db = read_table(run / "band.txt", ["frequency", "gain_db"])
-    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
-    axis.semilogx(frequency / 1e6, gain_db)
+def read_response(folder):
+    curves = {}
+    for end in GAIN_ENDS:
+        frequency, gain_db = read_table(folder / f"response_{end}.txt", ["frequency", "gain_db"])
+        curves[end] = (frequency, gain_db)
+    return curves
+
+
+def plot_response(results, runs):
+    (run,) = runs
+    curves = read_response(run.folder)
+    f1db = measure.band_top(*curves["max"])
+    figure, axis = plt.subplots(figsize=SIZE)
+    for end, (frequency, gain_db) in curves.items():
+        axis.semilogx(frequency / 1e6, gain_db, label=f"vctl = {GAIN_ENDS[end]}")
     axis.axvline(30, color="grey", linestyle=":")
-    axis.axvline(figures["f1db_mhz"], color="grey", linestyle="--")
+    axis.axvline(f1db / 1e6, color="grey", linestyle="--")
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title(f"response at maximum gain, extracted core at tt (1-dB band to {figures['f1db_mhz']:.0f} MHz)", fontsize=9)
+    axis.legend(fontsize=7, loc="lower left")
     axis.grid(True, which="both", alpha=0.4)
-    figure.tight_layout()
-    figure.savefig(PLOTS / "frequency_response.png")
-    plt.close(figure)
+    title(axis, f"response (1-dB band at maximum gain 30 to {f1db / 1e6:.0f} MHz)", [run.corner])
+    save(figure, "frequency_response.png")
+
+    figures = results[run]
+    return [
+        (run.corner, "gain at 100 MHz, vctl = +0.4 V", f"{figures['gain_max_db']:.2f} dB"),
+        (run.corner, "gain at 100 MHz, vctl = 0 V", f"{figures['gain_mid_db']:.2f} dB"),
+        (run.corner, "gain at 100 MHz, vctl = -0.4 V", f"{figures['gain_min_db']:.2f} dB"),
+        (run.corner, "1-dB band from 30 MHz at maximum gain", f"{f1db / 1e6:.0f} MHz"),
+    ]
 
 
-def main():
+def read_noise(folder, at_100mhz_nv):
+    frequency, density = read_table(folder / "noise_spectrum.txt", ["frequency", "inoise_spectrum"])
+    if np.any(np.diff(frequency) <= 0) or not frequency[0] <= 100e6 <= frequency[-1]:
+        raise DataError(f"{folder}/noise_spectrum.txt is not a rising sweep over 100 MHz")
+    # the spectrum and the referral check at 100 MHz come from separate noise runs of the same circuit
+    spectrum_nv = np.interp(np.log(100e6), np.log(frequency), density) * 1e9
+    if abs(spectrum_nv / at_100mhz_nv - 1) > 0.01:
+        raise DataError(f"{folder}: the spectrum gives {spectrum_nv:.3g} nV/rtHz at 100 MHz, the check run {at_100mhz_nv:.3g}")
+    return frequency, density * 1e9
+
+
+def plot_noise(results, runs):
+    figure, axis = plt.subplots(figsize=SIZE)
+    rows = []
+    for run in runs:
+        at_100mhz = results[run]["vn_in_nv"]
+        frequency, density_nv = read_noise(run.folder, at_100mhz)
+        line, = axis.semilogx(frequency / 1e6, density_nv, label=run.corner)
+        axis.plot(100, at_100mhz, "o", color=line.get_color(), markersize=3)
+        rows.append((run.corner, "input noise at 100 MHz, maximum gain", f"{at_100mhz:.2f} nV/rtHz"))
+    axis.plot(100, NOISE_LIMIT_NV, "v", color="red", label=f"limit at 100 MHz ({NOISE_LIMIT_NV:g} nV/rtHz)")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.set_ylim(bottom=0)
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", alpha=0.4)
+    title(axis, "input-referred noise at maximum gain", [run.corner for run in runs])
+    save(figure, "noise.png")
+    return rows
+
+
+def read_compression(folder):
+    """Input and output peak amplitudes of the compression steps, in step order."""
+    paths = [folder / f"compression_{step:02d}.txt" for step in range(COMPRESSION_STEPS)]
+    input_amplitude = []
+    output_amplitude = []
+    for path in paths:
+        time, vin, vout = read_table(path, ["time", "vin", "vout"])
+        input_amplitude.append(measure.fundamental_amplitude(time, vin, TONE_HZ))
+        output_amplitude.append(measure.fundamental_amplitude(time, vout, TONE_HZ))
+    return np.array(input_amplitude), np.array(output_amplitude)
+
+
+def plot_compression(results, runs):
+    figure, axis = plt.subplots(figsize=SIZE)
+    rows = []
+    for run in runs:
+        input_amplitude, output_amplitude = read_compression(run.folder)
+        output, small_signal_db = measure.compression_point(input_amplitude, output_amplitude)
+        line, = axis.loglog(2 * input_amplitude, 2 * output_amplitude, "o-", markersize=2, label=run.corner)
+        linear = 2 * input_amplitude * 10 ** (small_signal_db / 20)
+        axis.loglog(2 * input_amplitude, linear, ":", color=line.get_color(), linewidth=0.8)
+        point_in = output / 10 ** ((small_signal_db - 1) / 20)
+        axis.plot(2 * point_in, 2 * output, "s", color=line.get_color(), markersize=5, fillstyle="none")
+        axis.annotate(f"{2 * output:.2f} Vppd", (2 * point_in, 2 * output), textcoords="offset points",
+                      xytext=(-48, 6), fontsize=7, color=line.get_color())
+        printed = results[run]["op1db_vppd"]
+        if abs(2 * output / printed - 1) > 1e-3:
+            raise DataError(f"{run.folder}: the files give {2 * output:.4g} Vppd, the bench printed {printed:.4g}")
+        rows.append((run.corner, "output 1-dB compression at maximum gain", f"{2 * output:.2f} Vppd"))
+        rows.append((run.corner, "small-signal gain at 100 MHz, maximum gain", f"{small_signal_db:.2f} dB"))
+    axis.set_xlabel("input amplitude (Vppd)")
+    axis.set_ylabel("output amplitude (Vppd)")
+    axis.legend(fontsize=7, loc="upper left")
+    axis.grid(True, which="both", alpha=0.4)
+    title(axis, "100 MHz tone at maximum gain, squares at 1-dB compression", [run.corner for run in runs])
+    save(figure, "compression.png")
+    return rows
+
+
+def read_loops(folder):
+    """Loop gain of every Tian probe pair, keyed by (loop, gain end)."""
+    columns = ["frequency", "node_v", "node_v", "probe_i", "probe_i"]
+    loops = {}
+    for loop in LOOPS:
+        for end in ("max", "min"):
+            f1, v1_re, v1_im, i1_re, i1_im = read_table(folder / f"tian_{loop}_{end}_voltage.txt", columns)
+            f2, v2_re, v2_im, i2_re, i2_im = read_table(folder / f"tian_{loop}_{end}_current.txt", columns)
+            if len(f1) != len(f2) or np.any(f1 != f2):
+                raise DataError(f"the two probe runs of loop {loop}_{end} have different frequencies")
+            gain = measure.tian_loop_gain(v1_re + 1j * v1_im, i1_re + 1j * i1_im, v2_re + 1j * v2_im, i2_re + 1j * i2_im)
+            loops[loop, end] = (f1, gain)
+    return loops
+
+
+def plot_loops(results, runs):
+    (run,) = runs
+    loops = read_loops(run.folder)
+    figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
+    colours = dict(zip(LOOPS, plt.rcParams["axes.prop_cycle"].by_key()["color"]))
+    rows = []
+    for (loop, end), (frequency, gain) in loops.items():
+        style = "-" if end == "max" else "--"
+        label = f"{LOOPS[loop]}, {'maximum' if end == 'max' else 'minimum'} gain"
+        # the two stages are alike, so the first is drawn wider to show under the second
+        width = 2.0 if loop == "stage1" else 1.0
+        magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), style, color=colours[loop], linewidth=width, label=label)
+        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), style, color=colours[loop], linewidth=width)
+        margin = measure.phase_margin(frequency, gain)
+        printed = results[run][f"pm_{loop}_{end}_deg"]
+        if abs(margin - printed) > 0.01:
+            raise DataError(f"{run.folder}: loop {loop}_{end} has {margin:.2f} deg from the files, {printed:.2f} printed")
+        rows.append((run.corner, f"phase margin, {label}", f"{margin:.1f} deg"))
+    magnitude.axhline(0, color="grey", linestyle=":")
+    phase.axhline(MARGIN_LIMIT_DEG - 180, color="grey", linestyle=":")
+    magnitude.set_ylabel("loop gain (dB)", fontsize=8)
+    phase.set_ylabel("phase (deg)", fontsize=8)
+    phase.set_xlabel("frequency (Hz)", fontsize=8)
+    for axis in (magnitude, phase):
+        axis.tick_params(labelsize=7)
+        axis.grid(True, which="both", alpha=0.4)
+    magnitude.legend(fontsize=5, ncol=2, loc="upper right")
+    title(magnitude, f"CMFB and control loops (dotted: {MARGIN_LIMIT_DEG:g} deg margin)", [run.corner])
+    save(figure, "cmfb_loop.png")
+    return rows
+
+
+def read_model_sweep(path):
+    """vctl, gain from the transistors and gain from the model, from the model bench's sweep."""
+    vctl, gain_db, model_db = read_table(path, ["vctl", "gain_db", "model_db"])
+    expected = np.linspace(-SWEEP_LIMIT, SWEEP_LIMIT, SWEEP_POINTS)
+    if len(vctl) != SWEEP_POINTS or np.max(np.abs(vctl - expected)) > 1e-6:
+        raise DataError(f"{path}: vctl is not the {SWEEP_POINTS}-point sweep from -0.4 to +0.4 V")
+    return vctl, gain_db, model_db
+
+
+def plot_gain(results, runs):
+    figure, axis = plt.subplots(figsize=SIZE)
+    rows = []
+    for run in runs:
+        vctl, gain_db, model_db = read_model_sweep(run.folder / "model_sweep.txt")
+        line, = axis.plot(vctl, gain_db, "o", markersize=2.5, label=run.corner)
+        axis.plot(vctl, model_db, "--", color=line.get_color(), linewidth=1, zorder=3)
+        rows.append((run.corner, "gain at 100 MHz, vctl = +0.4 V", f"{gain_db[-1]:.2f} dB"))
+        rows.append((run.corner, "gain at 100 MHz, vctl = -0.4 V", f"{gain_db[0]:.2f} dB"))
+        rows.append((run.corner, "model against transistors", f"{results[run]['error_db']:.2f} dB"))
+    axis.set_xlabel("vctl (V)")
+    axis.set_ylabel("gain at 100 MHz (dB)")
+    axis.legend(fontsize=7, loc="upper left")
+    axis.grid(True, alpha=0.4)
+    title(axis, "gain against control (dots: transistors, dashed: model)", [run.corner for run in runs])
+    save(figure, "gain_vs_control.png")
+    return rows
+
+
+PLOTTERS = {
+    "frequency_response": (plot_response, [Run(CHARACTERISATION, "response", "tt", ("gain_max_db", "gain_mid_db", "gain_min_db"))]),
+    "noise": (plot_noise, [Run(CHARACTERISATION, "noise_spectrum", corner, ("vn_in_nv",)) for corner in ("ss_hot", "tt")]),
+    "compression": (plot_compression, [Run(CONFIG, "compression", corner, ("op1db_vppd",)) for corner in ("ss_cold", "ss_hot")]),
+    "cmfb_loop": (plot_loops, [Run(CONFIG, "cmfb", "tt", ("pm_min_deg",))]),
+    "gain_vs_control": (plot_gain, [Run(CONFIG, "model", corner, ("error_db",)) for corner in LOCKED_CORNERS]),
+}
+
+# the longest runs go first, so that the pool ends with short ones
+DURATION = ["compression", "model", "cmfb", "response", "noise_spectrum"]
+
+
+def markdown(rows):
+    lines = ["| Corner | Figure | Value | Source |", "|---|---|---|---|"]
+    lines += [f"| {corner} | {figure} | {value} | extracted |" for corner, figure, value in rows]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    names = sys.argv[1:] if argv is None else argv
+    names = names or list(PLOTTERS)
+    unknown = [name for name in names if name not in PLOTTERS]
+    if unknown:
+        print(f"characterise: no plot {', '.join(unknown)}; there are {', '.join(PLOTTERS)}", file=sys.stderr)
+        return 2
+
+    runs = [run for name in names for run in PLOTTERS[name][1]]
+    runs.sort(key=lambda run: DURATION.index(run.bench))
+    OUT.mkdir(parents=True, exist_ok=True)
     PLOTS.mkdir(parents=True, exist_ok=True)
-    try:
-        gain, gain_run = simulate("gain")
-        band, band_run = simulate("band")
-        noise, _ = simulate("noise")
-        plot_gain(gain_run, gain)
-        plot_band(band_run, band)
-    except (DataError, OSError) as error:
-        print(f"characterise: {error}", file=sys.stderr)
-        return 1
+
+    results = {}
+    failures = []
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {run: pool.submit(simulate, run) for run in runs}
+        for run, future in futures.items():
+            try:
+                results[run] = future.result()
+                print(f"characterise: {run} done", flush=True)
+            except (RunError, OSError) as error:
+                failures.append(f"{run}: {error}")
+
+    rows = []
+    for name in names:
+        plotter, needed = PLOTTERS[name]
+        if not all(run in results for run in needed):
+            failures.append(f"{name}.png was not drawn, because a run that it needs failed")
+            continue
+        try:
+            rows += plotter(results, needed)
+            print(f"characterise: {PLOTS / name}.png written", flush=True)
+        except (DataError, measure.MeasurementError, OSError) as error:
+            failures.append(f"{name}.png from {', '.join(str(run) for run in needed)}: {error}")
 
     print()
-    print("| Figure (extracted core, tt) | Value |")
-    print("|---|---|")
-    print(f"| gain at vctl = +0.4 V | {gain['gain_max_db']:.2f} dB |")
-    print(f"| gain at vctl = -0.4 V | {gain['gain_min_db']:.2f} dB |")
-    print(f"| fit error over the central 26 dB | {gain['fit_error_db']:.2f} dB |")
-    print(f"| 1-dB band from 30 MHz at maximum gain | {band['f1db_mhz']:.0f} MHz |")
-    print(f"| input noise at 100 MHz, maximum gain | {noise['vn_in_nv']:.2f} nV/rtHz |")
-    print(f"plots written to {PLOTS}/gain_vs_control.png and {PLOTS}/frequency_response.png")
-    return 0
+    print(markdown(rows))
+    for failure in failures:
+        print(f"characterise: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

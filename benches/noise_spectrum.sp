@@ -1,0 +1,68 @@
+capvega input-referred noise spectrum at maximum gain
+
+.include cells/vga_top.spice
+
+* supplies and reference currents
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+iref vdd iref 20u
+irefl vddl irefl 20u
+
+* input balun and noiseless 50 ohm legs
+* vsig sees the whole differential input, so the noise is referred to it
+vsig sig 0 dc 0 ac 1
+esp sp 0 sig 0 0.5
+esn sn 0 sig 0 -0.5
+rsp sp inp 50 noisy=0
+rsn sn inn 50 noisy=0
+
+* control driver centred on vctlcm, vctl = +0.4 V
+vhalfp halfp 0 dc 0.2
+vhalfn halfn 0 dc -0.2
+ecp cp halfp vctlcm 0 1
+ecn cn halfn vctlcm 0 1
+rcp cp vctlp 1k
+rcn cn vctln 1k
+rlcp cp lvctlp 1k
+rlcn cn lvctln 1k
+
+xdut vdd 0 inp inn outp outn vctlp vctln vctlcm iref vga_top
+xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
+
+* klu gives wrong .noise results
+.option method=gear reltol=1e-4 sparse
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let vn_quiet = 0
+let vn_noisy = 0
+
+* a swept noise run leaves its integrated plot current, so the spectrum is named
+noise v(outp, outn) vsig dec 50 30meg 1g
+setplot noise1
+wrdata noise_spectrum.txt inoise_spectrum
+destroy all
+
+* referral check at 100 MHz: the source legs made noisy must add exactly 4kT(100 ohm)
+noise v(outp, outn) vsig lin 1 100meg 100meg
+let const.vn_quiet = inoise_spectrum
+alter rsp noisy=1
+alter rsn noisy=1
+noise v(outp, outn) vsig lin 1 100meg 100meg
+let const.vn_noisy = inoise_spectrum
+let kelvin = @rsp[temp] + 273.15
+let vn_source = sqrt(4 * 1.380649e-23 * kelvin * 100)
+let vn_added = sqrt(vn_noisy^2 - vn_quiet^2)
+let deviation = abs(vn_added / vn_source - 1)
+
+if deviation < 0.02
+  let vn_in_nv = vn_quiet * 1e9
+  echo "vn_in_nv = $&vn_in_nv"
+else
+  echo "Error: the source legs add $&vn_added V/rtHz, not the $&vn_source V/rtHz of 4kT(100 ohm)"
+end
+.endc
+
+.end

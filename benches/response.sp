@@ -1,0 +1,67 @@
+capvega frequency response at maximum, centre and minimum gain
+
+.include cells/vga_top.spice
+
+* supplies and reference currents
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+iref vdd iref 20u
+irefl vddl irefl 20u
+
+* input balun and 50 ohm legs
+vsig sig 0 dc 0 ac 1
+esp sp 0 sig 0 0.5
+esn sn 0 sig 0 -0.5
+rsp sp inp 50
+rsn sn inn 50
+
+* control driver centred on vctlcm, set by alter below
+vhalfp halfp 0 dc 0.2
+vhalfn halfn 0 dc -0.2
+ecp cp halfp vctlcm 0 1
+ecn cn halfn vctlcm 0 1
+rcp cp vctlp 1k
+rcn cn vctln 1k
+rlcp cp lvctlp 1k
+rlcn cn lvctln 1k
+
+xdut vdd 0 inp inn outp outn vctlp vctln vctlcm iref vga_top
+xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save inp inn outp outn
+
+* vctl = +0.4 V
+alter vhalfp dc = 0.2
+alter vhalfn dc = -0.2
+ac dec 100 1meg 3g
+let gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+wrdata response_max.txt gain_db
+meas ac gain_max_db find gain_db at=100meg
+destroy all
+
+* vctl = 0
+alter vhalfp dc = 0
+alter vhalfn dc = 0
+ac dec 100 1meg 3g
+let gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+wrdata response_mid.txt gain_db
+meas ac gain_mid_db find gain_db at=100meg
+destroy all
+
+* vctl = -0.4 V
+alter vhalfp dc = -0.2
+alter vhalfn dc = 0.2
+ac dec 100 1meg 3g
+let gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+wrdata response_min.txt gain_db
+meas ac gain_min_db find gain_db at=100meg
+destroy all
+.endc
+
+.end
