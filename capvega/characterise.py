@@ -164,6 +164,7 @@ def plot_noise(results, runs):
         axis.plot(100, at_100mhz, "o", color=line.get_color(), markersize=3)
         rows.append((run.corner, "input noise at 100 MHz, maximum gain", f"{at_100mhz:.2f} nV/rtHz"))
     axis.plot(100, NOISE_LIMIT_NV, "v", color="red", label=f"limit at 100 MHz ({NOISE_LIMIT_NV:g} nV/rtHz)")
+    axis.set_xticks([30, 100, 300, 1000], ["30", "100", "300", "1000"])
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("input noise (nV/rtHz)")
     axis.set_ylim(bottom=0)
@@ -192,13 +193,12 @@ def plot_compression(results, runs):
     for run in runs:
         input_amplitude, output_amplitude = read_compression(run.folder)
         output, small_signal_db = measure.compression_point(input_amplitude, output_amplitude)
-        line, = axis.loglog(2 * input_amplitude, 2 * output_amplitude, "o-", markersize=2, label=run.corner)
+        label = f"{run.corner}, 1-dB point at {2 * output:.2f} Vppd out"
+        line, = axis.loglog(2 * input_amplitude, 2 * output_amplitude, "o-", markersize=2, label=label)
         linear = 2 * input_amplitude * 10 ** (small_signal_db / 20)
         axis.loglog(2 * input_amplitude, linear, ":", color=line.get_color(), linewidth=0.8)
         point_in = output / 10 ** ((small_signal_db - 1) / 20)
         axis.plot(2 * point_in, 2 * output, "s", color=line.get_color(), markersize=5, fillstyle="none")
-        axis.annotate(f"{2 * output:.2f} Vppd", (2 * point_in, 2 * output), textcoords="offset points",
-                      xytext=(-48, 6), fontsize=7, color=line.get_color())
         printed = results[run]["op1db_vppd"]
         if abs(2 * output / printed - 1) > 1e-3:
             raise DataError(f"{run.folder}: the files give {2 * output:.4g} Vppd, the bench printed {printed:.4g}")
@@ -208,7 +208,7 @@ def plot_compression(results, runs):
     axis.set_ylabel("output amplitude (Vppd)")
     axis.legend(fontsize=7, loc="upper left")
     axis.grid(True, which="both", alpha=0.4)
-    title(axis, "100 MHz tone at maximum gain, squares at 1-dB compression", [run.corner for run in runs])
+    title(axis, "100 MHz tone at maximum gain (dotted: small-signal gain)", [run.corner for run in runs])
     save(figure, "compression.png")
     return rows
 
@@ -254,7 +254,7 @@ def plot_loops(results, runs):
     for axis in (magnitude, phase):
         axis.tick_params(labelsize=7)
         axis.grid(True, which="both", alpha=0.4)
-    magnitude.legend(fontsize=5, ncol=2, loc="upper right")
+    magnitude.legend(fontsize=5, ncol=2, loc="lower left")
     title(magnitude, f"CMFB and control loops (dotted: {MARGIN_LIMIT_DEG:g} deg margin)", [run.corner])
     save(figure, "cmfb_loop.png")
     return rows
