@@ -59,12 +59,14 @@ foreach half 0.2 -0.2
   let gain_dm = {$signal}.gain_dm
   set name = supply_rejection_{$end}.txt
   wrdata $name gain_dm supply_dm supply_cm
-  let gain_mag = mag(gain_dm)
-  let supply_cm_mag = mag(supply_cm)
-  meas ac gain_100m find gain_mag at=100meg
-  meas ac supply_cm_100m find supply_cm_mag at=100meg
-  let psr_cm_db = db(gain_100m) - db(supply_cm_100m)
-  echo "psr_cm_{$end}_db = $&psr_cm_db"
+  * ten points a decade from 1 MHz put 100 MHz at index 20
+  let at_100m = frequency[20]
+  if abs(at_100m - 100meg) > 1
+    echo "Error: the 100 MHz point is not at index 20"
+  else
+    let psr_cm_db = db(gain_dm[20]) - db(supply_cm[20])
+    echo "psr_cm_{$end}_db = $&psr_cm_db"
+  end
   destroy all
 end
 .endc

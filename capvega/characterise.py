@@ -19,13 +19,14 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from capvega import measure
+from capvega.model_bench import read_complex
 from capvega.post import COMPRESSION_STEPS, SWEEP_LIMIT, SWEEP_POINTS, TONE_HZ, DataError, read_table
 
 OUT = Path("build/characterise")
 PLOTS = Path("doc/plots")
 CONFIG = "signoff/vga.toml"
 CHARACTERISATION = "benches/characterise.toml"
-WORKERS = 2
+WORKERS = 6
 SIZE = (5, 3.4)
 DPI = 110
 NOISE_LIMIT_NV = 8.0
@@ -288,16 +289,47 @@ def plot_gain(results, runs):
     return rows
 
 
+def read_supply(folder, end):
+    frequency, columns = read_complex(folder / f"supply_rejection_{end}.txt", ["gain_dm", "supply_dm", "supply_cm"])
+    return frequency, columns
+
+
+def plot_supply(results, runs):
+    (run,) = runs
+    figure, axis = plt.subplots(figsize=SIZE)
+    rows = []
+    for end, style in (("max", "-"), ("min", "--")):
+        frequency, columns = read_supply(run.folder, end)
+        common_db = 20 * np.log10(np.abs(columns["supply_cm"]))
+        rejection = 20 * np.log10(np.abs(columns["gain_dm"])) - common_db
+        printed = results[run][f"psr_cm_{end}_db"]
+        at_100mhz = float(np.interp(np.log(TONE_HZ), np.log(frequency), rejection))
+        if abs(at_100mhz - printed) > 0.05:
+            raise DataError(f"supply_rejection_{end}.txt gives {at_100mhz:.2f} dB at 100 MHz, the bench printed {printed:.2f}")
+        axis.semilogx(frequency / 1e6, common_db, style, label=f"vctl = {GAIN_ENDS[end]}")
+        rows.append((run.corner, f"supply to output common mode, 100 MHz, vctl = {GAIN_ENDS[end]}",
+                     f"{float(np.interp(np.log(TONE_HZ), np.log(frequency), common_db)):.1f} dB"))
+        rows.append((run.corner, f"signal gain over that, 100 MHz, vctl = {GAIN_ENDS[end]}", f"{printed:.1f} dB"))
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("output common mode over supply ripple (dB)")
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", alpha=0.4)
+    title(axis, "supply ripple at the output common mode", [run.corner])
+    save(figure, "supply_rejection.png")
+    return rows
+
+
 PLOTTERS = {
     "frequency_response": (plot_response, [Run(CHARACTERISATION, "response", "tt", ("gain_max_db", "gain_mid_db", "gain_min_db"))]),
     "noise": (plot_noise, [Run(CHARACTERISATION, "noise_spectrum", corner, ("vn_in_nv",)) for corner in ("ss_hot", "tt")]),
     "compression": (plot_compression, [Run(CONFIG, "compression", corner, ("op1db_vppd",)) for corner in ("ss_cold", "ss_hot")]),
     "cmfb_loop": (plot_loops, [Run(CONFIG, "cmfb", "tt", ("pm_min_deg",))]),
     "gain_vs_control": (plot_gain, [Run(CONFIG, "model", corner, ("error_db",)) for corner in LOCKED_CORNERS]),
+    "supply_rejection": (plot_supply, [Run(CHARACTERISATION, "supply_rejection", "tt", ("psr_cm_max_db", "psr_cm_min_db"))]),
 }
 
 # the longest runs go first, so that the pool ends with short ones
-DURATION = ["compression", "model", "cmfb", "response", "noise_spectrum"]
+DURATION = ["compression", "model", "cmfb", "response", "supply_rejection", "noise_spectrum"]
 
 
 def markdown(rows):
