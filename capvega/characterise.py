@@ -306,15 +306,19 @@ def plot_supply(results, runs):
         at_100mhz = float(np.interp(np.log(TONE_HZ), np.log(frequency), rejection))
         if abs(at_100mhz - printed) > 0.05:
             raise DataError(f"supply_rejection_{end}.txt gives {at_100mhz:.2f} dB at 100 MHz, the bench printed {printed:.2f}")
-        axis.semilogx(frequency / 1e6, common_db, style, label=f"vctl = {GAIN_ENDS[end]}")
-        rows.append((run.corner, f"supply to output common mode, 100 MHz, vctl = {GAIN_ENDS[end]}",
-                     f"{float(np.interp(np.log(TONE_HZ), np.log(frequency), common_db)):.1f} dB"))
-        rows.append((run.corner, f"signal gain over that, 100 MHz, vctl = {GAIN_ENDS[end]}", f"{printed:.1f} dB"))
+        differential_db = 20 * np.log10(np.abs(columns["supply_dm"]))
+        line, = axis.semilogx(frequency / 1e6, common_db, style, label=f"common mode, vctl = {GAIN_ENDS[end]}")
+        axis.semilogx(frequency / 1e6, differential_db, style, color=line.get_color(), alpha=0.5,
+                      label=f"differential, vctl = {GAIN_ENDS[end]}")
+        for name, values in (("common mode", common_db), ("differential output", differential_db)):
+            rows.append((run.corner, f"supply to {name}, 100 MHz, vctl = {GAIN_ENDS[end]}",
+                         f"{float(np.interp(np.log(TONE_HZ), np.log(frequency), values)):.1f} dB"))
+        rows.append((run.corner, f"signal gain over the common-mode ripple, 100 MHz, vctl = {GAIN_ENDS[end]}", f"{printed:.1f} dB"))
     axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("output common mode over supply ripple (dB)")
+    axis.set_ylabel("output over supply ripple (dB)")
     axis.legend(fontsize=7)
     axis.grid(True, which="both", alpha=0.4)
-    title(axis, "supply ripple at the output common mode", [run.corner])
+    title(axis, "supply ripple at the outputs", [run.corner])
     save(figure, "supply_rejection.png")
     return rows
 

@@ -79,7 +79,9 @@ def noise_record(runs):
         stage, _, coupling_next, _ = predict(top, frequency)
         density = model.input_noise(stage_noise, stage, coupling_next)
         values = np.interp(np.log(spots), np.log(frequency), density) * 1e9
-        rows.append([corner] + [f"{value:.2f}" for value in values] + [f"{density.max() * 1e9:.2f}"])
+        band = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1])
+        largest = max(density[band].max() * 1e9, values.max())
+        rows.append([corner] + [f"{value:.2f}" for value in values] + [f"{largest:.2f}"])
     header = ["Corner", "30 MHz", "100 MHz", "300 MHz", "1 GHz", "Largest, 30 MHz to 1 GHz"]
     return header, rows
 

@@ -1,6 +1,6 @@
 # capvega VGA
 
-A two-stage dB-linear variable gain amplifier for the IF strip of an ultra-wideband receiver, on IHP SG13G2 at 1.2 V. Each stage is a folded-cascode transconductor whose NMOS input pair drives the sources of PMOS common-gate devices, loaded by NMOS active inductors (an rsil resistor from drain to gate), so its gain is gm_in/gm_load and the fold node sees no Miller multiplication. A square-law control pair programs the tail and load currents so that each stage follows ((k + (1 + ax)^2)/(k + (1 - ax)^2))^(1/2) with k = 0.1. The two stages are AC-coupled through cap_cmim and rhigh, and each has its own common-mode feedback that holds the load at its programmed current. A small NMOS sink at each output takes 8% of the input current through the common-gate device, which raises the fold pole and the output swing at maximum gain. A common-mode loop in the control generator (vga_ctrl with its error amplifier vga_ctlfb) holds the control pair's gates on the generator's own reference, so the gain law does not follow the common mode of the control driver.
+A two-stage dB-linear variable gain amplifier for the IF strip of an ultra-wideband receiver, on IHP SG13G2 at 1.2 V. Each stage is a folded-cascode transconductor whose NMOS input pair drives the sources of PMOS common-gate devices, loaded by NMOS active inductors (an rsil resistor from drain to gate), so its gain is gm_in/gm_load and the fold node sees no Miller multiplication. A square-law control pair programs the tail and load currents so that each stage follows ((k + (1 + ax)^2)/(k + (1 - ax)^2))^(1/2) with k near 0.1 (0.14 to 0.20 as built, fitted to the control currents by the model bench). The two stages are AC-coupled through cap_cmim and rhigh, and each has its own common-mode feedback that holds the load at its programmed current. A small NMOS sink at each output takes 8% of the input current through the common-gate device, which raises the fold pole and the output swing at maximum gain. A common-mode loop in the control generator (vga_ctrl with its error amplifier vga_ctlfb) holds the control pair's gates on the generator's own reference, so the gain law does not follow the common mode of the control driver.
 
 ```
             vga_coupling      vga_stage        vga_coupling      vga_stage
@@ -15,31 +15,37 @@ The ports, operating conditions and the full results are in the [datasheet](doc/
 
 ## Results
 
-The table gives the worst figure over the locked corners tt, ss at 1.08 V and -40 C (ss_cold), ss at 1.08 V and 85 C (ss_hot) and ff at 1.32 V and 85 C (ff_hot), with the mismatch rows over 30 fixed-seed samples. The extracted column comes from the run `signoff run signoff/vga.toml` made by `make test` on 2026-12-23 at commit 8c360c2, with vga_coupling, vga_cmfb, vga_stage, vga_ctrl and vga_ctlfb simulated from their extraction (capacitance only) and vga_bias as a schematic. That run could not read the CMFB margin, because the cmfb bench then still probed a device by name, so that figure comes from `signoff sim signoff/vga.toml cmfb` at each locked corner on the same extraction after the probe moved to the op bench. The schematic column comes from `signoff sim` runs of one bench at one corner on the schematic of commit 8ea4bd3, with its estimated wire loads.
+The table gives the worst figure of the extracted core over the locked corners tt, ss at 1.08 V and -40 C (ss_cold), ss at 1.08 V and 85 C (ss_hot) and ff at 1.32 V and 85 C (ff_hot), with the mismatch rows over 30 fixed-seed samples. It comes from the run `signoff run signoff/vga.toml` made by `make test` in a clean clone of commit be5f5fe on 2026-12-23, with vga_coupling, vga_cmfb, vga_stage, vga_ctrl and vga_ctlfb simulated from their extraction (capacitance only) and vga_bias as a schematic. Its verdict is SIGNOFF PASS. The [datasheet](doc/datasheet.md) puts the schematic and model figures beside these and gives every corner.
 
-| Row | Limit | Extracted | Where | Schematic | Where |
-|---|---|---|---|---|---|
-| Gain span in transient from power-up, typical | at least 32 dB | 41.4 dB | tt | 41.8 dB | tt |
-| Gain span in transient from power-up | at least 32 dB | 37.0 dB | ss_hot | 37.5 dB | ss_hot |
-| Gain at vctl = +0.4 V, 100 MHz | at least 12 dB | 13.0 dB | ff_hot | 13.1 dB | ff_hot |
-| Gain at vctl = -0.4 V, 100 MHz | at most -20 dB | -21.6 dB | ss_hot | -21.8 dB | ss_hot |
-| Gain rises at every control step | 1 | 1 | every corner | 1 | every corner |
-| 1-dB band from 30 MHz at maximum gain | at least 300 MHz | 558 MHz | ss_hot | 506 MHz | ss_hot |
-| Error from a dB-linear fit, central 26 dB | at most 1 dB | 0.46 dB | ss_hot | 0.47 dB | ss_hot |
-| Output 1-dB compression at maximum gain | at least 0.3 Vppd | 0.64 Vppd | ss_hot | 0.66 Vppd | ss_hot |
-| Input noise at 100 MHz, maximum gain | at most 8 nV/rtHz | 7.42 nV/rtHz | ss_hot | 7.37 nV/rtHz | ss_hot |
-| Monotonic gain under mismatch | every sample | every sample | ss_cold | every sample | ss_cold |
-| Gain range under mismatch | at least 28 dB | 40.2 dB | ss_cold | 41.1 dB | ss_cold |
-| Output offset sigma at maximum gain | at most 20 mV | 8.4 mV | ss_cold | 8.8 mV | ss_cold (the only corner run) |
-| Supply current, worst control setting | at most 3.5 mA | 2.84 mA | tt | 2.81 mA | tt |
-| Loop phase margin, CMFB of both stages and the control loop, both gain ends | at least 45 deg | 65.0 deg | ss_cold | 66.5 deg | ss_cold |
-| Model against transistors | at most 0.5 dB | not measured | the model is not built yet | not measured | |
-| Stretch: 1-dB band to 500 MHz | at least 500 MHz | 558 MHz | ss_hot (met) | 506 MHz | ss_hot (met) |
-| Stretch: gain range of 40 dB | at least 40 dB | 37.1 dB | ss_hot (missed) | 37.4 dB | ss_hot (missed) |
+| Row | Limit | Extracted | Worst corner |
+|---|---|---|---|
+| Gain span in transient from power-up, typical | at least 32 dB | 41.9 dB | tt |
+| Gain span in transient from power-up | at least 32 dB | 37.4 dB | ss_hot |
+| Gain at vctl = +0.4 V, 100 MHz | at least 12 dB | 13.1 dB | ff_hot |
+| Gain at vctl = -0.4 V, 100 MHz | at most -20 dB | -21.9 dB | ss_hot |
+| Gain rises at every control step | every step | every step | every corner |
+| 1-dB band from 30 MHz at maximum gain | at least 300 MHz | 546 MHz | ss_hot |
+| Error from a dB-linear fit, central 26 dB | at most 1 dB | 0.48 dB | ss_hot |
+| Output 1-dB compression at maximum gain | at least 0.3 Vppd | 0.64 Vppd | ss_hot |
+| Input noise at 100 MHz, maximum gain | at most 8 nV/rtHz | 7.38 nV/rtHz | ss_hot |
+| Monotonic gain under mismatch | every sample | every sample | ss_cold |
+| Gain range under mismatch | at least 28 dB | 40.7 dB | ss_cold |
+| Output offset sigma at maximum gain | at most 20 mV | 8.5 mV | ss_cold |
+| Supply current, worst control setting | at most 3.5 mA | 2.82 mA | tt |
+| Loop phase margin, CMFB of both stages and the control loop, both gain ends | at least 45 deg | 64.6 deg | ss_cold |
+| Model against transistors, 41-point control sweep at 100 MHz | at most 0.5 dB | 0.27 dB | ss_cold |
+| Stretch: 1-dB band to 500 MHz | at least 500 MHz | 546 MHz (met) | ss_hot |
+| Stretch: gain range of 40 dB | at least 40 dB | 37.5 dB (missed) | ss_hot |
 
-The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_hot with the control common mode 50 mV above and below vctlcm: gain_max 13.0 dB or more, gain_min -25.0 dB or less and supply 2.85 mA or less. Each drawn cell passes DRC and LVS in signoff/vga_core.toml, with a short bench of its own, and the planted layout fault (the CMFB error pair drawn AABB) is caught by LVS. The operating point of every stage device, the CMFB tails and the fold parts under mismatch are judged on the schematics in signoff/vga_op.toml, because an extraction renumbers the devices that the op bench reads, and the extraction adds only capacitance. The crossings of the ranges are judged in signoff/vga_crossings.toml on the schematics (doc/crossings.rst), where the planted tail-width fault is caught by crossing_gain_max.
+The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_hot with the control common mode 50 mV above and below vctlcm: gain_max 13.1 dB or more, gain_min -25.3 dB or less and supply 2.83 mA or less. Each drawn cell passes DRC and LVS in signoff/vga_core.toml, with a short bench of its own (SIGNOFF PASS), and the planted layout fault (the CMFB error pair drawn AABB) is caught by LVS. The operating point of every stage device, the CMFB tails and the fold parts under mismatch are judged on the schematics in signoff/vga_op.toml (SIGNOFF PASS), because an extraction renumbers the devices that the op bench reads, and the extraction adds only capacitance. The crossings of the ranges are judged in signoff/vga_crossings.toml on the schematics (doc/crossings.rst), where the planted tail-width fault is caught by crossing_gain_max. Its verdict is SIGNOFF OPEN, because the band at ss, 1.08 V, 85 C with bcs resistors is 253 MHz against 300. That row is the one entry of [signoff/pending](signoff/pending), which CI prints, with the three attempts recorded in doc/design_notes.rst and on the row itself. Its cure, a reference current that follows 1/R of rppd, lies outside the IP.
 
-The verdict of signoff/vga.toml is SIGNOFF OPEN while the model row has no bench. What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints: the Python model and its row, the circuit fault that must move a model figure, the passband at the crossings with bcs resistors and hot or slow devices (260 MHz at ss, 1.08 V, 85 C, bcs), and the control ratio of vga_ctrl's own bench at ff_hot (6.30 against 6.31).
+`signoff` prints "on the schematic" beside every row of a configuration of kind models, also where the run simulates the extraction; the cells that each run simulated are named in its cells.spice ("extracted by Magic").
+
+## Model
+
+capvega/model.py models both stages by the design's equations: per stage gm_in times the fold split through the fold pole, into the active-inductor load with its rsil zero and output poles, and the two stages in cascade with their couplings and the load of the next input. The command bench model (capvega/model_bench.py) takes every parameter from block simulations at the same corner (vga_ctrl's control sweep for k and a, one vga_stage's operating point and AC response for gm_in, gm_load, the split, the poles and the zero), runs the whole VGA's gain sweep beside them, and prints model.error_db, the largest gap over the 41 points. It is 0.15 to 0.27 dB over the locked corners on the extraction. The bench also prints k, a, Vov0, A0, the split, the loading, the poles and zero, and the model's noise and offset. `make records` uses the model for the records too long for CI (doc/model_records.md).
+
+The planted circuit fault offset_width_slip draws the control pair's offset devices M15o and M16o at twice their width. It moves the model's k from 0.167 to 0.271 at tt and from 0.197 to 0.298 at ff_hot, and the model's gain at vctl = +0.4 V at ff_hot from 13.0 to 11.7 dB. The transistors move with it (gain_max 11.80 dB at ff_hot), so the model still agrees, and the fault is caught by gain_max.
 
 ## Tools
 
@@ -61,16 +67,17 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the cells, draws the core, sets up .venv, and runs the typical-corner characterisation on the extracted core: gain against control, frequency response and noise at tt, with the plots doc/plots/gain_vs_control.png and doc/plots/frequency_response.png |
+| `make` | netlists the cells, draws the core, sets up .venv, and writes the datasheet's curves in doc/plots from its own `signoff sim` runs on the extracted core (capvega/characterise.py): gain against control with the model at the four locked corners, the response at three gains, noise, compression, the loop gains and the supply ripple. It takes about 20 minutes on 8 cores, most of it the compression runs. `make characterise CURVES="noise cmfb_loop"` draws some of them |
+| `make test` | what CI runs: netlists from source, runs the pytest tests, then `signoff run` whole on every configuration in signoff/ and prints signoff/pending; it fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN |
+| `make records` | outside CI: the model bench at the four locked corners on the extracted core, then the model's gain law on a fine control grid, its noise spectrum from 30 MHz to 1 GHz and its offset statistics, written to doc/model_records.md |
+| `make crossings` | outside CI: the short benches, one at a time, at the crossings of the ranges that the locked corners leave out (the corners of signoff/vga_crossings.toml), recorded in doc/crossings.rst |
 | `make layout` | runs each script in layout/ in Magic and writes build/layout/CELL.gds |
 | `make layout-plots` | writes doc/plots/layout_CELL.png from the built GDS (layout/plot.py, with KLayout's Python module in `PYTHON_EXE`) |
-| `make test` | what CI runs: netlists from source, runs the pytest tests, then `signoff run` whole on every configuration in signoff/ and prints signoff/pending; it fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN |
-| `make crossings` | outside CI: the short benches, one at a time, at the crossings of the ranges that the locked corners leave out (the corners of signoff/vga_crossings.toml), recorded in doc/crossings.rst |
 | `signoff sim signoff/vga.toml BENCH --corner tt --samples 0` | one bench at one corner while designing |
 
-The two curves in doc/plots are written by `make` (capvega/characterise.py) and the layout pictures by `make layout-plots`, and both are committed as the datasheet's figures.
+The plots in doc/plots are written by `make` and `make layout-plots`, and doc/model_records.md by `make records`. All are committed with their generators.
 
-CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. `make test` took 28.5 minutes of wall time on an 8-core machine at commit 8c360c2 (176 CPU-minutes), most of it the transients of signoff/vga.toml on the extracted core, which take ten to thirty times as long as on the schematic. A run held to two cores was not made. From that CPU time it would take at least 90 minutes, within CI's limit of two hours but over its aim of 30 minutes.
+CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit be5f5fe with an empty HOME took 38 minutes of wall time on 8 cores, over CI's aim of 30 minutes. Most of it is the transients of signoff/vga.toml on the extracted core (compression, the function bench and the 30 mismatch samples of the gain sweep), which take ten to thirty times as long as on the schematic.
 
 ## Layout of the repository
 
@@ -78,8 +85,8 @@ CI (`.ci/run`) installs make, patch and git where they are missing, checks that 
 |---|---|
 | cells/ | leaf cells as xschem schematics (vga_bias, vga_ctrl, vga_ctlfb, vga_stage, vga_cmfb, vga_coupling) and the hand-written vga_top.spice |
 | layout/ | one Magic Tcl script for each drawn cell (vga_coupling, vga_cmfb, vga_stage, vga_ctrl, vga_ctlfb) and the plot script |
-| benches/ | one plain ngspice deck for each bench of the whole VGA (gain, band, compression, noise, offset, supply, function, cmfb, control_cm, op) and for each drawn cell alone (core_*.sp) |
-| capvega/ | measurement code that turns what the decks write into figures (post.py, measure.py) and the characterisation script |
+| benches/ | one plain ngspice deck for each bench of the whole VGA (gain, band, compression, noise, offset, supply, function, cmfb, control_cm, op) and for each drawn cell alone (core_*.sp); benches/model/ holds the block decks of the model bench; characterise.toml adds the decks of the datasheet's curves (response, noise_spectrum, supply_rejection) and schematic.toml judges the locked rows on the schematics, both outside CI |
+| capvega/ | measurement code that turns what the decks write into figures (post.py, measure.py), the model (model.py), its command bench (model_bench.py, netlist.py), the model records (records.py) and the characterisation script |
 | signoff/ | vga.toml (the locked rows and the project's own on the whole VGA, drawn cells extracted), vga.limits.toml (the locked limits, never edited here), vga_crossings.toml (the crossings of the ranges), vga_op.toml (operating points and headroom on the schematics), vga_core.toml (DRC, LVS and a short bench of each drawn cell), parts/vga_benches.toml (cells and benches that vga.toml and vga_crossings.toml share), and pending |
-| tests/ | pytest tests of the measurement code; tests/cases holds the inputs that the project writes, made by tests/cases/make_cases.py; tests/faults holds the planted faults |
-| doc/ | datasheet, design review, design notes, crossing runs and plots |
+| tests/ | pytest tests of the measurement code, the model and the characterisation; tests/cases holds the inputs that the project writes (made by tests/cases/make_cases.py, and the netlists and tables of tests/cases/model written by hand); tests/faults holds the planted faults |
+| doc/ | datasheet, design review, design notes, crossing runs, model records and plots |
