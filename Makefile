@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all characterise crossings netlist layout layout-plots records test pytest signoff
+.PHONY: all characterise crossings netlist layout layout-plots records record-gain-law record-noise record-offset test pytest signoff
 .DELETE_ON_ERROR:
 
 all: characterise
@@ -83,12 +83,18 @@ crossings: netlist $(PYTHON)
 	  done; \
 	done
 
-# outside CI: the model's long records (fine gain law, noise spectrum, offset statistics) from its block runs at the
-# locked corners on the extracted core, written to doc/model_records.md
+# outside CI: the model's long records from its block runs at the locked corners on the extracted core, one page
+# each in doc/records: the gain law on a fine control grid, the noise spectrum and the offset statistics
 RECORD_CORNERS := tt ss_cold ss_hot ff_hot
 
-records: netlist layout $(PYTHON)
+build/records/runs.done: netlist layout $(PYTHON)
 	rm -rf build/records
 	mkdir -p build/records
+	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo "with local changes"; true; } | paste -sd' ' > build/records/commit.txt
 	printf '%s\n' $(RECORD_CORNERS) | xargs -P 4 -I{} sh -c 'signoff sim signoff/vga.toml model --corner {} --samples 0 --out build/records/model-{} > build/records/model-{}.log 2>&1 || { cat build/records/model-{}.log >&2; exit 1; }'
-	$(PYTHON) -m capvega.records build/records doc/model_records.md
+	touch $@
+
+record-gain-law record-noise record-offset: record-%: build/records/runs.done
+	$(PYTHON) -m capvega.records $(subst -,_,$*) build/records doc/records/$(subst -,_,$*).md
+
+records: record-gain-law record-noise record-offset

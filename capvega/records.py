@@ -1,11 +1,10 @@
 """Records too long for CI, computed with the model from the block runs of the model bench.
 
-Run as `python -m capvega.records RUNS OUTPUT`, where RUNS holds one `signoff sim ... model`
-folder a corner (RUNS/model-CORNER). It writes OUTPUT, a markdown page of three records: the gain
-law on a fine control grid, the input noise spectrum and the output offset statistics.
+Run as `python -m capvega.records RECORD RUNS OUTPUT`, where RECORD is gain_law, noise or offset and
+RUNS holds one `signoff sim ... model` folder a corner (RUNS/model-CORNER). It writes OUTPUT, a
+markdown page of that record.
 """
 
-import subprocess
 import sys
 from datetime import date
 from pathlib import Path
@@ -112,50 +111,52 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
-    if done.returncode != 0:
-        return "an unknown commit"
-    return done.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
+def commit(runs):
+    """The commit that the runs were made at, as the Makefile wrote it beside them."""
+    path = runs / "commit.txt"
+    if not path.is_file() or not path.read_text().strip():
+        raise DataError(f"{path} is missing or empty; the runs must come from make")
+    return path.read_text().strip()
+
+
+RECORDS = {
+    "gain_law": ("Gain law on a fine control grid", law_record,
+                 f"The model's gain at 100 MHz at {FINE_POINTS} control points from -0.4 to +0.4 V. Each stage parameter "
+                 "(gm_in, the fold split, the fold pole, the output resistance, zero and poles, and both couplings) is taken "
+                 f"from the block runs at the {SWEEP_POINTS} sweep points and interpolated by a cubic spline between them."),
+    "noise": ("Input noise spectrum at maximum gain", noise_record,
+              "Input-referred noise density (nV/rtHz) of the whole VGA at vctl = +0.4 V, from the .noise spectrum of one "
+              "stage block and the model's gain of the first stage into the second."),
+    "offset": ("Output offset at maximum gain", offset_record,
+               "Threshold mismatch only (AVT of 3.9 mV um for NMOS and 2.2 mV um for PMOS pairs), each matched pair of the "
+               "last stage referred to its input and multiplied by its DC gain; the first stage is AC-coupled. "
+               f"{OFFSET_DRAWS} draws with seed {OFFSET_SEED}."),
+}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m capvega.records RUNS OUTPUT", file=sys.stderr)
+    if len(argv) != 3 or argv[0] not in RECORDS:
+        print(f"usage: python -m capvega.records {{{','.join(RECORDS)}}} RUNS OUTPUT", file=sys.stderr)
         return 2
-    runs, output = Path(argv[0]), Path(argv[1])
+    name, runs, output = argv[0], Path(argv[1]), Path(argv[2])
+    heading, record, about = RECORDS[name]
     try:
-        law = law_record(runs)
-        noise = noise_record(runs)
-        offset = offset_record(runs)
+        made_at = commit(runs)
+        header, rows = record(runs)
     except (DataError, model.ModelError, measure.MeasurementError, OSError) as error:
-        print(f"records: {error}", file=sys.stderr)
+        print(f"records: {name}: {error}", file=sys.stderr)
         return 1
 
-    page = f"""# Model records
+    page = f"""# {heading}
 
-This page is written by `make records` (capvega/records.py) and is not edited by hand. It was made on {date.today().isoformat()} at commit {commit()}, from the model bench's block runs on the extracted core (`signoff sim signoff/vga.toml model` at each locked corner, in {runs}). Every figure here comes from the model, not from a transistor simulation of the whole VGA.
+This page is written by `make record-{name.replace("_", "-")}` (capvega/records.py) and is not edited by hand. It was made on {date.today().isoformat()} from the model bench's block runs on the extracted core at commit {made_at} (`signoff sim signoff/vga.toml model` at each locked corner, in {runs}). Every figure here comes from the model, not from a transistor simulation of the whole VGA.
 
-## Gain law on a fine control grid
+{about}
 
-The model's gain at 100 MHz at {FINE_POINTS} control points from -0.4 to +0.4 V. Each stage parameter (gm_in, the fold split, the fold pole, the output resistance, zero and poles, and both couplings) is taken from the block runs at the {SWEEP_POINTS} sweep points and interpolated by a cubic spline between them.
-
-{table(*law)}
-
-## Input noise spectrum at maximum gain
-
-Input-referred noise density (nV/rtHz) of the whole VGA at vctl = +0.4 V, from the .noise spectrum of one stage block and the model's gain of the first stage into the second.
-
-{table(*noise)}
-
-## Output offset at maximum gain
-
-Threshold mismatch only (AVT of 3.9 mV um for NMOS and 2.2 mV um for PMOS pairs), each matched pair of the last stage referred to its input and multiplied by its DC gain; the first stage is AC-coupled. {OFFSET_DRAWS} draws with seed {OFFSET_SEED}.
-
-{table(*offset)}
+{table(header, rows)}
 """
+    output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(page)
     print(page)
     return 0

@@ -61,3 +61,10 @@ def test_noise_spectrum_must_cover_the_band(tmp_path):
     with pytest.raises(DataError, match="30 MHz"):
         records.noise_record(tmp_path)
     assert folder.is_dir()
+
+
+def test_a_record_needs_the_commit_of_its_runs(tmp_path):
+    write_run(tmp_path)
+    assert records.main(["gain_law", str(tmp_path), str(tmp_path / "page.md")]) == 1
+    assert not (tmp_path / "page.md").exists()
+    assert records.main(["no_such_record", str(tmp_path), str(tmp_path / "page.md")]) == 2

@@ -43,7 +43,7 @@ The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_h
 
 ## Model
 
-capvega/model.py models both stages by the design's equations: per stage gm_in times the fold split through the fold pole, into the active-inductor load with its rsil zero and output poles, and the two stages in cascade with their couplings and the load of the next input. The command bench model (capvega/model_bench.py) takes every parameter from block simulations at the same corner (vga_ctrl's control sweep for k and a, one vga_stage's operating point and AC response for gm_in, gm_load, the split, the poles and the zero), runs the whole VGA's gain sweep beside them, and prints model.error_db, the largest gap over the 41 points. It is 0.15 to 0.27 dB over the locked corners on the extraction. The bench also prints k, a, Vov0, A0, the split, the loading, the poles and zero, and the model's noise and offset. `make records` uses the model for the records too long for CI (doc/model_records.md).
+capvega/model.py models both stages by the design's equations: per stage gm_in times the fold split through the fold pole, into the active-inductor load with its rsil zero and output poles, and the two stages in cascade with their couplings and the load of the next input. The command bench model (capvega/model_bench.py) takes every parameter from block simulations at the same corner (vga_ctrl's control sweep for k and a, one vga_stage's operating point and AC response for gm_in, gm_load, the split, the poles and the zero), runs the whole VGA's gain sweep beside them, and prints model.error_db, the largest gap over the 41 points. It is 0.15 to 0.27 dB over the locked corners on the extraction. The bench also prints k, a, Vov0, A0, the split, the loading, the poles and zero, and the model's noise and offset. The records too long for CI use the model: `make record-gain-law`, `make record-noise` and `make record-offset` (or `make records` for all three) write doc/records/gain_law.md, noise.md and offset.md.
 
 The planted circuit fault offset_width_slip draws the control pair's offset devices M15o and M16o at twice their width. It moves the model's k from 0.167 to 0.271 at tt and from 0.197 to 0.298 at ff_hot, and the model's gain at vctl = +0.4 V at ff_hot from 13.0 to 11.7 dB. The transistors move with it (gain_max 11.80 dB at ff_hot), so the model still agrees, and the fault is caught by gain_max.
 
@@ -69,13 +69,13 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 |---|---|
 | `make` | netlists the cells, draws the core, sets up .venv, and writes the datasheet's curves in doc/plots from its own `signoff sim` runs on the extracted core (capvega/characterise.py): gain against control with the model at the four locked corners, the response at three gains, noise, compression, the loop gains and the supply ripple. It takes about 20 minutes on 8 cores, most of it the compression runs. `make characterise CURVES="noise cmfb_loop"` draws some of them |
 | `make test` | what CI runs: netlists from source, runs the pytest tests, then `signoff run` whole on every configuration in signoff/ and prints signoff/pending; it fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN |
-| `make records` | outside CI: the model bench at the four locked corners on the extracted core, then the model's gain law on a fine control grid, its noise spectrum from 30 MHz to 1 GHz and its offset statistics, written to doc/model_records.md |
+| `make record-gain-law`, `make record-noise`, `make record-offset` | outside CI: the model bench at the four locked corners on the extracted core, then from the model the gain law on a fine control grid, the noise spectrum from 30 MHz to 1 GHz or the offset statistics, written to doc/records/; `make records` makes all three from one set of runs |
 | `make crossings` | outside CI: the short benches, one at a time, at the crossings of the ranges that the locked corners leave out (the corners of signoff/vga_crossings.toml), recorded in doc/crossings.rst |
 | `make layout` | runs each script in layout/ in Magic and writes build/layout/CELL.gds |
 | `make layout-plots` | writes doc/plots/layout_CELL.png from the built GDS (layout/plot.py, with KLayout's Python module in `PYTHON_EXE`) |
 | `signoff sim signoff/vga.toml BENCH --corner tt --samples 0` | one bench at one corner while designing |
 
-The plots in doc/plots are written by `make` and `make layout-plots`, and doc/model_records.md by `make records`. All are committed with their generators.
+The plots in doc/plots are written by `make` and `make layout-plots`, and doc/records/ by the record targets. All are committed with their generators.
 
 CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit be5f5fe with an empty HOME took 38 minutes of wall time on 8 cores, over CI's aim of 30 minutes. Most of it is the transients of signoff/vga.toml on the extracted core (compression, the function bench and the 30 mismatch samples of the gain sweep), which take ten to thirty times as long as on the schematic.
 
@@ -89,4 +89,4 @@ CI (`.ci/run`) installs make, patch and git where they are missing, checks that 
 | capvega/ | measurement code that turns what the decks write into figures (post.py, measure.py), the model (model.py), its command bench (model_bench.py, netlist.py), the model records (records.py) and the characterisation script |
 | signoff/ | vga.toml (the locked rows and the project's own on the whole VGA, drawn cells extracted), vga.limits.toml (the locked limits, never edited here), vga_crossings.toml (the crossings of the ranges), vga_op.toml (operating points and headroom on the schematics), vga_core.toml (DRC, LVS and a short bench of each drawn cell), parts/vga_benches.toml (cells and benches that vga.toml and vga_crossings.toml share), and pending |
 | tests/ | pytest tests of the measurement code, the model and the characterisation; tests/cases holds the inputs that the project writes (made by tests/cases/make_cases.py, and the netlists and tables of tests/cases/model written by hand); tests/faults holds the planted faults |
-| doc/ | datasheet, design review, design notes, crossing runs, model records and plots |
+| doc/ | datasheet, design review, design notes, crossing runs, the model's records (doc/records) and plots |
