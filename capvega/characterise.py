@@ -20,7 +20,7 @@ import numpy as np
 
 from capvega import measure
 from capvega.model_bench import read_complex
-from capvega.post import COMPRESSION_STEPS, SWEEP_LIMIT, SWEEP_POINTS, TONE_HZ, DataError, read_table
+from capvega.post import SWEEP_LIMIT, SWEEP_POINTS, TONE_HZ, DataError, compression_amplitudes, read_table
 
 OUT = Path("build/characterise")
 PLOTS = Path("doc/plots")
@@ -176,23 +176,11 @@ def plot_noise(results, runs):
     return rows
 
 
-def read_compression(folder):
-    """Input and output peak amplitudes of the compression steps, in step order."""
-    paths = [folder / f"compression_{step:02d}.txt" for step in range(COMPRESSION_STEPS)]
-    input_amplitude = []
-    output_amplitude = []
-    for path in paths:
-        time, vin, vout = read_table(path, ["time", "vin", "vout"])
-        input_amplitude.append(measure.fundamental_amplitude(time, vin, TONE_HZ))
-        output_amplitude.append(measure.fundamental_amplitude(time, vout, TONE_HZ))
-    return np.array(input_amplitude), np.array(output_amplitude)
-
-
 def plot_compression(results, runs):
     figure, axis = plt.subplots(figsize=SIZE)
     rows = []
     for run in runs:
-        input_amplitude, output_amplitude = read_compression(run.folder)
+        input_amplitude, output_amplitude = compression_amplitudes(run.folder)
         output, small_signal_db = measure.compression_point(input_amplitude, output_amplitude)
         label = f"{run.corner}, 1-dB point at {2 * output:.2f} Vppd out"
         line, = axis.loglog(2 * input_amplitude, 2 * output_amplitude, "o-", markersize=2, label=label)

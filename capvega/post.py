@@ -71,7 +71,8 @@ def band(run):
     return {"f1db_mhz": measure.band_top(frequency, gain_db) / 1e6}
 
 
-def compression(run):
+def compression_amplitudes(run):
+    """Input and output amplitudes of the tone at each compression step, in step order."""
     paths = sorted(run.glob("compression_*.txt"))
     expected = [f"compression_{step:02d}.txt" for step in range(COMPRESSION_STEPS)]
     found = [path.name for path in paths]
@@ -85,6 +86,11 @@ def compression(run):
         time, vin, vout = read_table(path, ["time", "vin", "vout"])
         input_amplitude.append(measure.fundamental_amplitude(time, vin, TONE_HZ))
         output_amplitude.append(measure.fundamental_amplitude(time, vout, TONE_HZ))
+    return np.array(input_amplitude), np.array(output_amplitude)
+
+
+def compression(run):
+    input_amplitude, output_amplitude = compression_amplitudes(run)
     output, small_signal_db = measure.compression_point(input_amplitude, output_amplitude)
     return {"gain_ss_db": small_signal_db, "op1db_vppd": 2 * output}
 
