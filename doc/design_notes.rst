@@ -223,3 +223,12 @@ Output resistance taken twice
 -----------------------------
 
 Cause: the test current flows between the two outputs, so the differential impedance is twice one side's, and the first cut used it as one side's. The model came out 6 dB high a stage. Fix: half the differential impedance is taken, and the split and the poles are fitted on it.
+
+Characterisation
+================
+
+Failures met while the datasheet's curves were made by ``make``.
+
+* The noise spectrum deck found no inoise_spectrum after a swept .noise, because ngspice leaves the integrated-noise plot current. The deck selects the spectrum plot by name straight after the sweep and writes it before the one-point referral check.
+* The response deck at three gains printed no figure, and ``signoff sim`` refuses a deck that prints none. It prints the gain at 100 MHz at each setting, each measured once in a plot that is then destroyed.
+* The runs of the response and model decks print OSDI vmax warnings for the r3_cmc resistors of the load VGA (the second vga_top on its own supply), before the first operating point converges, and none for the VGA under test. They were not traced further.
