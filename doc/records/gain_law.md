@@ -1,6 +1,6 @@
 # Gain law on a fine control grid
 
-This page is written by `make record-gain-law` (capvega/records.py) and is not edited by hand. It was made on 2026-12-23 from the model bench's block runs on the extracted core at commit be5f5fe with local changes to the documents (`signoff sim signoff/vga.toml model` at each locked corner, in build/records). Every figure here comes from the model, not from a transistor simulation of the whole VGA.
+This page is written by `make record-gain-law` (capvega/records.py) and is not edited by hand. It was made on 2026-12-23 from the model bench's block runs on the extracted core at commit 5508597 (`signoff sim signoff/vga.toml model` at each locked corner, in build/records). Every figure here comes from the model, not from a transistor simulation of the whole VGA.
 
 The model's gain at 100 MHz at 801 control points from -0.4 to +0.4 V. Each stage parameter (gm_in, the fold split, the fold pole, the output resistance, zero and poles, and both couplings) is taken from the block runs at the 41 sweep points and interpolated by a cubic spline between them.
 

@@ -1,6 +1,6 @@
 # Input noise spectrum at maximum gain
 
-This page is written by `make record-noise` (capvega/records.py) and is not edited by hand. It was made on 2026-12-23 from the model bench's block runs on the extracted core at commit be5f5fe with local changes to the documents (`signoff sim signoff/vga.toml model` at each locked corner, in build/records). Every figure here comes from the model, not from a transistor simulation of the whole VGA.
+This page is written by `make record-noise` (capvega/records.py) and is not edited by hand. It was made on 2026-12-23 from the model bench's block runs on the extracted core at commit 5508597 (`signoff sim signoff/vga.toml model` at each locked corner, in build/records). Every figure here comes from the model, not from a transistor simulation of the whole VGA.
 
 Input-referred noise density (nV/rtHz) of the whole VGA at vctl = +0.4 V, from the .noise spectrum of one stage block and the model's gain of the first stage into the second.
 

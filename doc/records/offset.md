@@ -1,6 +1,6 @@
 # Output offset at maximum gain
 
-This page is written by `make record-offset` (capvega/records.py) and is not edited by hand. It was made on 2026-12-23 from the model bench's block runs on the extracted core at commit be5f5fe with local changes to the documents (`signoff sim signoff/vga.toml model` at each locked corner, in build/records). Every figure here comes from the model, not from a transistor simulation of the whole VGA.
+This page is written by `make record-offset` (capvega/records.py) and is not edited by hand. It was made on 2026-12-23 from the model bench's block runs on the extracted core at commit 5508597 (`signoff sim signoff/vga.toml model` at each locked corner, in build/records). Every figure here comes from the model, not from a transistor simulation of the whole VGA.
 
 Threshold mismatch only (AVT of 3.9 mV um for NMOS and 2.2 mV um for PMOS pairs), each matched pair of the last stage referred to its input and multiplied by its DC gain; the first stage is AC-coupled. 100000 draws with seed 20261223.
 
