@@ -45,7 +45,7 @@ The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_h
 
 capvega/model.py models both stages by the design's equations: per stage gm_in times the fold split through the fold pole, into the active-inductor load with its rsil zero and output poles, and the two stages in cascade with their couplings and the load of the next input. The command bench model (capvega/model_bench.py) takes every parameter from block simulations at the same corner (vga_ctrl's control sweep for k and a, one vga_stage's operating point and AC response for gm_in, gm_load, the split, the poles and the zero), runs the whole VGA's gain sweep beside them, and prints model.error_db, the largest gap over the 41 points. It is 0.15 to 0.27 dB over the locked corners on the extraction. The bench also prints k, a, Vov0, A0, the split, the loading, the poles and zero, and the model's noise and offset. The records too long for CI use the model: `make record-gain-law`, `make record-noise` and `make record-offset` (or `make records` for all three) write doc/records/gain_law.md, noise.md and offset.md.
 
-The planted circuit fault offset_width_slip draws the control pair's offset devices M15o and M16o at twice their width. It moves the model's k from 0.167 to 0.271 at tt and from 0.197 to 0.298 at ff_hot, and the model's gain at vctl = +0.4 V at ff_hot from 13.0 to 11.7 dB. The transistors move with it (gain_max 11.80 dB at ff_hot), so the model still agrees, and the fault is caught by gain_max.
+The planted circuit fault offset_width_slip draws the control pair's offset devices M15o and M16o at twice their width. It moves the model's k from 0.167 to 0.271 at tt and from 0.197 to 0.298 at ff_hot, and the model's gain at vctl = +0.4 V at ff_hot from 13.0 to 11.7 dB. These figures come from `signoff sim signoff/vga.toml model` on a copy of commit af7167f with the patch applied. The transistors move with it (gain_max 11.80 dB at ff_hot in the faults check of the extracted run), so the model still agrees, and the fault is caught by gain_max.
 
 ## Tools
 

@@ -110,7 +110,7 @@ Model parameters from the extracted run above:
 
 k here is read from the mirrored copies that the stages receive. The op bench of signoff/vga_op.toml reads the control pair's own branches at three points and gives an effective k of 0.088 to 0.107 and an end ratio of 8.2 to 12.1. The model's records that are too long for CI are in doc/records: the law on a fine control grid (gain_law.md, written by `make record-gain-law`), the noise spectrum from 30 MHz to 1 GHz (noise.md, `make record-noise`) and offset statistics (offset.md, `make record-offset`). On the fine grid of 801 points the model's gain rises at every step at every locked corner, with a fit error of 0.49 to 0.55 dB. At ss_hot, where the noise row is judged at 100 MHz, the model's input noise is 7.94 nV/rtHz at 30 MHz, 7.28 at 300 MHz and 8.49 at 1 GHz.
 
-The planted slip offset_width_slip (tests/faults/offset_width_slip.patch) draws the control pair's offset devices M15o and M16o at twice their width. On a copy of commit b48044d with the patch, `signoff sim signoff/vga.toml model` gave k of 0.271 at tt (0.167 without it) and 0.298 at ff_hot (0.197), and the model's gain at vctl = +0.4 V fell to 11.67 dB at ff_hot. The transistors follow it, so model_agreement still holds (0.14 dB at ff_hot), and the slip is caught by gain_max, 11.80 dB at ff_hot in the faults check of the extracted run.
+The planted slip offset_width_slip (tests/faults/offset_width_slip.patch) draws the control pair's offset devices M15o and M16o at twice their width. On a copy of commit af7167f (the circuit of be5f5fe) with the patch, `signoff sim signoff/vga.toml model` gave k of 0.271 at tt (0.167 without it) and 0.298 at ff_hot (0.197), and the model's gain at vctl = +0.4 V fell to 11.67 dB at ff_hot. The transistors follow it, so model_agreement still holds (0.14 dB at ff_hot), and the slip is caught by gain_max, 11.80 dB at ff_hot in the faults check of the extracted run.
 
 ## Gain-step settling
 
