@@ -77,7 +77,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 
 The plots in doc/plots are written by `make` and `make layout-plots`, and doc/records/ by the record targets. All are committed with their generators.
 
-CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit be5f5fe with an empty HOME took 38 minutes of wall time on 8 cores, over CI's aim of 30 minutes. Most of it is the transients of signoff/vga.toml on the extracted core (compression, the function bench and the 30 mismatch samples of the gain sweep), which take ten to thirty times as long as on the schematic.
+CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit be5f5fe with an empty HOME took 38 minutes of wall time on 8 cores, over CI's aim of 30 minutes. Most of it is the transients of signoff/vga.toml on the extracted core (compression, the function bench and the 30 mismatch samples of the gain sweep), which take ten to thirty times as long as on the schematic. The same commit held to two cores (`taskset -c 0,1`) took 109 minutes (SIGNOFF PASS, PASS, OPEN and PASS, as on 8 cores), while other runs used the remaining six cores for about an hour of it, within CI's limit of two hours.
 
 ## Layout of the repository
 
