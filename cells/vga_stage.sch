@@ -11,7 +11,7 @@ T {load-current fold, short l for headroom} 490 -584 0 0 0.2 0.2 {}
 T {cmfb trim, wide for headroom at ss cold} 790 -584 0 0 0.2 0.2 {}
 T {short wide cascode, its vsg at max gain sets the fold node, wide for that headroom} 490 -404 0 0 0.2 0.2 {}
 T {active-inductor load, l 0.5 um} 470 -164 0 1 0.2 0.2 {}
-T {gate resistor for the zero, 1.6 kohm} 595 -228 0 0 0.2 0.2 {}
+T {gate resistor for the zero at max gain, 5 kohm} 595 -228 0 0 0.2 0.2 {}
 T {input pair, wl 6.7 um2 for offset} -180 -294 0 1 0.2 0.2 {}
 T {degeneration for noise, 0.38 kohm} -195 -688 0 1 0.2 0.2 {}
 T {input-current fold and bleed, 7.1x vfa diode, trim gives the rest} -190 -584 0 1 0.2 0.2 {}
@@ -19,7 +19,7 @@ T {load-current fold, short l for headroom} -490 -584 0 1 0.2 0.2 {}
 T {cmfb trim, wide for headroom at ss cold} -790 -584 0 1 0.2 0.2 {}
 T {short wide cascode, its vsg at max gain sets the fold node, wide for that headroom} -490 -404 0 1 0.2 0.2 {}
 T {active-inductor load, l 0.5 um} -470 -164 0 0 0.2 0.2 {}
-T {gate resistor for the zero, 1.6 kohm} -595 -228 0 1 0.2 0.2 {}
+T {gate resistor for the zero at max gain, 5 kohm} -595 -228 0 1 0.2 0.2 {}
 T {tail, 20.8x the vtn diode} 10 -164 0 0 0.2 0.2 {}
 N -980 -800 -780 -800 {lab=vdd}
 N -980 -120 -480 -120 {lab=vss}
@@ -161,7 +161,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rsil.sym} 580 -270 0 0 {name=Rlp
 w=0.5u
-l=118u
+l=354u
 model=rsil
 body=vss
 spiceprefix=X
@@ -227,7 +227,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rsil.sym} -580 -270 0 1 {name=Rln
 w=0.5u
-l=118u
+l=354u
 model=rsil
 body=vss
 spiceprefix=X
@@ -245,17 +245,13 @@ spiceprefix=X
 C {lab_pin.sym} 180 -675 0 1 {name=l1 sig_type=std_logic lab=sap}
 C {lab_pin.sym} 260 -620 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 320 -520 0 1 {name=l3 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 880 -460 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 -440 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -200 0 1 {name=l6 sig_type=std_logic lab=glp}
-C {lab_pin.sym} 760 -280 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 -675 0 0 {name=l8 sig_type=std_logic lab=san}
 C {lab_pin.sym} -260 -620 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} -320 -520 0 0 {name=l10 sig_type=std_logic lab=fn}
-C {lab_pin.sym} -880 -460 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -560 -440 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 -200 0 0 {name=l13 sig_type=std_logic lab=gln}
-C {lab_pin.sym} -760 -280 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 60 -260 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {lab_wire.sym} 0 -330 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 140 -620 0 0 {name=l17 sig_type=std_logic lab=vfa}
@@ -317,3 +313,113 @@ C {lab_pin.sym} -1020 -230 0 0 {name=l44 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -980 -200 0 1 {name=l45 sig_type=std_logic lab=vtn}
 C {lab_pin.sym} -1020 -170 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1020 -200 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {load replica at 1/20 of the load current, vd is the load's vgs} 1100 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -700 0 0 {name=Mrd
+l=0.15u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 -730 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1140 -700 0 0 {name=l102 sig_type=std_logic lab=vlp}
+C {lab_pin.sym} 1180 -670 0 1 {name=l103 sig_type=std_logic lab=vd}
+C {lab_pin.sym} 1180 -700 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -600 0 0 {name=Mdd
+l=0.5u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 -630 0 1 {name=l105 sig_type=std_logic lab=vd}
+C {lab_pin.sym} 1140 -600 0 0 {name=l106 sig_type=std_logic lab=vd}
+C {lab_pin.sym} 1180 -570 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 -600 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {damping triodes at the load's vgs, gds = n gm of the load, so the q holds at every gain} 1100 -500 0 0 0.2 0.2 {}
+T {both ends at dc 0 through 3 pf cmim, since vd + vout leaves no headroom} 1100 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -400 0 0 {name=C1p
+w=44.7u
+l=44.7u
+model=cap_cmim
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 -430 0 1 {name=l109 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1200 -370 0 1 {name=l110 sig_type=std_logic lab=ap}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -300 0 0 {name=Mtp
+l=0.5u
+w=8u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 -330 0 1 {name=l111 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 1260 -300 0 0 {name=l112 sig_type=std_logic lab=vd}
+C {lab_pin.sym} 1300 -270 0 1 {name=l113 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1300 -300 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 -200 0 0 {name=C2p
+w=44.7u
+l=44.7u
+model=cap_cmim
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 -230 0 1 {name=l115 sig_type=std_logic lab=glp}
+C {lab_pin.sym} 1200 -170 0 1 {name=l116 sig_type=std_logic lab=bp}
+C {sg13g2_pr/rhigh.sym} 1380 -300 0 0 {name=Rbp
+w=0.5u
+l=20u
+model=rhigh
+body=vss
+b=0
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 -330 0 1 {name=l117 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 1380 -270 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 -400 0 0 {name=C1n
+w=44.7u
+l=44.7u
+model=cap_cmim
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 -430 0 1 {name=l119 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1500 -370 0 1 {name=l120 sig_type=std_logic lab=an}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -300 0 0 {name=Mtn
+l=0.5u
+w=8u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 -330 0 1 {name=l121 sig_type=std_logic lab=an}
+C {lab_pin.sym} 1560 -300 0 0 {name=l122 sig_type=std_logic lab=vd}
+C {lab_pin.sym} 1600 -270 0 1 {name=l123 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1600 -300 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 -200 0 0 {name=C2n
+w=44.7u
+l=44.7u
+model=cap_cmim
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 -230 0 1 {name=l125 sig_type=std_logic lab=gln}
+C {lab_pin.sym} 1500 -170 0 1 {name=l126 sig_type=std_logic lab=bn}
+C {sg13g2_pr/rhigh.sym} 1680 -300 0 0 {name=Rbn
+w=0.5u
+l=20u
+model=rhigh
+body=vss
+b=0
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 -330 0 1 {name=l127 sig_type=std_logic lab=an}
+C {lab_pin.sym} 1680 -270 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {dc path for the triode nodes} 1380 -260 0 0 0.2 0.2 {}
