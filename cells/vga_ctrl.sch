@@ -16,12 +16,12 @@ T {level shift, twice rlt} 940 -700 0 0 0.2 0.2 {}
 T {level shift, twice rlt} 1340 -700 0 0 0.2 0.2 {}
 T {level-shift source, long for matching} 940 -850 0 0 0.2 0.2 {}
 T {level-shift source, long for matching} 1340 -850 0 0 0.2 0.2 {}
-T {gate common-mode sense, 30x the level shift} 940 -550 0 0 0.2 0.2 {}
-T {gate common-mode sense, 30x the level shift} 1340 -550 0 0 0.2 0.2 {}
+T {gate common-mode sense, about 25x the level shift} 940 -550 0 0 0.2 0.2 {}
+T {gate common-mode sense, about 25x the level shift} 1340 -550 0 0 0.2 0.2 {}
 T {sense bypass} 1040 -550 0 0 0.2 0.2 {}
 T {sense bypass} 1440 -550 0 0 0.2 0.2 {}
 T {r times w equals the stage fold} 1840 -1000 0 0 0.2 0.2 {}
-T {vfa diode, stage fold is 8.3x} 1840 -850 0 0 0.2 0.2 {}
+T {vfa diode, stage fold is 7.1x} 1840 -850 0 0 0.2 0.2 {}
 T {copies input current to vfa} 1840 -400 0 0 0.2 0.2 {}
 T {copies input current to vtn} 2240 -850 0 0 0.2 0.2 {}
 T {tail diode, l as stage tail} 2240 -400 0 0 0.2 0.2 {}
