@@ -60,7 +60,7 @@ C {lab_pin.sym} 100 -680 0 1 {name=l5 sig_type=std_logic lab=vcr}
 C {lab_pin.sym} 100 -620 0 1 {name=l6 sig_type=std_logic lab=vctlcm}
 C {sg13g2_pr/rppd.sym} 100 -500 0 0 {name=Rl
 w=1u
-l=48u
+l=44u
 model=rppd
 body=vss
 spiceprefix=X

@@ -232,3 +232,28 @@ Failures met while the datasheet's curves were made by ``make``.
 * The noise spectrum deck found no inoise_spectrum after a swept .noise, because ngspice leaves the integrated-noise plot current. The deck selects the spectrum plot by name straight after the sweep and writes it before the one-point referral check.
 * The response deck at three gains printed no figure, and ``signoff sim`` refuses a deck that prints none. It prints the gain at 100 MHz at each setting, each measured once in a plot that is then destroyed.
 * The runs of the response and model decks print OSDI vmax warnings for the r3_cmc resistors of the load VGA (the second vga_top on its own supply), before the first operating point converges, and none for the VGA under test. They were not traced further.
+
+Load damping
+============
+
+Failures met while the damping of the active-inductor loads was set inside the IP. The runs were made on the drawn core's extraction with the new devices added to the stage's extracted netlist as schematic devices, before the stage was redrawn, at the locked corners, the crossings and eight further conditions inside the specification's ranges (tt with bcs and with wcs passives, ff at 1.08 V and -40 C with wcs, ss at 1.32 V and -40 C with bcs, tt at 1.08 V and 85 C with wcs, ff at 1.2 V and 27 C with wcs, fs at 1.32 V and 85 C with wcs, sf at 1.32 V and -40 C with bcs).
+
+Load peaked 7 to 18 dB below maximum gain
+------------------------------------------
+
+Cause: each load's damping is set by rsil times gm_load. gm_load grows three- to sixfold from maximum to minimum gain, and at maximum gain it follows K times Vov0 while rsil follows its own sheet and temperature, so nothing held the product. At tt the response rose 7.4 dB above its 100 MHz value at vctl = 0 and 13.2 dB at -0.4 V, and 18.0 dB at ff, 1.32 V, -40 C, wcs. Fix: an NMOS triode beside each rsil, described in the next three entries.
+
+PMOS triode lost its overdrive at cold and skewed corners
+---------------------------------------------------------
+
+Cause: a PMOS from each output to its load gate, gate at vss and body on the output, conducts more as the output common mode rises with the load current, so it follows gm_load with the gain. The output sits at 0.28 to 0.61 V, near the PMOS threshold, and at fs and ss when cold the PMOS threshold rose above the NMOS load's Vgs. With 16/0.13 um the rise at vctl = -0.4 V was 2.6 dB at tt and 0.2 dB at ff_hot but 5.8 dB at ss_cold and 8.8 dB at fs, 1.08 V, -40 C. Fix: not kept. An NMOS triode tracks the NMOS load instead, but with its source and drain at the output level its gate would need 2 Vgs of the load plus the body effect, 1.2 to 1.4 V at minimum gain, which 1.08 V cannot give.
+
+Triode beside a short rsil ate the band at maximum gain
+-------------------------------------------------------
+
+Cause: the NMOS triode is AC-coupled by cap_cmim at both ends, so its source and drain sit at 0 V, and its gate is held at the load's Vgs by a replica (Mrd and Mdd at 1/20 of the load current). Its conductance is then n gm_load W_t/W_load at every gain, corner and inversion level. With rsil at 118 um, 1 pF caps and an 8 um triode the rise stayed within 2.3 dB at every condition run, but the band fell to 362 MHz at tt, 327 MHz at ff_hot and 176 MHz at ss, 1.08 V, 85 C, bcs. The fixed conductance of rsil adds most where gm_load is smallest, at maximum gain, and 1 pF left the triode path half open near 1 GHz. Fix: rsil at 354 um, so the triode sets the damping at every gain, and 3 pF caps. The band is 457 MHz or more at the locked corners and the rise 2.6 dB or less at every condition run. With ideal 20 pF caps the figures hardly move (band 274 MHz at ss, 1.08 V, 85 C, bcs), so the caps do not limit the band.
+
+Series caps raised the gain at minimum gain
+-------------------------------------------
+
+Cause: at 100 MHz the two 3 pF caps in the triode path leave about 1 kohm of reactance in series with the triode, so the gate resistance seen by the load turns partly capacitive, adds to the load gate's own reactance and lowers the load's gate drive by about 5% at minimum gain, where the triode conducts most. Each stage gains about 0.4 dB there and almost nothing at maximum gain. gain_min rose from -21.9 to -21.1 dB at ss_hot, and to -19.5 dB at fs, 1.32 V, 85 C, wcs, where it was -20.4 dB before. Fix: none yet. Larger caps recover it slowly (4 pF gave -19.8 dB there), and so would a larger control slope in vga_ctrl.

@@ -36,8 +36,8 @@ set bn_nf 2
 set rppd_w 1
 set rls_l 46
 set rls_pieces {23 23}
-set rl_l 48
-set rl_pieces {24 24}
+set rl_l 44
+set rl_pieces {22 22}
 set rlt_l 23
 set rlt_pieces {12 11}
 set rfa_l 11.7
