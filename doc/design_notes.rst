@@ -256,4 +256,4 @@ Cause: the NMOS triode is AC-coupled by cap_cmim at both ends, so its source and
 Series caps raised the gain at minimum gain
 -------------------------------------------
 
-Cause: at 100 MHz the two 3 pF caps in the triode path leave about 1 kohm of reactance in series with the triode, so the gate resistance seen by the load turns partly capacitive, adds to the load gate's own reactance and lowers the load's gate drive by about 5% at minimum gain, where the triode conducts most. Each stage gains about 0.4 dB there and almost nothing at maximum gain. gain_min rose from -21.9 to -21.1 dB at ss_hot, and to -19.5 dB at fs, 1.32 V, 85 C, wcs, where it was -20.4 dB before. Fix: none yet. Larger caps recover it slowly (4 pF gave -19.8 dB there), and so would a larger control slope in vga_ctrl.
+Cause: at 100 MHz the two 3 pF caps in the triode path leave about 1 kohm of reactance in series with the triode, so the gate resistance seen by the load turns partly capacitive, adds to the load gate's own reactance and lowers the load's gate drive by about 5% at minimum gain, where the triode conducts most. Each stage gains about 0.4 dB there and almost nothing at maximum gain. gain_min rose from -21.9 to -21.1 dB at ss_hot, and to -19.5 dB at fs, 1.32 V, 85 C, wcs, where it was -20.4 dB before. Larger caps recover it slowly (4 pF gave -19.8 dB there). Fix: Rl in vga_ctrl went from 48 to 44 um, which lowers Vov0 by 8% and widens the law at both ends. gain_min is -21.0 dB at fs, 1.32 V, 85 C, wcs and -20.5 dB at ff, 1.32 V, 85 C, wcs, and gain_max 13.1 dB at the latter. The cost is load current at maximum gain, so the band at the bcs crossings fell by about 15% (277 MHz at ss_cold_bcs, 276 MHz at sf_hot, 287 MHz at fs_hot and 222 MHz at ss_hot_low_bcs, against 337, 324, 336 and 261 MHz with Rl at 48 um). Both misses have one cause: Vov0 is iref times an rppd, so with a fixed iref it follows the rppd sheet, and the control slope falls at wcs while the load current at maximum gain falls at bcs. With the damping now held by the triode, the band at maximum gain follows gm_load over the output capacitance, and no choice of Rl meets both.
