@@ -21,7 +21,7 @@ set casc_w 96
 set casc_l 0.15
 set casc_nf 16
 set rsil_w 0.5
-set rsil_l 118
+set rsil_l 354
 set rfa_w 2
 set rfa_l 2.7
 set rtrim_w 1
@@ -29,6 +29,16 @@ set rtrim_l 1
 set bleed_w 4.16
 set bleed_l 0.5
 set bleed_nf 1
+set replica_w 2.4
+set replica_l 0.15
+set diode_w 1.2
+set diode_l 0.5
+set triode_w 8
+set triode_l 0.5
+set triode_nf 2
+set damp_c 44.7
+set rbias_w 0.5
+set rbias_l 20
 
 # share of each strip under contacts; a short strip keeps the metal1 between source and drain small
 set cover 30
@@ -139,6 +149,14 @@ proc quad {name type w l nf y side} {
     return $row
 }
 
+# metal3 up to a topmetal1 pad
+proc tower {x y} {
+    cut via3 $x $y 0.4
+    rect via4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect via5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+}
+
 proc ntap {x1 x2 y} {
     rect nsc $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
     rect nsd [expr {$x1 - 0.07}] [expr {$y - 0.17}] [expr {$x2 + 0.07}] [expr {$y + 0.17}]
@@ -217,7 +235,8 @@ set y [expr {$tap_y + 3.0 + $f / 2.0}]
 set load [quad Ml nmos $f $load_l [expr {$load_nf / 2}] $y 1]
 set load_top [expr {$y + $f / 2.0}]
 set glp_y [expr {$tap_y + 1.25}]
-set gln_y [expr {$tap_y + 0.6}]
+# gln runs under the tap row rather than beside glp, where the two load gates coupled by 7 fF
+set gln_y [expr {$tap_y - 0.85}]
 lassign $load la lb lc ld
 rail metal2 $vss_x [right $ld] $y
 rail metal1 [left $lb] [right $lc] [dict get $lb drain]
@@ -335,10 +354,10 @@ set tap_high [expr {$y + $f / 2.0 + 1.2}]
 rail metal2 $vss_x [right $tail] $y
 pin metal1 vtn $middle [expr {[dict get $tail gate] - 0.15}] [expr {$middle + 1.0}] [expr {[dict get $tail gate] + 0.15}]
 
-# outputs and load gates to the rsil strings, four strips each with both ends at the bottom
-set strings 4
-# Magic extracts each rsil strip 0.5 um shorter than the l it is generated with, so each is drawn 0.5 um longer
-set piece [expr {$rsil_l / $strings + 0.5}]
+# outputs and load gates to the rsil strings, ten strips each with both ends at the bottom
+set strings 10
+# Magic extracts each rsil strip 0.4 um shorter than the l it is generated with, so each is drawn 0.4 um longer
+set piece [expr {$rsil_l / $strings + 0.4}]
 set x [expr {$vdd_x + 1.6}]
 set head_y [expr {$tap_y + 2.2}]
 foreach side {p n} out [list $outp_y $outn_y] gnd [list $glp_y $gln_y] from [list $col_a $middle] {
@@ -364,6 +383,7 @@ foreach side {p n} out [list $outp_y $outn_y] gnd [list $glp_y $gln_y] from [lis
     rail metal3 [expr {$drop - 0.2}] [expr {$xa + 0.2}] $hy
     cut via2 $xa $hy
     lassign [lindex $heads end] xb cy head
+    set strand_end($side) $xb
     riser $xb [expr {$cy - $head}] $gnd via2
     rail metal3 [expr {$from eq $col_a ? [gatex $la 0] - 0.2 : $middle - 0.2}] [expr {$xb + 0.2}] $gnd
     set x [expr {$x + 0.8}]
@@ -415,6 +435,110 @@ foreach row [list $fa $trim] sources {{sap san} {scp scn}} {
     foreach p [list $a $d] { riser [strip $p 1] $y [expr {$y + 0.7}] via2 }
     riser $middle $y [expr {$y - 0.7}] via2
 }
+
+# load replica, Mrd beside the fold part that it copies and Mdd beside the loads
+set vd_x [expr {[right $ld] + 1.2}]
+set replica [part Mrd pmos $replica_w $replica_l 1 [expr {$vd_x + ($replica_l + 0.38) / 2.0}] [dict get $bd y] -1]
+set gx [gatex $replica 0]
+rail metal1 [right $bd] [expr {$gx + 0.13}] [dict get $bd gate]
+rect metal1 [expr {$gx - 0.13}] [dict get $replica gate] [expr {$gx + 0.13}] [dict get $bd gate]
+set diode [part Mdd nmos $diode_w $diode_l 1 [expr {$vd_x + ($diode_l + 0.38) / 2.0}] [dict get $ld y] 1]
+set gx [gatex $diode 0]
+set gate_y [dict get $diode gate]
+rect metal1 [expr {$vd_x - 0.2}] [expr {$gate_y - 0.23}] [expr {$gx + 0.13}] [expr {$gate_y + 0.23}]
+riser [strip $diode 1] [dict get $diode y] $tap_y via1
+set vd_y [expr {$tap_y - 2.65}]
+rect metal2 [expr {$vd_x - 0.1}] [expr {$vd_y - 0.2}] [expr {$vd_x + 0.1}] [expr {[dict get $replica drain] + 0.2}]
+foreach y [list [dict get $replica drain] [dict get $diode drain] $gate_y] { cut via1 $vd_x $y }
+cut via2 $vd_x $vd_y
+rail metal3 [expr {$middle - 0.2}] [expr {$vd_x + 0.2}] $vd_y
+
+# damping caps below the stage, C2p C1p and C1n C2n either side of a gap
+set gap 15.0
+set cap_space 4.0
+set cap_top [expr {$tap_y - 4.25}]
+set cap_size [expr {$damp_c + 1.2}]
+set cap_bottom [expr {$cap_top - $cap_size}]
+foreach side {p n} s {-1 1} {
+    foreach name [list C1$side C2$side] k {0 1} {
+        set x [expr {$middle + $s * ($gap / 2.0 + $k * ($cap_size + $cap_space)) - ($s < 0 ? $cap_size : 0)}]
+        box values ${x}um ${cap_bottom}um ${x}um ${cap_bottom}um
+        magic::gencell sg13g2::cap_cmim $name w $damp_c l $damp_c wmax 75 lmax 75
+        set cap($name) [expr {$x + $cap_size / 2.0}]
+    }
+}
+
+# triode pair in the gap, A B B A with one finger each
+set damp_y [expr {$cap_top - 5.1}]
+set rail_y(ap) [expr {$cap_top - 1.8}]
+set rail_y(an) [expr {$cap_top - 1.0}]
+set rail_y(bp) [expr {$damp_y - 3.2}]
+set rail_y(bn) [expr {$damp_y - 4.0}]
+set triode {}
+foreach tag {a b c d} dx {-3 -1 1 3} side {p n n p} {
+    set d [part Mt$tag nmos [finger $triode_w $triode_nf] $triode_l 1 [expr {$middle + $dx}] $damp_y 1]
+    cut via1 [strip $d 0] [dict get $d drain]
+    riser [strip $d 0] [dict get $d drain] $rail_y(a$side) via2
+    riser [strip $d 1] $damp_y $rail_y(b$side) via2
+    lappend ends(a$side) [strip $d 0]
+    lappend ends(b$side) [strip $d 1]
+    lappend triode $d
+}
+lassign $triode ta tb tc td
+rect metal1 [expr {[gatex $ta 0] - 0.13}] [expr {[dict get $ta gate] - 0.23}] [expr {[gatex $td 0] + 0.13}] [expr {[dict get $ta gate] + 0.23}]
+riser $middle $vd_y [dict get $ta gate] via1
+cut via2 $middle $vd_y
+
+set plate_y [expr {$cap_top + 0.6}]
+foreach side {p n} s {-1 1} {
+    set edge [expr {$middle + $s * $gap / 2.0}]
+
+    # ap and an onto the bottom plates of C1p and C1n
+    set x [expr {$edge - $s * 1.0}]
+    stack {via3 via4} $x $rail_y(a$side)
+    rect metal5 [expr {min($edge + $s * 0.5, $x - $s * 0.4)}] [expr {$rail_y(a$side) - 0.3}] \
+        [expr {max($edge + $s * 0.5, $x - $s * 0.4)}] [expr {$rail_y(a$side) + 0.3}]
+    lappend ends(a$side) $x
+
+    # bias resistors from the tap row to the same plates
+    set x [expr {$middle + $s * 6.0}]
+    lassign [resistor rhigh Rb$side $rbias_w $rbias_l [expr {$x - $rbias_w / 2.0}] [expr {$cap_top - 1.2 - $rbias_l - 0.86}] {7 111 14} 0.28] cx cy head
+    riser $cx [expr {$cy + $head}] $tap_y via1
+    set hy [expr {$cy - $head}]
+    stack {via2 via3 via4} $cx $hy
+    rect metal5 [expr {min($edge + $s * 0.5, $cx - $s * 0.4)}] [expr {$hy - 0.3}] \
+        [expr {max($edge + $s * 0.5, $cx - $s * 0.4)}] [expr {$hy + 0.3}]
+
+    # bp and bn from the plates of C2p and C2n in metal4
+    set x [expr {$middle + $s * 4.6}]
+    set far [expr {$cap(C2$side) - $s * ($cap_size / 2.0 - 4.5)}]
+    rect metal5 [expr {$far - 0.5}] [expr {$cap_top - 0.5}] [expr {$far + 0.5}] [expr {$plate_y + 0.5}]
+    cut via4 $far $plate_y 0.4
+    rect metal4 [expr {min($x, $far) - 0.2}] [expr {$plate_y - 0.2}] [expr {max($x, $far) + 0.2}] [expr {$plate_y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$rail_y(b$side) - 0.2}] [expr {$x + 0.2}] [expr {$plate_y + 0.2}]
+    cut via3 $x $rail_y(b$side) 0.4
+    lappend ends(b$side) $x
+}
+foreach net {ap an bp bn} {
+    rail metal3 [expr {[tcl::mathfunc::min {*}$ends($net)] - 0.2}] [expr {[tcl::mathfunc::max {*}$ends($net)] + 0.2}] $rail_y($net)
+}
+
+# top plates up in topmetal1
+set tab_y [expr {$cap_top - 2.0}]
+foreach x [list $col_a $col_d] y [list $outp_y $outn_y] {
+    tower $x $y
+    rect metal6 [expr {$x - 1.0}] $tab_y [expr {$x + 1.0}] $y
+}
+set x [expr {$cap(C2n) - $cap_size / 2.0 + 1.8}]
+rail metal3 $strand_end(n) [expr {$x + 0.2}] $gln_y
+tower $x $gln_y
+rect metal6 [expr {$x - 1.0}] $tab_y [expr {$x + 1.0}] $gln_y
+set x [expr {$vss_x + 1.5}]
+set far [expr {$cap(C2p) + $cap_size / 2.0 - 1.8}]
+rail metal3 [expr {$x - 0.2}] [gatex $la 0] $glp_y
+tower $x $glp_y
+rect metal6 [expr {$far - 1.0}] [expr {$glp_y - 1.0}] [expr {$x + 1.0}] [expr {$glp_y + 1.0}]
+rect metal6 [expr {$far - 1.0}] $tab_y [expr {$far + 1.0}] $glp_y
 
 # substrate taps top and bottom, joined on the left
 foreach y [list $tap_y $tap_high] stop [list $rsil_end [expr {$bleed_end + 0.5}]] {
