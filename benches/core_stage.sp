@@ -3,21 +3,21 @@ capvega one stage alone at maximum gain, gain at 100 MHz and flatness from 30 to
 vdd vdd 0 {vdd}
 
 * stage currents of the whole VGA at tt and vctl = +0.4 V, mirrored into the stage by diode replicas
-itail vdd vtn 45.55u
+itail vdd vtn 42.12u
 xmtr vtn vtn 0 0 sg13_lv_nmos w=5.2u l=0.5u ng=1
-ifa vfa 0 45.26u
+ifa vfa 0 42.39u
 xmfar vfa vfa sfa vdd sg13_lv_pmos w=8.88u l=0.5u ng=2
 xrfar vdd sfa vss rppd w=2u l=21.6u b=0
-ifb vlp 0 6.56u
+ifb vlp 0 5.40u
 xmfbr vlp vlp vdd vdd sg13_lv_pmos w=5.2u l=0.15u ng=1
-itrim vcmfb 0 9.2u
+itrim vcmfb 0 8.20u
 xmcr vcmfb vcmfb scr vdd sg13_lv_pmos w=5u l=0.5u ng=1
 xrcr vdd scr vss rppd w=1u l=16u b=0
-vcg vcg 0 0.0496
+vcg vcg 0 0.0441
 vss vss 0 0
 
 * input common mode from an input replica at the stage's current density over 0.25 V of tail
-icm vdd cmr 45.55u
+icm vdd cmr 42.12u
 xmir cmr cmr cmt 0 sg13_lv_nmos w=2.4u l=0.28u ng=1
 rcmt cmt 0 5k
 ecm cm 0 cmr 0 1

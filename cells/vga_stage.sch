@@ -11,7 +11,7 @@ T {load-current fold, short l for headroom} 490 -584 0 0 0.2 0.2 {}
 T {cmfb trim, wide for headroom at ss cold} 790 -584 0 0 0.2 0.2 {}
 T {short wide cascode, its vsg at max gain sets the fold node, wide for that headroom} 490 -404 0 0 0.2 0.2 {}
 T {active-inductor load, l 0.5 um} 470 -164 0 1 0.2 0.2 {}
-T {gate resistor for the zero at max gain, 5 kohm} 595 -228 0 0 0.2 0.2 {}
+T {gate resistor for the zero at max gain, 3.3 kohm} 595 -228 0 0 0.2 0.2 {}
 T {input pair, wl 6.7 um2 for offset} -180 -294 0 1 0.2 0.2 {}
 T {degeneration for noise, 0.38 kohm} -195 -688 0 1 0.2 0.2 {}
 T {input-current fold and bleed, 7.1x vfa diode, trim gives the rest} -190 -584 0 1 0.2 0.2 {}
@@ -19,7 +19,7 @@ T {load-current fold, short l for headroom} -490 -584 0 1 0.2 0.2 {}
 T {cmfb trim, wide for headroom at ss cold} -790 -584 0 1 0.2 0.2 {}
 T {short wide cascode, its vsg at max gain sets the fold node, wide for that headroom} -490 -404 0 1 0.2 0.2 {}
 T {active-inductor load, l 0.5 um} -470 -164 0 0 0.2 0.2 {}
-T {gate resistor for the zero at max gain, 5 kohm} -595 -228 0 1 0.2 0.2 {}
+T {gate resistor for the zero at max gain, 3.3 kohm} -595 -228 0 1 0.2 0.2 {}
 T {tail, 20.8x the vtn diode} 10 -164 0 0 0.2 0.2 {}
 N -980 -800 -780 -800 {lab=vdd}
 N -980 -120 -480 -120 {lab=vss}
@@ -161,7 +161,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rsil.sym} 580 -270 0 0 {name=Rlp
 w=0.5u
-l=354u
+l=236u
 model=rsil
 body=vss
 spiceprefix=X
@@ -227,7 +227,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rsil.sym} -580 -270 0 1 {name=Rln
 w=0.5u
-l=354u
+l=236u
 model=rsil
 body=vss
 spiceprefix=X

@@ -21,7 +21,7 @@ set casc_w 96
 set casc_l 0.15
 set casc_nf 16
 set rsil_w 0.5
-set rsil_l 354
+set rsil_l 236
 set rfa_w 2
 set rfa_l 2.7
 set rtrim_w 1
