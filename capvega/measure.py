@@ -296,3 +296,41 @@ def noise_contributions(densities, output_total, input_total, tolerance=0.01):
     gain = output_total / input_total
     shares = {instance: np.sqrt(value) / gain for instance, value in power.items()}
     return dict(sorted(shares.items(), key=lambda item: -item[1]))
+
+
+def largest_rise(frequency, gain_db, start=100e6, stop=3e9):
+    """Largest rise of the gain above its own value at start, searched from start to stop.
+
+    The gain is taken as linear in log frequency between points, as in band_top, and its
+    value at start (and at stop, if stop falls between points) is interpolated on that line.
+    The search takes in start itself, where the rise is 0, so a response that only falls from
+    start gives a rise of 0 at start; one that rises a little above start before it falls
+    gives that small rise at its own frequency. Where the largest rise lies at a point with
+    a neighbour inside the window on either side, the rise and its frequency are taken at the
+    top of the parabola in log frequency through the three points, which removes most of
+    the error of the sweep's step. Returns the rise in dB and its frequency in Hz.
+    """
+    f, gain = _vectors(frequency, gain_db)
+    _rising(f, "frequency")
+    if not 0 < start < stop:
+        raise MeasurementError("the window must run from a positive start up to its stop")
+    # a sweep that ends at stop may print it a rounding step below
+    if not (f[0] <= start and f[-1] >= stop * (1 - 1e-9)):
+        raise MeasurementError(f"the sweep ({f[0]:g} to {f[-1]:g} Hz) does not cover {start:g} to {stop:g} Hz")
+
+    log_f = np.log(f)
+    inside = (f > start) & (f < stop * (1 - 1e-9))
+    x = np.concatenate(([np.log(start)], log_f[inside], [np.log(stop)]))
+    g = np.interp(x, log_f, gain)
+    g[1:-1] = gain[inside]
+    rise = g - g[0]
+
+    k = int(np.argmax(rise))
+    best, where = rise[k], x[k]
+    if 0 < k < len(x) - 1:
+        curvature, slope, _ = np.polyfit(x[k - 1 : k + 2] - x[k], rise[k - 1 : k + 2], 2)
+        if curvature < 0:
+            offset = -slope / (2 * curvature)
+            best = rise[k] + slope * offset + curvature * offset**2
+            where = x[k] + offset
+    return float(best), float(np.exp(where))

@@ -174,7 +174,37 @@ def noise(run):
     return figures
 
 
-BENCHES = {"gain": gain, "band": band, "compression": compression, "function": function, "cmfb": cmfb, "noise": noise}
+RESPONSE_SETTINGS = ("max", "mid", "min")
+RESPONSE_START = 100e6
+RESPONSE_STOP = 3e9
+# the deck sweeps 100 points a decade, which ngspice spreads evenly to end on 3 GHz (99.8 a decade);
+# a file with a point left out of the window has a step of half this
+RESPONSE_POINTS_PER_DECADE = 90
+
+
+def response(run):
+    """Largest rise of the gain above its own 100 MHz value, 100 MHz to 3 GHz, at each control setting.
+
+    response_max, _mid and _min are the AC sweeps at vctl = +0.4, 0 and -0.4 V. A response that only
+    falls from 100 MHz gives a rise of 0 at 100 MHz (measure.largest_rise).
+    """
+    figures = {}
+    for setting in RESPONSE_SETTINGS:
+        name = f"response_{setting}.txt"
+        frequency, gain_db = read_table(run / name, ["frequency", "gain_db"])
+        try:
+            rise_db, at_hz = measure.largest_rise(frequency, gain_db, RESPONSE_START, RESPONSE_STOP)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"{run / name}: {error}") from None
+        if np.max(np.diff(np.log10(frequency))) > 1 / RESPONSE_POINTS_PER_DECADE:
+            raise DataError(f"{run / name}: a step of the sweep is wider than 1/{RESPONSE_POINTS_PER_DECADE} of a decade")
+        figures[f"rise_{setting}_db"] = rise_db
+        figures[f"rise_{setting}_mhz"] = at_hz / 1e6
+    return figures
+
+
+BENCHES = {"gain": gain, "band": band, "compression": compression, "function": function, "cmfb": cmfb, "noise": noise,
+           "response": response}
 
 
 def main(argv=None):

@@ -165,6 +165,113 @@ def test_band_top_needs_30_mhz_in_sweep():
         measure.band_top(frequency, -10 * np.log10(1 + (frequency / 1e9) ** 2))
 
 
+# largest rise above the 100 MHz gain
+
+def response_frequencies():
+    """The points of ngspice's ac dec 100 from 1 MHz to 3 GHz, spread evenly to end on 3 GHz."""
+    return np.geomspace(1e6, 3e9, 349)
+
+
+@pytest.mark.parametrize("resonance, quality", [(1e9, 2.0), (1.45e9, 5.0), (600e6, 1.2)])
+def test_largest_rise_of_second_order_peak(resonance, quality):
+    frequency = response_frequencies()
+    gain = second_order_db(frequency, resonance, quality) + 7
+    top = resonance * np.sqrt(1 - 1 / (2 * quality**2))
+    peak = 20 * np.log10(quality / np.sqrt(1 - 1 / (4 * quality**2)))
+    at_100mhz = -10 * np.log10((1 - (100e6 / resonance) ** 2) ** 2 + (100e6 / resonance / quality) ** 2)
+    rise, where = measure.largest_rise(frequency, gain)
+    assert rise == pytest.approx(peak - at_100mhz, abs=0.005)
+    assert where == pytest.approx(top, rel=0.005)
+
+
+def test_largest_rise_of_falling_response_is_zero_at_100_mhz():
+    frequency = response_frequencies()
+    gain = 12 - 10 * np.log10(1 + (frequency / 300e6) ** 2)
+    assert measure.largest_rise(frequency, gain) == (0.0, pytest.approx(100e6, rel=1e-12))
+
+
+def test_largest_rise_of_notch_is_zero():
+    # a dip as deep as the peak of the first test: a swapped sign would report it as the rise
+    frequency = response_frequencies()
+    x = np.log10(frequency)
+    gain = 3 - 6.2 * np.exp(-(((x - np.log10(935e6)) / 0.1) ** 2)) - 0.1 * (x - 8)
+    rise, where = measure.largest_rise(frequency, gain)
+    assert rise == pytest.approx(0, abs=1e-12)
+    assert where == pytest.approx(100e6, rel=1e-12)
+
+
+def test_largest_rise_takes_small_rise_just_above_100_mhz():
+    frequency = response_frequencies()
+    x = np.log10(frequency)
+    gain = 3 + 0.2 * np.exp(-(((x - np.log10(150e6)) / 0.05) ** 2)) - 10 * np.log10(1 + (frequency / 1e9) ** 2)
+    rise, where = measure.largest_rise(frequency, gain)
+    assert 0.1 < rise < 0.2
+    assert 140e6 < where < 160e6
+
+
+def test_largest_rise_is_measured_from_interpolated_100_mhz_gain():
+    # 10 dB a decade: 100 MHz lies between points, 3 GHz is the end of the window, not of the sweep
+    frequency = np.geomspace(1e6, 6e9, 390)
+    gain = 10 * np.log10(frequency / 1e6)
+    rise, where = measure.largest_rise(frequency, gain)
+    assert rise == pytest.approx(10 * np.log10(30), abs=1e-9)
+    assert where == pytest.approx(3e9, rel=1e-9)
+
+
+def test_largest_rise_ignores_peak_below_100_mhz():
+    frequency = response_frequencies()
+    x = np.log10(frequency)
+    gain = 10 * np.exp(-(((x - np.log10(60e6)) / 0.05) ** 2)) - 10 * np.log10(1 + (frequency / 1e9) ** 2)
+    assert measure.largest_rise(frequency, gain) == (pytest.approx(0, abs=1e-12), pytest.approx(100e6, rel=1e-12))
+
+
+def test_largest_rise_ignores_peak_above_3_ghz():
+    # the bump at 4 GHz is cut at 3 GHz, where it stands 10 exp(-6.25) dB high
+    frequency = np.geomspace(1e6, 6e9, 390)
+    gain = 10 * np.exp(-(((np.log10(frequency / 4e9)) / 0.05) ** 2))
+    expected = 10 * np.exp(-((np.log10(0.75) / 0.05) ** 2))
+    rise, where = measure.largest_rise(frequency, gain)
+    assert rise == pytest.approx(expected, abs=1e-3)
+    assert where == pytest.approx(3e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(3, 5), (5, 3)])
+def test_largest_rise_takes_larger_bump_in_either_order(first, second):
+    frequency = response_frequencies()
+    x = np.log10(frequency)
+    gain = 2.0
+    for centre, height in ((300e6, first), (2e9, second)):
+        gain = gain + height * np.exp(-(((x - np.log10(centre)) / 0.05) ** 2))
+    rise, where = measure.largest_rise(frequency, gain)
+    assert rise == pytest.approx(5, abs=0.005)
+    assert where == pytest.approx(2e9 if second > first else 300e6, rel=0.002)
+
+
+@pytest.mark.parametrize("frequency", [
+    np.geomspace(150e6, 3e9, 200),
+    np.geomspace(1e6, 2.9e9, 349),
+    np.geomspace(1e6, 3e9, 349)[::-1],
+])
+def test_largest_rise_needs_rising_sweep_over_the_window(frequency):
+    with pytest.raises(MeasurementError):
+        measure.largest_rise(frequency, np.zeros_like(frequency))
+
+
+def test_largest_rise_takes_a_stop_printed_a_rounding_step_low():
+    frequency = response_frequencies()
+    frequency[-1] = 2.99999999999e9
+    gain = 10 * np.log10(frequency / 1e6)
+    assert measure.largest_rise(frequency, gain)[0] == pytest.approx(10 * np.log10(30), abs=1e-6)
+
+
+def test_largest_rise_needs_finite_gain():
+    frequency = response_frequencies()
+    gain = np.zeros_like(frequency)
+    gain[200] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.largest_rise(frequency, gain)
+
+
 # fundamental amplitude
 
 def tone(time, amplitude, phase=0.7):

@@ -57,6 +57,54 @@ def test_band_figure():
     assert passes("band", CASES / "band")["f1db_mhz"] == pytest.approx(expected, rel=1e-3)
 
 
+def second_order_rise():
+    """Rise of 1 / (1 - u^2 + j u / 2) from u = 0.1 to its peak, and the peak's u."""
+    quality, u = 2.0, 0.1
+    peak = 20 * np.log10(quality / np.sqrt(1 - 1 / (4 * quality**2)))
+    at_100mhz = -10 * np.log10((1 - u**2) ** 2 + (u / quality) ** 2)
+    return peak - at_100mhz, np.sqrt(1 - 1 / (2 * quality**2))
+
+
+@pytest.mark.parametrize("case, largest_at", [("response", 2000), ("response_reversed", 300)])
+def test_response_figures(case, largest_at):
+    figures = passes("response", CASES / case)
+    assert list(figures) == ["rise_max_db", "rise_max_mhz", "rise_mid_db", "rise_mid_mhz", "rise_min_db", "rise_min_mhz"]
+    # falls from 100 MHz
+    assert figures["rise_max_db"] == 0
+    assert figures["rise_max_mhz"] == pytest.approx(100, rel=1e-6)
+    # second order at 1 GHz with a quality of 2, 3 dB down: 6.22 dB at 935 MHz
+    rise, top = second_order_rise()
+    assert figures["rise_mid_db"] == pytest.approx(rise, abs=0.005)
+    assert figures["rise_mid_mhz"] == pytest.approx(1000 * top, rel=0.005)
+    # bumps of 3 and 5 dB at 300 MHz and 2 GHz, in either order
+    assert figures["rise_min_db"] == pytest.approx(5, abs=0.005)
+    assert figures["rise_min_mhz"] == pytest.approx(largest_at, rel=0.002)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("response_garbled", "response_min.txt, line 201: not a number"),
+    ("response_cut", "response_min.txt, line 301: 1 fields"),
+    ("response_short", "response_min.txt: the sweep (1e+06 to 1.98276e+09 Hz) does not cover 1e+08 to 3e+09 Hz"),
+    ("response_late", "response_min.txt: the sweep (1.50729e+08 to 3e+09 Hz) does not cover"),
+    ("response_gap", "response_min.txt: a step of the sweep is wider"),
+])
+def test_garbled_response_fails(case, message):
+    assert message in fails("response", CASES / case)
+
+
+@pytest.mark.parametrize("setting", ["max", "mid", "min"])
+def test_response_with_missing_setting_fails(setting, tmp_path):
+    shutil.copytree(CASES / "response", tmp_path, dirs_exist_ok=True)
+    (tmp_path / f"response_{setting}.txt").unlink()
+    assert f"response_{setting}.txt is missing" in fails("response", tmp_path)
+
+
+def test_response_with_empty_file_fails(tmp_path):
+    shutil.copytree(CASES / "response", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "response_mid.txt").write_text("")
+    assert "response_mid.txt is empty" in fails("response", tmp_path)
+
+
 def tanh_fundamental(amplitude):
     value, _ = quad(lambda angle: 0.25 * np.tanh(24 * amplitude * np.sin(angle)) * np.sin(angle), 0, np.pi)
     return 2 * value / np.pi
@@ -130,7 +178,7 @@ def test_garbled_gain_sweep_fails(case, message):
     assert message in fails("gain", CASES / case)
 
 
-@pytest.mark.parametrize("bench", ["gain", "band", "compression", "function", "cmfb"])
+@pytest.mark.parametrize("bench", ["gain", "band", "compression", "function", "cmfb", "response"])
 def test_missing_files_fail(bench, tmp_path):
     message = fails(bench, tmp_path)
     assert "missing" in message or "no tian_" in message

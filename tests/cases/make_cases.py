@@ -51,9 +51,53 @@ def tian_files(folder, name, frequency, loop):
         write(folder / f"tian_{name}_{run}.txt", names, [frequency, v.real, v.imag, i.real, i.imag])
 
 
+def second_order_db(frequency, f0, q):
+    """Gain in dB of 1 / (1 - (f/f0)^2 + j f/(q f0)), which peaks near f0 for q over 0.71."""
+    u = frequency / f0
+    return -10 * np.log10((1 - u**2) ** 2 + (u / q) ** 2)
+
+
+def bumps_db(frequency, bumps, width_decades=0.05):
+    """A flat gain of 2 dB with a Gaussian bump in log frequency for each (f, height in dB)."""
+    gain = np.full(len(frequency), 2.0)
+    for centre, height in bumps:
+        gain += height * np.exp(-((np.log10(frequency / centre)) / width_decades) ** 2)
+    return gain
+
+
+def response_cases():
+    """The response deck's three sweeps, 1 MHz to 3 GHz at the points that ngspice's ac dec 100 gives."""
+    frequency = np.geomspace(1e6, 3e9, 349)
+    names = ["frequency", "gain_db"]
+    # falls from 100 MHz; peaks 6.22 dB above its 100 MHz gain near 935 MHz; two bumps, the larger one second
+    falling = 14 - 10 * np.log10(1 + (frequency / 500e6) ** 2)
+    resonant = second_order_db(frequency, 1e9, 2.0) - 3
+    for folder, bumps in (("response", [(300e6, 3), (2e9, 5)]), ("response_reversed", [(300e6, 5), (2e9, 3)])):
+        write(HERE / folder / "response_max.txt", names, [frequency, falling])
+        write(HERE / folder / "response_mid.txt", names, [frequency, resonant])
+        write(HERE / folder / "response_min.txt", names, [frequency, bumps_db(frequency, bumps)])
+
+    variants = {
+        "response_garbled": (frequency, lambda lines: lines[:200] + [lines[200].replace("e+", "x+", 1)] + lines[201:]),
+        "response_cut": (frequency, lambda lines: lines[:300] + [lines[300][:12]]),
+        "response_short": (frequency[frequency < 2e9], None),
+        "response_late": (frequency[frequency > 150e6], None),
+        "response_gap": (np.delete(frequency, 250), None),
+    }
+    for folder, (points, mangle) in variants.items():
+        for setting, gain in (("max", falling), ("mid", resonant)):
+            write(HERE / folder / f"response_{setting}.txt", names, [frequency, gain])
+        gain = np.interp(points, frequency, bumps_db(frequency, [(300e6, 3), (2e9, 5)]))
+        write(HERE / folder / "response_min.txt", names, [points, gain], mangle)
+
+
+# written by hand, not by this script
+KEPT = {"model"}
+
+
 def main():
     for folder in HERE.iterdir():
-        if folder.is_dir():
+        if folder.is_dir() and folder.name not in KEPT:
             shutil.rmtree(folder)
 
     vctl, gain_db = sweep()
@@ -72,6 +116,8 @@ def main():
           mangle=lambda lines: lines[:20] + [lines[20][:10]])
     (HERE / "gain_empty").mkdir()
     (HERE / "gain_empty" / "gain_sweep.txt").write_text("")
+
+    response_cases()
 
     frequency = 1e6 * 10 ** (np.arange(348) / 100)
     band_db = 6 - 10 * np.log10(1 + (frequency / 1e9) ** 2)
