@@ -70,11 +70,11 @@ signoff: netlist layout $(PYTHON)
 	exit $$status
 
 # once before the corners count as closed, outside CI: the short benches at the crossings of the ranges, one run each,
-# for the record in doc/crossings.rst (CI runs the same corners whole through signoff/vga_crossings.toml)
+# on the extracted core, for the record in doc/crossings.rst (CI runs the same corners whole through signoff/vga_crossings.toml)
 CROSSINGS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^name = / { gsub(/"/, "", $$3); print $$3 }' signoff/vga_crossings.toml)
-CROSSING_BENCHES := gain band cmfb noise compression function
+CROSSING_BENCHES := gain band response cmfb noise compression function
 
-crossings: netlist $(PYTHON)
+crossings: netlist layout $(PYTHON)
 	@test -n "$(CROSSINGS)" || { echo "make: no corners in signoff/vga_crossings.toml" >&2; exit 1; }
 	@for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
