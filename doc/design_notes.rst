@@ -253,7 +253,15 @@ Triode beside a short rsil ate the band at maximum gain
 
 Cause: the NMOS triode is AC-coupled by cap_cmim at both ends, so its source and drain sit at 0 V, and its gate is held at the load's Vgs by a replica (Mrd and Mdd at 1/20 of the load current). Its conductance is then n gm_load W_t/W_load at every gain, corner and inversion level. With rsil at 118 um, 1 pF caps and an 8 um triode the rise stayed within 2.3 dB at every condition run, but the band fell to 362 MHz at tt, 327 MHz at ff_hot and 176 MHz at ss, 1.08 V, 85 C, bcs. The fixed conductance of rsil adds most where gm_load is smallest, at maximum gain, and 1 pF left the triode path half open near 1 GHz. Fix: rsil at 354 um, so the triode sets the damping at every gain, and 3 pF caps. The band is 457 MHz or more at the locked corners and the rise 2.6 dB or less at every condition run. With ideal 20 pF caps the figures hardly move (band 274 MHz at ss, 1.08 V, 85 C, bcs), so the caps do not limit the band.
 
+Stage alone peaked inside 300 MHz with rsil at 354 um
+------------------------------------------------------
+
+Cause: on the redrawn stage's extraction, one stage alone on its bench rose 0.58 to 0.63 dB above its 30 MHz gain below 300 MHz, against its half of the 1-dB window, although the whole VGA rose only 0.3 dB there. rsil's zero acts from about 300 MHz, before the triode path through the caps takes over, and the bottom plate of each cap adds about 20 fF to the substrate, which the cap_cmim model leaves out and which reaches the output and the load gate through the cap. Fix: rsil at 236 um, which gives 0.35 to 0.42 dB on the stage bench, with the bench biased at the present maximum-gain currents. The whole VGA's band at ss_hot fell from 382 to 338 MHz.
+
 Series caps raised the gain at minimum gain
 -------------------------------------------
 
 Cause: at 100 MHz the two 3 pF caps in the triode path leave about 1 kohm of reactance in series with the triode, so the gate resistance seen by the load turns partly capacitive, adds to the load gate's own reactance and lowers the load's gate drive by about 5% at minimum gain, where the triode conducts most. Each stage gains about 0.4 dB there and almost nothing at maximum gain. gain_min rose from -21.9 to -21.1 dB at ss_hot, and to -19.5 dB at fs, 1.32 V, 85 C, wcs, where it was -20.4 dB before. Larger caps recover it slowly (4 pF gave -19.8 dB there). Fix: Rl in vga_ctrl went from 48 to 44 um, which lowers Vov0 by 8% and widens the law at both ends. gain_min is -21.0 dB at fs, 1.32 V, 85 C, wcs and -20.5 dB at ff, 1.32 V, 85 C, wcs, and gain_max 13.1 dB at the latter. The cost is load current at maximum gain, so the band at the bcs crossings fell by about 15% (277 MHz at ss_cold_bcs, 276 MHz at sf_hot, 287 MHz at fs_hot and 222 MHz at ss_hot_low_bcs, against 337, 324, 336 and 261 MHz with Rl at 48 um). Both misses have one cause: Vov0 is iref times an rppd, so with a fixed iref it follows the rppd sheet, and the control slope falls at wcs while the load current at maximum gain falls at bcs. With the damping now held by the triode, the band at maximum gain follows gm_load over the output capacitance, and no choice of Rl meets both.
+
+
+A constant-gm reference against rsil was considered for the band at the bcs crossings and not built. It holds gm times rsil, so it sets every overdrive to about 1/(K R), which would move Vov0 from about 0.6 to 1.6 times its value over the locked corners (K is 1.77 of typical at ss_cold and 0.63 at ss_hot). The load overdrive that compression needs at ss_cold and the headroom at 1.08 V and 85 C would both be lost.
