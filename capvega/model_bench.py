@@ -20,7 +20,9 @@ DECKS = Path("benches/model")
 GAIN_DECK = Path("benches/gain.sp")
 SWEEP_POINTS = 41
 FREQUENCY = 100e6
-FIT_BAND = (10e6, 3e9)
+# the load's one-zero, two-pole form holds only up to about the specification's band: above it the damping
+# triode's path through its caps adds a pole-zero pair that the form does not carry, so the fits stop at 300 MHz
+FIT_BAND = (10e6, 300e6)
 
 # op quantities summed over the fingers of each role on the n side of the stage under test
 OP_QUANTITIES = [

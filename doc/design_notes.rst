@@ -224,6 +224,11 @@ Output resistance taken twice
 
 Cause: the test current flows between the two outputs, so the differential impedance is twice one side's, and the first cut used it as one side's. The model came out 6 dB high a stage. Fix: half the differential impedance is taken, and the split and the poles are fitted on it.
 
+Model missed by 0.91 dB after the load damping
+----------------------------------------------
+
+Cause: the model fitted each load's output impedance to one zero and two poles from 10 MHz to 3 GHz. The damping triode's path through its caps adds a pole-zero pair between about 100 MHz and 1 GHz, which that form cannot carry, so the fit traded the 100 MHz value for the peak above the band, and model_agreement read 0.91 dB at ss_cold on the extraction. Fix: the fits stop at 300 MHz, the top of the specification's band, which gives 0.21 to 0.34 dB over the locked corners on the same runs. The form itself is left for the compact model, which must carry the damping path.
+
 Characterisation
 ================
 
