@@ -29,6 +29,10 @@ xdut vdd 0 inp inn outp outn vctlp vctln vctlcm iref vga_top
 xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
 
 .option method=gear reltol=1e-4
+* every ac point redoes the operating point from zero volts, where the first Newton pass meets a singular
+* matrix and gmin stepping takes over: noopiter goes to gmin stepping at once, and klu factors the matrix
+* faster than sparse (klu is kept out of .noise, not of .ac); same gains to 1e-6 dB, a quarter of the time
+.option klu noopiter
 
 .control
 set num_threads=1
