@@ -155,28 +155,41 @@ def settling_time(time, signal, frequency, start, final_periods=10, window_db=0.
     return float(max(settled - start, 0.0))
 
 
+def _compression_gains(input_amplitude, output_amplitude):
+    """Input level and gain, both in dB, of each compression step."""
+    a_in, a_out = _vectors(input_amplitude, output_amplitude)
+    _rising(a_in, "input amplitude")
+    if np.any(a_in <= 0) or np.any(a_out <= 0):
+        raise MeasurementError("amplitudes must be positive")
+    level_db = 20 * np.log10(a_in)
+    return level_db, 20 * np.log10(a_out) - level_db
+
+
+def first_compressed_step(input_amplitude, output_amplitude, drop_db=1.0):
+    """Index of the first step whose gain is drop_db or more below that of the first step, or None."""
+    _, gain_db = _compression_gains(input_amplitude, output_amplitude)
+    compressed = np.flatnonzero(gain_db <= gain_db[0] - drop_db)
+    return int(compressed[0]) if len(compressed) else None
+
+
 def compression_point(input_amplitude, output_amplitude, drop_db=1.0):
     """Output amplitude where the gain has fallen drop_db below the small-signal gain.
 
     The small-signal gain is that of the smallest input step. Gain and input level,
     both in dB, are joined by a monotone cubic (PCHIP), because a straight line
     between steps 2 dB apart misses the bend of the compression curve by about 1%.
+    The point lies between the first compressed step (first_compressed_step) and the
+    one before it, where the cubic depends on the two steps on either side alone, so
+    a sweep may end one step past the first compressed step with the same result.
     Returns the output amplitude and the small-signal gain in dB.
     """
-    a_in, a_out = _vectors(input_amplitude, output_amplitude)
-    _rising(a_in, "input amplitude")
-    if np.any(a_in <= 0) or np.any(a_out <= 0):
-        raise MeasurementError("amplitudes must be positive")
-
-    level_db = 20 * np.log10(a_in)
-    gain_db = 20 * np.log10(a_out) - level_db
+    level_db, gain_db = _compression_gains(input_amplitude, output_amplitude)
     small_signal_db = gain_db[0]
     target = small_signal_db - drop_db
-    compressed = np.flatnonzero(gain_db <= target)
-    if len(compressed) == 0:
+    k = first_compressed_step(input_amplitude, output_amplitude, drop_db)
+    if k is None:
         raise MeasurementError(f"the gain never falls {drop_db:g} dB below its small-signal value")
 
-    k = compressed[0]
     if gain_db[k] == target:
         level = level_db[k]
     else:

@@ -72,21 +72,34 @@ def band(run):
 
 
 def compression_amplitudes(run):
-    """Input and output amplitudes of the tone at each compression step, in step order."""
-    paths = sorted(run.glob("compression_*.txt"))
-    expected = [f"compression_{step:02d}.txt" for step in range(COMPRESSION_STEPS)]
-    found = [path.name for path in paths]
-    if found != expected:
-        wrong = sorted(set(expected) ^ set(found))
-        raise DataError(f"expected {expected[0]} to {expected[-1]} in {run}; missing or extra: {', '.join(wrong)}")
+    """Input and output amplitudes of the tone at each compression step, in step order.
+
+    The deck ends its sweep one step past the first step whose gain is 1 dB under that of the first
+    (measure.compression_point needs no later step), so the files run from compression_00.txt, without
+    a gap, to that step or to the last of the COMPRESSION_STEPS.
+    """
+    names = [f"compression_{step:02d}.txt" for step in range(COMPRESSION_STEPS)]
+    found = {path.name for path in run.glob("compression_*.txt")}
+    extra = sorted(found - set(names))
+    if extra:
+        raise DataError(f"{run} holds files of no compression step: {', '.join(extra)}")
+    count = max((names.index(name) + 1 for name in found), default=1)
+    missing = [name for name in names[:count] if name not in found]
+    if missing:
+        raise DataError(f"expected {names[0]} to {names[count - 1]} without a gap in {run}; missing: {', '.join(missing)}")
 
     input_amplitude = []
     output_amplitude = []
-    for path in paths:
-        time, vin, vout = read_table(path, ["time", "vin", "vout"])
+    for name in names[:count]:
+        time, vin, vout = read_table(run / name, ["time", "vin", "vout"])
         input_amplitude.append(measure.fundamental_amplitude(time, vin, TONE_HZ))
         output_amplitude.append(measure.fundamental_amplitude(time, vout, TONE_HZ))
-    return np.array(input_amplitude), np.array(output_amplitude)
+    input_amplitude, output_amplitude = np.array(input_amplitude), np.array(output_amplitude)
+    if count < COMPRESSION_STEPS:
+        compressed = measure.first_compressed_step(input_amplitude, output_amplitude)
+        if compressed is None or compressed + 1 >= count:
+            raise DataError(f"the steps end at {names[count - 1]}, ahead of the step after the first one 1 dB down")
+    return input_amplitude, output_amplitude
 
 
 def compression(run):

@@ -238,6 +238,34 @@ def test_compression_after_expansion_refers_to_small_signal_gain():
     assert small_signal_db == pytest.approx(20 * np.log10(gain(steps[0])), abs=1e-9)
 
 
+@pytest.mark.parametrize("compressed", [21, 15])
+def test_compression_needs_no_step_after_the_one_past_the_first_compressed(compressed):
+    steps = input_steps()
+    if compressed == 21:
+        output = 5.0 * steps - 30.0 * steps**3
+    else:
+        output = np.array([tanh_fundamental(step) for step in steps])
+    gain_db = 20 * np.log10(output / steps)
+    assert measure.first_compressed_step(steps, output) == compressed
+    assert gain_db[compressed] <= gain_db[0] - 1 < gain_db[compressed - 1]
+    whole = measure.compression_point(steps, output)
+    assert measure.compression_point(steps[: compressed + 2], output[: compressed + 2]) == whole
+    # one step fewer leaves the cubic another slope at the first compressed step
+    assert measure.compression_point(steps[: compressed + 1], output[: compressed + 1])[0] != whole[0]
+
+
+def test_first_compressed_step_none_when_linear_and_counts_from_the_first_step():
+    steps = input_steps()
+    assert measure.first_compressed_step(steps, 5 * steps) is None
+    # a gain that rises 2 dB and falls back is compressed only 1 dB under the first step
+    gain_db = np.concatenate([np.linspace(0, 2, 10), np.linspace(2, -3, 15)])
+    output = steps * 10 ** (gain_db / 20)
+    assert measure.first_compressed_step(steps, output) == int(np.flatnonzero(gain_db <= -1)[0])
+    assert measure.first_compressed_step(steps, output, drop_db=3) == 24
+    with pytest.raises(MeasurementError):
+        measure.first_compressed_step(steps[::-1], output)
+
+
 def test_compression_undefined_when_linear():
     steps = input_steps()
     with pytest.raises(MeasurementError):

@@ -148,6 +148,52 @@ def test_missing_probe_run_fails(tmp_path):
     assert "tian_stage2_min_current.txt is missing" in fails("cmfb", tmp_path)
 
 
+def compression_steps(folder, count, source=CASES / "compression"):
+    for step in range(count):
+        shutil.copy(source / f"compression_{step:02d}.txt", folder)
+    return folder
+
+
+def test_compression_sweep_may_end_one_step_past_the_first_compressed_step(tmp_path):
+    # in the case, step 15 is the first 1 dB under step 0 (by 0.36 dB, and step 14 is 0.11 dB above)
+    whole = passes("compression", CASES / "compression")
+    for count in (17, 18):
+        folder = tmp_path / f"steps_{count}"
+        folder.mkdir()
+        assert passes("compression", compression_steps(folder, count)) == whole
+
+
+def test_compression_sweep_ended_at_the_first_compressed_step_fails(tmp_path):
+    assert "steps end at compression_15.txt" in fails("compression", compression_steps(tmp_path, 16))
+
+
+def test_compression_sweep_ended_before_compression_fails(tmp_path):
+    assert "steps end at compression_03.txt" in fails("compression", compression_steps(tmp_path, 4))
+
+
+def test_ended_compression_sweep_with_a_gap_fails(tmp_path):
+    compression_steps(tmp_path, 17)
+    (tmp_path / "compression_05.txt").unlink()
+    message = fails("compression", tmp_path)
+    assert "compression_00.txt to compression_16.txt" in message
+    assert "missing: compression_05.txt" in message
+
+
+def test_compression_step_past_the_sweep_fails(tmp_path):
+    compression_steps(tmp_path, 25)
+    shutil.copy(tmp_path / "compression_24.txt", tmp_path / "compression_25.txt")
+    assert "compression_25.txt" in fails("compression", tmp_path)
+
+
+def test_ended_compression_sweep_with_garbled_last_step_fails(tmp_path):
+    compression_steps(tmp_path, 17)
+    path = tmp_path / "compression_16.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert "compression_16.txt, line 41: not a number" in fails("compression", tmp_path)
+
+
 def test_undefined_compression_fails(tmp_path):
     time = np.linspace(0, 40e-9, 101)
     for step in range(25):
