@@ -29,11 +29,15 @@ xdut vdd 0 inp inn outp outn vctlp vctln vctlcm iref vga_top
 xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
 
 .option method=gear reltol=1e-4
+* the operating point needs gmin stepping, which noopiter starts at once
+.option noopiter
 
 .control
 set num_threads=1
 save outp outn
-tran 10n 5u
+* the inputs rest, so the transient from the operating point only holds it; its steps may grow to
+* tstop/50 = 100 ns (the time step of 10 ns alone held them to 10 ns), with the same offset to 1e-6
+tran 10n 5u 0 100n
 
 let vout = v(outp) - v(outn)
 meas tran vout_avg avg vout from=4.9u to=5u
