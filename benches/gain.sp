@@ -30,9 +30,9 @@ xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
 
 .option method=gear reltol=1e-4
 * every ac point redoes the operating point from zero volts, where the first Newton pass meets a singular
-* matrix and gmin stepping takes over: noopiter goes to gmin stepping at once, and klu factors the matrix
-* faster than sparse (klu is kept out of .noise, not of .ac); same gains to 1e-6 dB, a quarter of the time
-.option klu noopiter
+* matrix and gmin stepping takes over: noopiter goes to gmin stepping at once, and steps of 5 in gmin in
+* place of 10 take half the iterations in the slow mismatch samples at ss_cold; same gains to 1e-6 dB
+.option noopiter gminfactor=5
 
 .control
 set num_threads=1
