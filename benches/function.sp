@@ -38,7 +38,9 @@ set wr_vecnames
 save outp outn
 
 * windows of 10 periods at the end of each settled state, and the whole step response
-tran 0.1n 2000n
+* the time step of 0.1 ns alone held the steps to 0.1 ns, 100 points a period of the tone; steps of up to
+* 0.25 ns (40 points), shorter wherever the truncation error asks, move span_db by 0.005 dB or less
+tran 0.1n 2000n 0 0.25n
 linearize v(outp) v(outn)
 set source = $curplot
 let step = time[1] - time[0]
@@ -77,7 +79,7 @@ destroy all
 * second run: power-up with the control already at maximum gain
 alter @vhalfp[pwl] = [ 0 0 200n 0.2 1000n 0.2 1010n 0.2 ]
 alter @vhalfn[pwl] = [ 0 0 200n -0.2 1000n -0.2 1010n -0.2 ]
-tran 0.1n 1000n 900n
+tran 0.1n 1000n 900n 0.25n
 linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)
 wrdata function_max.txt vout
