@@ -29,8 +29,6 @@ xdut vdd 0 inp inn outp outn vctlp vctln vctlcm iref vga_top
 xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
 
 .option method=gear reltol=1e-4
-* klu factors the matrix faster than sparse; the waveforms agree to 1e-6 dB at the tone
-.option klu
 
 .control
 set num_threads=1
