@@ -163,6 +163,13 @@ def test_compression_sweep_may_end_one_step_past_the_first_compressed_step(tmp_p
         assert passes("compression", compression_steps(folder, count)) == whole
 
 
+def test_compression_steps_are_read_in_step_order_whatever_order_they_were_written(tmp_path):
+    whole = passes("compression", CASES / "compression")
+    for step in reversed(range(17)):
+        shutil.copy(CASES / "compression" / f"compression_{step:02d}.txt", tmp_path)
+    assert passes("compression", tmp_path) == whole
+
+
 def test_compression_sweep_ended_at_the_first_compressed_step_fails(tmp_path):
     assert "steps end at compression_15.txt" in fails("compression", compression_steps(tmp_path, 16))
 
