@@ -1,6 +1,6 @@
 # VGA datasheet
 
-The VGA gives a continuous, dB-linear gain from below -20 dB to above +12 dB at 100 MHz, set by a differential control voltage, with a 1-dB passband above 300 MHz at maximum gain. It runs from the 1.2 V core supply of IHP SG13G2 and draws under 3 mA. It is two folded-cascode stages with NMOS active-inductor loads, AC-coupled, each with its own common-mode feedback, and a control-current generator whose square-law pair sets the tail and load currents of both stages. No trim is used.
+The VGA gives a continuous, dB-linear gain from below -20 dB to above +12 dB at 100 MHz, set by a differential control voltage, with a 1-dB passband above 300 MHz at maximum gain. It runs from the 1.2 V core supply of IHP SG13G2 and draws under 3 mA. It is two folded-cascode stages with NMOS active-inductor loads, each load damped by an NMOS triode that follows its transconductance, AC-coupled, each with its own common-mode feedback, and a control-current generator whose square-law pair sets the tail and load currents of both stages. No trim is used.
 
 Each table names the run and the netlist that its figures come from. There are three sources. The extracted core is vga_coupling, vga_cmfb, vga_stage, vga_ctrl and vga_ctlfb simulated from their Magic extraction (capacitance only) with vga_bias as a schematic. The schematics are every cell from xschem, where the drawn cells carry no estimated wire loads since their layout exists. The model is capvega/model.py with its parameters from block simulations of the extracted core at the same corner.
 
@@ -13,7 +13,7 @@ Each table names the run and the netlist that its figures come from. There are t
 | outp, outn | output | differential signal. The DC level is the load's gate-source voltage, 0.36 V at maximum gain, 0.45 V at the centre and 0.54 V at minimum gain at tt (0.29 to 0.44 V at maximum gain and 0.47 to 0.61 V at minimum gain over the locked corners), so the next block must AC-couple, as a second VGA does |
 | vctlp, vctln | input | gain control, vctl = vctlp - vctln from -0.4 V (minimum gain) to +0.4 V (maximum gain), centred on vctlcm. A common-mode loop inside holds the control pair's gates on its own reference, so the driver's common mode may be 50 mV off vctlcm either way. Each pin returns the loop's level-shift current (about 8 uA at tt, 4 to 13 uA over that range), which the driver must sink |
 | vctlcm | output | control common-mode reference (0.40 V at tt, 0.32 to 0.48 V over the locked corners), a tap of the internal reference resistor about 110 mV below the pair's gate level, with about 13 kohm output resistance. Its DC load must stay below 0.1 uA (a MOS gate or an amplifier input) |
-| iref | input | 20 uA reference current sunk into the IP. The control overdrive is iref times an rppd resistance, so a reference that follows 1/R of rppd (a bandgap voltage across rppd) holds the gain law over the resistor corners, and a fixed one does not (see doc/crossings.rst) |
+| iref | input | 20 uA reference current sunk into the IP, a fixed bench current. The control overdrive Vov0 is iref times an rppd resistance, so it follows the rppd sheet: the gain range is least at hot, fast, wcs conditions and the band at maximum gain is least at hot, slow, bcs conditions (see signoff/pending) |
 
 ## Operating conditions
 
@@ -83,7 +83,7 @@ capvega/model.py describes each stage by the equations of the design, and the mo
 * coupling H(f) = d (jf/f_c) / (1 + jf/f_c);
 * the VGA is H_in A H_next A, two stages each loaded by the next input.
 
-The blocks are vga_ctrl with its loop and bias, swept over the 41 control points (I_A and I_B through copies of the vtn and vlp diodes, which give k and a), and one vga_stage with its CMFB and input coupling, loaded by the next stage's coupling and input. The stage's operating point at each control point gives gm_in, gm_load, the split and the fold sources, and its AC response from 10 MHz to 3 GHz gives R, the zero, the poles, the fold pole and both couplings. Its .noise at maximum gain gives the input noise, and the offset comes from Pelgrom's law on each matched pair of the last stage (AVT 3.9 mV um NMOS, 2.2 mV um PMOS), referred through the gm ratios and multiplied by its DC gain.
+The blocks are vga_ctrl with its loop and bias, swept over the 41 control points (I_A and I_B through copies of the vtn and vlp diodes, which give k and a), and one vga_stage with its CMFB and input coupling, loaded by the next stage's coupling and input. The stage's operating point at each control point gives gm_in, gm_load, the split and the fold sources, and its AC response from 10 MHz to 300 MHz gives R, the zero, the poles and the fold pole (from 10 MHz to 3 GHz, both couplings). Above about 300 MHz the damping triode's path through its caps adds a pole-zero pair to the load that this form does not carry, so the model holds within the band and not above it. Its .noise at maximum gain gives the input noise, and the offset comes from Pelgrom's law on each matched pair of the last stage (AVT 3.9 mV um NMOS, 2.2 mV um PMOS), referred through the gm ratios and multiplied by its DC gain.
 
 The control law ((k + (1 + ax)^2)/(k + (1 - ax)^2))^(1/2) fits the control currents within 0.2 to 1.0 dB a stage, but the stage gain is gm_in/gm_load, and the velocity-saturated input and the loads in moderate inversion at maximum gain do not follow the square root of their currents. The same chain with the bare law in place of the stages' gm ratio misses the transistors by 3.5 to 3.9 dB (law_error_db), which is why the model reads gm_in and gm_load at each control point.
 
