@@ -15,37 +15,42 @@ The ports, operating conditions and the full results are in the [datasheet](doc/
 
 ## Results
 
-The table gives the worst figure of the extracted core over the locked corners tt, ss at 1.08 V and -40 C (ss_cold), ss at 1.08 V and 85 C (ss_hot) and ff at 1.32 V and 85 C (ff_hot), with the mismatch rows over 30 fixed-seed samples. It comes from the run `signoff run signoff/vga.toml` made by `make test` in a clean clone of commit be5f5fe on 2026-12-23, with vga_coupling, vga_cmfb, vga_stage, vga_ctrl and vga_ctlfb simulated from their extraction (capacitance only) and vga_bias as a schematic. Its verdict is SIGNOFF PASS. The [datasheet](doc/datasheet.md) puts the schematic and model figures beside these and gives every corner.
+The table gives the worst figure of the extracted core over the locked corners tt, ss at 1.08 V and -40 C (ss_cold), ss at 1.08 V and 85 C (ss_hot) and ff at 1.32 V and 85 C (ff_hot), with the mismatch rows over 30 fixed-seed samples. It comes from the run `signoff run signoff/vga.toml` made by `make test` in a clean clone of commit 58877bd on 2026-12-23, with vga_coupling, vga_cmfb, vga_stage, vga_ctrl and vga_ctlfb simulated from their extraction (capacitance only) and vga_bias as a schematic. Every row of that run passed. Its verdict was SIGNOFF FAIL only because the planted slip offset_width_slip was no longer caught by gain_max, and the slip has since moved to signoff/vga_core.toml (see Model). The commits after 58877bd change no circuit; they change the benches' solver options, which give the same figures within 0.005 dB (function) and 2e-7 dB (gain), and they leave the crossing compression to `make crossings`.
 
 | Row | Limit | Extracted | Worst corner |
 |---|---|---|---|
-| Gain span in transient from power-up, typical | at least 32 dB | 41.9 dB | tt |
-| Gain span in transient from power-up | at least 32 dB | 37.4 dB | ss_hot |
-| Gain at vctl = +0.4 V, 100 MHz | at least 12 dB | 13.1 dB | ff_hot |
-| Gain at vctl = -0.4 V, 100 MHz | at most -20 dB | -21.9 dB | ss_hot |
+| Gain span in transient from power-up, typical | at least 32 dB | 43.8 dB | tt |
+| Gain span in transient from power-up | at least 32 dB | 39.2 dB | ss_hot |
+| Gain at vctl = +0.4 V, 100 MHz | at least 12 dB | 13.8 dB | ff_hot |
+| Gain at vctl = -0.4 V, 100 MHz | at most -20 dB | -22.7 dB | ss_hot |
 | Gain rises at every control step | every step | every step | every corner |
-| 1-dB band from 30 MHz at maximum gain | at least 300 MHz | 546 MHz | ss_hot |
-| Error from a dB-linear fit, central 26 dB | at most 1 dB | 0.48 dB | ss_hot |
-| Output 1-dB compression at maximum gain | at least 0.3 Vppd | 0.64 Vppd | ss_hot |
-| Input noise at 100 MHz, maximum gain | at most 8 nV/rtHz | 7.38 nV/rtHz | ss_hot |
+| 1-dB band from 30 MHz at maximum gain | at least 300 MHz | 338 MHz | ss_hot |
+| Error from a dB-linear fit, central 26 dB | at most 1 dB | 0.51 dB | ss_hot |
+| Output 1-dB compression at maximum gain | at least 0.3 Vppd | 0.54 Vppd | ss_hot |
+| Input noise at 100 MHz, maximum gain | at most 8 nV/rtHz | 7.25 nV/rtHz | ss_hot |
 | Monotonic gain under mismatch | every sample | every sample | ss_cold |
-| Gain range under mismatch | at least 28 dB | 40.7 dB | ss_cold |
-| Output offset sigma at maximum gain | at most 20 mV | 8.5 mV | ss_cold |
-| Supply current, worst control setting | at most 3.5 mA | 2.82 mA | tt |
-| Loop phase margin, CMFB of both stages and the control loop, both gain ends | at least 45 deg | 64.6 deg | ss_cold |
-| Model against transistors, 41-point control sweep at 100 MHz | at most 0.5 dB | 0.27 dB | ss_cold |
-| Stretch: 1-dB band to 500 MHz | at least 500 MHz | 546 MHz (met) | ss_hot |
-| Stretch: gain range of 40 dB | at least 40 dB | 37.5 dB (missed) | ss_hot |
+| Gain range under mismatch | at least 28 dB | 43.7 dB | ss_cold |
+| Output offset sigma at maximum gain | at most 20 mV | 6.2 mV | ss_cold |
+| Supply current, worst control setting | at most 3.5 mA | 2.68 mA | tt |
+| Loop phase margin, CMFB of both stages and the control loop, both gain ends | at least 45 deg | 62.5 deg | ss_cold |
+| Model against transistors, 41-point control sweep at 100 MHz | at most 0.5 dB | 0.34 dB | ss_cold |
+| Largest rise above the 100 MHz gain, vctl = +0.4 V (project row) | at most 3 dB | 0.0 dB | tt |
+| Largest rise above the 100 MHz gain, vctl = 0 (project row) | at most 3 dB | 1.22 dB | ss_cold |
+| Largest rise above the 100 MHz gain, vctl = -0.4 V (project row) | at most 3 dB | 2.27 dB | tt |
+| Stretch: 1-dB band to 500 MHz | at least 500 MHz | 338 MHz (missed) | ss_hot |
+| Stretch: gain range of 40 dB | at least 40 dB | 39.2 dB (missed) | ss_hot |
 
-The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_hot with the control common mode 50 mV above and below vctlcm: gain_max 13.1 dB or more, gain_min -25.3 dB or less and supply 2.83 mA or less. Each drawn cell passes DRC and LVS in signoff/vga_core.toml, with a short bench of its own (SIGNOFF PASS), and the planted layout fault (the CMFB error pair drawn AABB) is caught by LVS. The operating point of every stage device, the CMFB tails and the fold parts under mismatch are judged on the schematics in signoff/vga_op.toml (SIGNOFF PASS), because an extraction renumbers the devices that the op bench reads, and the extraction adds only capacitance. The crossings of the ranges are judged in signoff/vga_crossings.toml on the schematics (doc/crossings.rst), where the planted tail-width fault is caught by crossing_gain_max. Its verdict is SIGNOFF OPEN, because the band at ss, 1.08 V, 85 C with bcs resistors is 253 MHz against 300. That row is the one entry of [signoff/pending](signoff/pending), which CI prints, with the three attempts recorded in doc/design_notes.rst and on the row itself. Its cure, a reference current that follows 1/R of rppd, lies outside the IP.
+The damped loads cost band at maximum gain: the 1-dB band at ss_hot was 546 MHz before them, so the 500 MHz stretch row, met then, is missed now. Before them the response rose 7.4 dB (vctl = 0) and 13.2 dB (vctl = -0.4 V) above its 100 MHz gain at tt. The design target of 1 dB of peaking at every gain is not reached below maximum gain (2.3 dB at tt, 2.7 dB at ff, 1.32 V, -40 C, wcs).
+
+The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_hot with the control common mode 50 mV above and below vctlcm: gain_max 13.75 dB or more, gain_min -25.96 dB or less and supply 2.69 mA or less. Each drawn cell passes DRC and LVS in signoff/vga_core.toml, with a short bench of its own (SIGNOFF PASS in that run), the planted layout fault (the CMFB error pair drawn AABB) is caught by LVS, and offset_width_slip is caught by control_k. The operating point of every stage device, the CMFB tails and the fold parts under mismatch are judged on the schematics in signoff/vga_op.toml, because an extraction renumbers the devices that the op bench reads. The crossings of the ranges are judged in signoff/vga_crossings.toml on the extraction, at the nine crossings of the earlier record and at ff and fs devices at 1.32 V and 85 C with wcs passives, where the gain range is tightest; the planted tail-width fault is caught there by crossing_gain_max. Its verdict is SIGNOFF OPEN: every row holds at every crossing (peaking 2.70 dB or less, gain_min -20.55 dB or less) except the band at maximum gain at six hot or bcs crossings, 174 to 285 MHz. That row is the one entry of [signoff/pending](signoff/pending), which CI prints, with its cause and three attempt records in doc/attempts. The compression, function, offset and supply benches are run at the crossings by `make crossings` only; doc/crossings.rst holds the last such record, made on the schematics before the load damping, and it was not remade for this circuit.
 
 `signoff` prints "on the schematic" beside every row of a configuration of kind models, also where the run simulates the extraction; the cells that each run simulated are named in its cells.spice ("extracted by Magic").
 
 ## Model
 
-capvega/model.py models both stages by the design's equations: per stage gm_in times the fold split through the fold pole, into the active-inductor load with its rsil zero and output poles, and the two stages in cascade with their couplings and the load of the next input. The command bench model (capvega/model_bench.py) takes every parameter from block simulations at the same corner (vga_ctrl's control sweep for k and a, one vga_stage's operating point and AC response for gm_in, gm_load, the split, the poles and the zero), runs the whole VGA's gain sweep beside them, and prints model.error_db, the largest gap over the 41 points. It is 0.15 to 0.27 dB over the locked corners on the extraction. The bench also prints k, a, Vov0, A0, the split, the loading, the poles and zero, and the model's noise and offset. The records too long for CI use the model: `make record-gain-law`, `make record-noise` and `make record-offset` (or `make records` for all three) write doc/records/gain_law.md, noise.md and offset.md.
+capvega/model.py models both stages by the design's equations: per stage gm_in times the fold split through the fold pole, into the active-inductor load with its rsil zero and output poles, and the two stages in cascade with their couplings and the load of the next input. The command bench model (capvega/model_bench.py) takes every parameter from block simulations at the same corner (vga_ctrl's control sweep for k and a, one vga_stage's operating point and AC response for gm_in, gm_load, the split, the poles and the zero), runs the whole VGA's gain sweep beside them, and prints model.error_db, the largest gap over the 41 points. It is 0.21 to 0.34 dB over the locked corners on the extraction (run of 58877bd). The bench also prints k, a, Vov0, A0, the split, the loading, the poles and zero, and the model's noise and offset. The records too long for CI use the model: `make record-gain-law`, `make record-noise` and `make record-offset` (or `make records` for all three) write doc/records/gain_law.md, noise.md and offset.md; those pages were made before the load damping and were not remade for this circuit.
 
-The planted circuit fault offset_width_slip draws the control pair's offset devices M15o and M16o at twice their width. It moves the model's k from 0.167 to 0.271 at tt and from 0.197 to 0.298 at ff_hot, and the model's gain at vctl = +0.4 V at ff_hot from 13.0 to 11.7 dB. These figures come from `signoff sim signoff/vga.toml model` on a copy of commit af7167f with the patch applied. The transistors move with it (gain_max 11.80 dB at ff_hot in the faults check of the extracted run), so the model still agrees, and the fault is caught by gain_max.
+The planted circuit fault offset_width_slip draws the control pair's offset devices M15o and M16o at twice their width. On the circuit of commit af7167f it moved the model's k from 0.167 to 0.271 at tt and from 0.197 to 0.298 at ff_hot, and the model's gain at vctl = +0.4 V at ff_hot from 13.0 to 11.7 dB (`signoff sim signoff/vga.toml model` on a patched copy). Since Rl in vga_ctrl was shortened for the gain range, the whole VGA keeps 12.43 dB at ff_hot under the slip (faults check of the run of 58877bd), so gain_max no longer catches it. It is judged in signoff/vga_core.toml, where vga_ctrl's own bench reads k over its 0.28 limit. The model bench's fit of the load stops at 300 MHz, because the damping path adds a pole-zero pair above the band that the model's load form does not carry; model_agreement is 0.21 to 0.34 dB over the locked corners.
 
 ## Tools
 
@@ -77,7 +82,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 
 The plots in doc/plots are written by `make` and `make layout-plots`, and doc/records/ by the record targets. All are committed with their generators.
 
-CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit be5f5fe with an empty HOME took 38 minutes of wall time on 8 cores, over CI's aim of 30 minutes. Most of it is the transients of signoff/vga.toml on the extracted core (compression, the function bench and the 30 mismatch samples of the gain sweep), which take ten to thirty times as long as on the schematic. The same commit held to two cores (`taskset -c 0,1`) took 109 minutes (SIGNOFF PASS, PASS, OPEN and PASS, as on 8 cores), while other runs used the remaining six cores for about an hour of it, within CI's limit of two hours.
+CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit 58877bd with an empty HOME, held to five cores (`taskset -c 0-4`) while other runs used the other three, took 56 min 49 s of wall time and 233 CPU-minutes of user time (1.2 of sys). That is far over the aim of 90 CPU-minutes and would not finish on two cores within CI's two hours. Since then the gain, offset and function benches take their operating points and time steps more cheaply with the same figures, and the crossing compression (over 20 CPU-minutes on the extraction) is left to `make crossings`. The CPU time, the wall time on 8 cores and the wall time held to two cores of the final commit are given in the next section when measured.
 
 ## Layout of the repository
 

@@ -27,6 +27,8 @@ Each table names the run and the netlist that its figures come from. There are t
 
 ## Results
 
+The load damping of the third cut (an NMOS triode beside each rsil, rsil at 236 um, Rl of vga_ctrl at 44 um) changed the figures below, and the tables of this section, the model parameters, the settling, the supply rejection, the wiring budget, the operating point, the noise contributions and the curves were not remade for it: they are those of commit be5f5fe, before the damping. The README gives the worst extracted figure of every locked row for the current circuit (run of commit 58877bd), and signoff/pending the crossing band.
+
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs), ss_hot (ss, 1.08 V, 85 C, wcs) and ff_hot (ff, 1.32 V, 85 C, bcs). The table gives the worst figure over them, with the mismatch rows over 30 fixed-seed samples.
 
 * Extracted: `signoff run signoff/vga.toml`, made by `make test` in a clean clone of commit be5f5fe on 2026-12-23 (SIGNOFF PASS).
@@ -129,7 +131,17 @@ The schematic is symmetric and passes no ripple to the differential output. The 
 
 ## Response away from maximum gain
 
-The passband row holds at maximum gain. At lower gains the load current is larger and the active inductor peaks above the band: on the extracted core at tt the gain at vctl = 0 rises 7.4 dB above its 100 MHz value at 1.09 GHz, and at vctl = -0.4 V 13.2 dB above at 1.47 GHz (frequency_response.png, from `make`). At maximum gain it rises 0.3 dB at 412 MHz. A following block must not rely on the VGA to filter above about 700 MHz.
+Each load's rsil has an NMOS triode (Mtp, Mtn, 8/0.5 um) beside it, coupled to the output and to the load gate by two 3 pF cap_cmim and held at 0 V by a 54 kohm rhigh. Its gate sits at the Vgs of a replica load (Mrd, Mdd) at 1/20 of the load current, so its conductance is a fixed fraction of gm_load at every gain, corner and inversion level, and the damping of the active inductor holds as the gain falls. On the extracted core (`signoff sim` runs of the response bench on the circuit of commit 7690b93) the largest rise of the gain above its 100 MHz value, from 100 MHz to 3 GHz, is:
+
+| Condition | vctl = +0.4 V | vctl = 0 | vctl = -0.4 V |
+|---|---|---|---|
+| tt | 0.0 dB | 1.21 dB | 2.27 dB |
+| ss_cold | 0.0 dB | 1.22 dB | 2.03 dB |
+| ss_hot | 0.0 dB | 0.99 dB | 1.98 dB |
+| ff_hot | 0.0 dB | 0.98 dB | 2.12 dB |
+| worst crossing (ff, 1.32 V, -40 C, wcs) | 0.67 dB | 1.94 dB | 2.70 dB |
+
+Before the damping the rise was 7.4 dB at vctl = 0 and 13.2 dB at vctl = -0.4 V at tt, and 18.0 dB at ff, 1.32 V, -40 C, wcs. The rows peaking_max, peaking_mid and peaking_min bound it at 3 dB. The triode path's caps add about 0.4 dB a stage to the gain at 100 MHz at minimum gain, which Rl at 44 um makes up in range. The band at maximum gain now follows gm_load over the output capacitance, so it is least at hot, slow, bcs conditions (174 MHz at ss, 1.08 V, 85 C, bcs, in signoff/pending).
 
 ## Wiring budget of the stage
 
