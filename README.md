@@ -82,7 +82,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 
 The plots in doc/plots are written by `make` and `make layout-plots`, and doc/records/ by the record targets. All are committed with their generators.
 
-CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit 58877bd with an empty HOME, held to five cores (`taskset -c 0-4`) while other runs used the other three, took 56 min 49 s of wall time and 233 CPU-minutes of user time (1.2 of sys). That is far over the aim of 90 CPU-minutes and would not finish on two cores within CI's two hours. Since then the gain, offset and function benches take their operating points and time steps more cheaply with the same figures, and the crossing compression (over 20 CPU-minutes on the extraction) is left to `make crossings`. The CPU time, the wall time on 8 cores and the wall time held to two cores of the final commit are given in the next section when measured.
+CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit 58877bd with an empty HOME, held to five cores (`taskset -c 0-4`) while other runs used the other three, took 56 min 49 s of wall time and 233 CPU-minutes of user time (1.2 of sys). That is far over the aim of 90 CPU-minutes and would not finish on two cores within CI's two hours. Since then the gain, offset and function benches take their operating points and time steps more cheaply with the same figures, and the crossing compression (over 20 CPU-minutes on the extraction) is left to `make crossings`. A whole `.ci/run` in a clean clone of commit 6f84ac3 (the circuit and benches of this README) with an empty HOME then passed on 8 cores in 22 min 59 s, with 155 CPU-minutes of user time and 1.0 of sys (SIGNOFF PASS for vga, vga_core and vga_op, OPEN for vga_crossings with its one pending row, 165 tests), and the same figures as the run of 58877bd. That is still over the aim of 90 CPU-minutes: on two cores it would need at least 78 minutes, within CI's two hours but with little margin. The run held to two cores (`taskset -c 0,1`) was not made. Most of the time is the function bench at four corners, the compression runs at two, the 30 mismatch samples of the gain sweep and the crossing benches on the extraction at eleven corners.
 
 ## Layout of the repository
 
