@@ -165,11 +165,15 @@ def _compression_gains(input_amplitude, output_amplitude):
     return level_db, 20 * np.log10(a_out) - level_db
 
 
+def _first_below(gain_db, drop_db):
+    compressed = np.flatnonzero(gain_db <= gain_db[0] - drop_db)
+    return int(compressed[0]) if len(compressed) else None
+
+
 def first_compressed_step(input_amplitude, output_amplitude, drop_db=1.0):
     """Index of the first step whose gain is drop_db or more below that of the first step, or None."""
     _, gain_db = _compression_gains(input_amplitude, output_amplitude)
-    compressed = np.flatnonzero(gain_db <= gain_db[0] - drop_db)
-    return int(compressed[0]) if len(compressed) else None
+    return _first_below(gain_db, drop_db)
 
 
 def compression_point(input_amplitude, output_amplitude, drop_db=1.0):
@@ -186,7 +190,7 @@ def compression_point(input_amplitude, output_amplitude, drop_db=1.0):
     level_db, gain_db = _compression_gains(input_amplitude, output_amplitude)
     small_signal_db = gain_db[0]
     target = small_signal_db - drop_db
-    k = first_compressed_step(input_amplitude, output_amplitude, drop_db)
+    k = _first_below(gain_db, drop_db)
     if k is None:
         raise MeasurementError(f"the gain never falls {drop_db:g} dB below its small-signal value")
 
