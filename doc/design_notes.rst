@@ -270,3 +270,33 @@ Cause: at 100 MHz the two 3 pF caps in the triode path leave about 1 kohm of rea
 
 
 A constant-gm reference against rsil was considered for the band at the bcs crossings and not built. It holds gm times rsil, so it sets every overdrive to about 1/(K R), which would move Vov0 from about 0.6 to 1.6 times its value over the locked corners (K is 1.77 of typical at ss_cold and 0.63 at ss_hot). The load overdrive that compression needs at ss_cold and the headroom at 1.08 V and 85 C would both be lost.
+
+Gain law held
+=============
+
+Failures met while the gain law was held across conditions. The runs were made on the schematics of the whole VGA, one operating point and one run of the gain, band and response decks per condition, at the four locked corners, the eleven crossings and nine further conditions inside the specification's ranges (tt at 1.2 V and 27 C with bcs and with wcs passives, ss at 1.2 V and 27 C with bcs, ff at 1.08 V and -40 C with bcs, ss at 1.32 V and -40 C with wcs, fs at 1.32 V and -40 C with bcs, sf at 1.32 V and 85 C with wcs, tt at 1.08 V and 85 C with bcs, tt at 1.2 V and -40 C with bcs). The extracted figures of the built circuit are in the README.
+
+Gain at maximum gain spread over 11 dB
+--------------------------------------
+
+Cause: three things moved the gain at the top of the sweep, and the operating point at both control ends split them. The control ratio I_A/I_B at the ends ran from 7.3 to 24.1, because the string current was an iref copy through a 1 um PMOS, so Vov0 followed the rppd sheet (-10% and +10%) and the supply (the copy's drain moved 0.24 V), and Vov0 ran from 0.265 to 0.375 V. At the same Vov0 (an ideal 19 uA through ideal resistors) the ratio still ran from 9.0 to 12.7, higher when cold, because the small branch leaves the square law at its 0.13 V of overdrive. And gm_in/gm_load a stage exceeded the square root of the ratio by -0.2 to +1.8 dB, at 1.08 V more than at 1.32 V, because every vlp-gated replica was 0.15 um long and copied the load current with a ratio that moved 13.7 to 23.4 times I_B with its drain voltage. Fix: the string current comes from a weak-inversion pair fed from iref, I = UT ln(8 I1/I)/R_rsil (Ma 40/2 um, Mb 320/2 um over 193 um of rsil), and Vov0 = I times 23 um and 14 um of rppd and 2 um of rhigh. UT rises 3300 ppm/K and rsil 3100 ppm/K, so the current barely moves with temperature, Vov0 follows a ratio of resistors, and the rhigh tilts it slightly negative against the cold excess of the law. Every vlp-gated replica is 0.5 um long. The end ratio runs from 8.2 to 16.6, gm_in/gm_load a stage from 9.3 to 11.6 dB, and on the schematics gain_max from 13.5 to 18.9 dB and gain_min from -22.9 to -30.3 dB.
+
+Weak-inversion pair followed the supply
+---------------------------------------
+
+Cause: the degenerated device Mb had its drain one PMOS Vsg below vdd, so its drain moved 0.23 V over the supply range, and drain-induced barrier lowering moved its current by 5.6% (L = 2 um) and Vov0 by 6.5% from 1.08 to 1.32 V at ss, 85 C, bcs. Fix: a cascode Mbc (40/1 um) on Mb, biased from a 5 uA iref copy into a 2/4 um diode, holds Mb's drain near Ma's. Vov0 now moves 1.9% over the supply range.
+
+Node name taken by the pair's mirror
+------------------------------------
+
+Cause: the first netlist of the new reference called the diode node na, which vga_ctrl already uses for the I_A mirror diode. The reference diode carried 382 uA and Vov0 read 0.84 V. Fix: the reference nodes are named dva, dvb, dvc, dvq and dvs.
+
+Long vlp diode with short copies
+--------------------------------
+
+Cause: with vga_ctrl's vlp diode and the replicas at 1 um and the feed-forward fold parts still 0.15 um long, the short parts carried far more than their share at the long diode's Vsg, and the CMFB, which can only add current, lost the load current (286 to 800 uA at maximum gain). With the fold parts at 1 um too, the load current was still 207 to 679 uA. Fix: the vlp diode and its replicas (the CMFB replica, the damping replica, the bias replicas) are 0.5 um long at 3.33 times their old width, and the feed-forward fold parts stay at 0.15 um, and the load current at maximum gain is 53 to 158 uA over the conditions run. With everything at 0.3 um the spread of gm_in/gm_load was 2.85 dB a stage, against 1.8 dB at 0.5 um. Note that an 18.3 um diode drawn in two fingers carried about a quarter less than in one finger, so the diode and its replicas are kept in fingers of like width.
+
+Current scale held to iref
+--------------------------
+
+The control pair's overdrive taken from a diode fed from iref holds every control current to within about 20% of its typical value and raises the tail at ss, 1.08 V, 85 C, bcs from 478 to 732 uA, but the slope then follows K: the end ratio was 18 to 22 at -40 C and 6.3 to 6.8 at 85 C. Not kept, because no diode size serves both temperature ends (doc/attempts/passband_current_scale_iref.md). The currents therefore still follow K times Vov0 squared, and the band at the hot bcs conditions is still short of the target.
