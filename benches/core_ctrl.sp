@@ -25,7 +25,7 @@ via ca cad 0
 xmca cad vtn 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
 ecb cb 0 vlp 0 1
 vib cbd cb 0
-xmcb cbd vlp vdd vdd sg13_lv_pmos w=5.5u l=0.15u ng=1
+xmcb cbd vlp vdd vdd sg13_lv_pmos w=18.3u l=0.5u ng=1
 
 .control
 set num_threads=1

@@ -4,9 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {reference current from vbp} 140 -850 0 0 0.2 0.2 {}
+T {iref copy into the diode} 140 -1700 0 0 0.2 0.2 {}
+T {weak-inversion pair, 8:1} 140 -1450 0 0 0.2 0.2 {}
+T {8x ma, common centroid} 540 -1450 0 0 0.2 0.2 {}
+T {rsil cancels ut's tc} 540 -1300 0 0 0.2 0.2 {}
+T {cascode holds mb's drain} 540 -1650 0 0 0.2 0.2 {}
+T {cascode bias current} 940 -1700 0 0 0.2 0.2 {}
+T {cascode bias diode} 940 -1450 0 0 0.2 0.2 {}
+T {mirror diode} 1340 -1700 0 0 0.2 0.2 {}
+T {short rhigh, small negative tc of the overdrive} 340 -550 0 0 0.2 0.2 {}
+T {string current, matched to mq} 140 -850 0 0 0.2 0.2 {}
 T {vctlcm tap, lifts the level-shift sources} 140 -700 0 0 0.2 0.2 {}
-T {rppd drop sets control overdrive} 140 -550 0 0 0.2 0.2 {}
+T {string drop sets control overdrive} 140 -550 0 0 0.2 0.2 {}
 T {threshold replica, wide to halve the overdrive drift over temperature} 140 -400 0 0 0.2 0.2 {}
 T {reference decoupling} 140 -250 0 0 0.2 0.2 {}
 T {m15 replica at the reference} 540 -400 0 0 0.2 0.2 {}
@@ -34,8 +43,8 @@ T {wide diode, low vsg keeps pair saturated} 3540 -850 0 0 0.2 0.2 {}
 T {copies load current to nbn} 3940 -850 0 0 0.2 0.2 {}
 T {load-current diode, l 2 um} 3940 -400 0 0 0.2 0.2 {}
 T {l 2 um against drain-voltage error} 4340 -400 0 0 0.2 0.2 {}
-T {vlp diode, short l as the fold} 4340 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 0 {name=Mx
+T {vlp diode, l 0.5 um as every vlp replica} 4340 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -1650 0 0 {name=Mi1
 l=1u
 w=10u
 ng=2
@@ -43,8 +52,103 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
+C {lab_pin.sym} 120 -1680 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 -1650 0 0 {name=l116 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 120 -1620 0 1 {name=l117 sig_type=std_logic lab=dva}
+C {lab_pin.sym} 120 -1650 0 1 {name=l118 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1400 0 0 {name=Ma
+l=2u
+w=40u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 -1430 0 1 {name=l119 sig_type=std_logic lab=dva}
+C {lab_pin.sym} 80 -1400 0 0 {name=l120 sig_type=std_logic lab=dva}
+C {lab_pin.sym} 120 -1370 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 -1400 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -1400 0 0 {name=Mb
+l=2u
+w=320u
+ng=32
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -1430 0 1 {name=l123 sig_type=std_logic lab=dvb}
+C {lab_pin.sym} 480 -1400 0 0 {name=l124 sig_type=std_logic lab=dva}
+C {lab_pin.sym} 520 -1370 0 1 {name=l125 sig_type=std_logic lab=dvs}
+C {lab_pin.sym} 520 -1400 0 1 {name=l126 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rsil.sym} 500 -1250 0 0 {name=Rs
+w=0.5u
+l=193u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 500 -1280 0 1 {name=l127 sig_type=std_logic lab=dvs}
+C {lab_pin.sym} 500 -1220 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -1600 0 0 {name=Mbc
+l=1u
+w=40u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -1630 0 1 {name=l129 sig_type=std_logic lab=dvq}
+C {lab_pin.sym} 480 -1600 0 0 {name=l130 sig_type=std_logic lab=dvc}
+C {lab_pin.sym} 520 -1570 0 1 {name=l131 sig_type=std_logic lab=dvb}
+C {lab_pin.sym} 520 -1600 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -1650 0 0 {name=Mi2
+l=1u
+w=2.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -1680 0 1 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 -1650 0 0 {name=l134 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 920 -1620 0 1 {name=l135 sig_type=std_logic lab=dvc}
+C {lab_pin.sym} 920 -1650 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -1400 0 0 {name=Mcd
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -1430 0 1 {name=l137 sig_type=std_logic lab=dvc}
+C {lab_pin.sym} 880 -1400 0 0 {name=l138 sig_type=std_logic lab=dvc}
+C {lab_pin.sym} 920 -1370 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 -1400 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -1650 0 0 {name=Mq
+l=2u
+w=20u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 -1680 0 1 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 -1650 0 0 {name=l142 sig_type=std_logic lab=dvq}
+C {lab_pin.sym} 1320 -1620 0 1 {name=l143 sig_type=std_logic lab=dvq}
+C {lab_pin.sym} 1320 -1650 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 0 {name=Mx
+l=2u
+w=20u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
 C {lab_pin.sym} 120 -830 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 80 -800 0 0 {name=l2 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 80 -800 0 0 {name=l2 sig_type=std_logic lab=dvq}
 C {lab_pin.sym} 120 -770 0 1 {name=l3 sig_type=std_logic lab=vcr}
 C {lab_pin.sym} 120 -800 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 100 -650 0 0 {name=Rlt
@@ -60,7 +164,7 @@ C {lab_pin.sym} 100 -680 0 1 {name=l5 sig_type=std_logic lab=vcr}
 C {lab_pin.sym} 100 -620 0 1 {name=l6 sig_type=std_logic lab=vctlcm}
 C {sg13g2_pr/rppd.sym} 100 -500 0 0 {name=Rl
 w=1u
-l=44u
+l=14u
 model=rppd
 body=vss
 spiceprefix=X
@@ -68,7 +172,18 @@ b=0
 m=1
 }
 C {lab_pin.sym} 100 -530 0 1 {name=l7 sig_type=std_logic lab=vctlcm}
-C {lab_pin.sym} 100 -470 0 1 {name=l8 sig_type=std_logic lab=th}
+C {lab_pin.sym} 100 -470 0 1 {name=l8 sig_type=std_logic lab=rlh}
+C {sg13g2_pr/rhigh.sym} 300 -500 0 0 {name=Rh
+w=1u
+l=2u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 300 -530 0 1 {name=l145 sig_type=std_logic lab=rlh}
+C {lab_pin.sym} 300 -470 0 1 {name=l146 sig_type=std_logic lab=th}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -350 0 0 {name=Mth
 l=4u
 w=320u
@@ -388,8 +503,8 @@ C {lab_pin.sym} 4280 -350 0 0 {name=l106 sig_type=std_logic lab=nbn}
 C {lab_pin.sym} 4320 -320 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4320 -350 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -800 0 0 {name=Mlp
-l=0.15u
-w=5.5u
+l=0.5u
+w=18.3u
 ng=1
 m=1
 model=sg13_lv_pmos

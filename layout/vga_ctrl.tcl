@@ -17,27 +17,43 @@ set shift_nf 2
 set source_w 10
 set source_l 1
 set source_nf 2
+set string_w 20
+set string_l 2
+set string_nf 2
+set cbias_w 2.5
+set cbias_l 1
 set refmirror_w 20
 set refmirror_l 1
 set refmirror_nf 2
 set fa_w 10
 set fa_l 0.5
 set fa_nf 2
-set lp_w 5.5
-set lp_l 0.15
+set lp_w 18.3
+set lp_l 0.5
 set tn_w 5
 set tn_l 0.5
 set bn_w 10
 set bn_l 2
 set bn_nf 2
+set weak_w 40
+set weak_l 2
+set weak_nf 4
+set weak_ratio 8
+set cascode_w 40
+set cascode_l 1
+set cascode_nf 4
+set cdiode_w 2
+set cdiode_l 4
 
 # resistors and caps; every string is cut in an even number of strips so that both ends are at the bottom,
 # and the strips of a string add up to its length
 set rppd_w 1
 set rls_l 46
 set rls_pieces {23 23}
-set rl_l 44
-set rl_pieces {22 22}
+set rl_l 14
+set rl_pieces {7 7}
+set rh_w 1
+set rh_l 2
 set rlt_l 23
 set rlt_pieces {12 11}
 set rfa_l 11.7
@@ -45,6 +61,9 @@ set rfa_pieces {5.85 5.85}
 set rhigh_w 0.5
 set rs_l 110
 set rs_pieces {28 27 28 27}
+set rsil_w 0.5
+set rsil_l 193
+set rsil_pieces {19.3 19.3 19.3 19.3 19.3 19.3 19.3 19.3 19.3 19.3}
 set cs_size 8
 set ccm_size 30
 
@@ -143,7 +162,7 @@ proc dummy {name w l x y rail} {
 }
 
 # the bus: one metal3 track for each net, drawn at the end over the span of its taps
-set bus_nets {vss th vcr gp gn na nb vrp vtn vfa nbn vlp cms vsk vbp sfa vdd}
+set bus_nets {vss th vcr gp gn na nb vrp vtn vfa nbn vlp cms vsk vbp sfa dva dvc dvq dvs vdd}
 proc track {net} {
     global bus_y bus_nets
     return [expr {$bus_y + 0.8 * [lsearch -exact $bus_nets $net]}]
@@ -205,7 +224,7 @@ proc implant_cell {name path hx hy layers} {
     close $out
 }
 
-# one resistor strip with its lower-left at x y and the implant patch that magic leaves off;
+# one resistor strip with its lower-left at x y and the implant patch that magic leaves off (rsil needs none);
 # returns the centre and the offset of the heads
 proc resistor {type name w l x y} {
     box values ${x}um ${y}um ${x}um ${y}um
@@ -215,14 +234,16 @@ proc resistor {type name w l x y} {
     set cy [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
     if {$type eq "rhigh"} {
         implant_cell ${name}_implant ${name}_implant.gds [expr {$w / 2.0 + 0.18}] [expr {$l / 2.0 + 0.61}] {7 111 14}
-    } else {
+    } elseif {$type eq "rppd"} {
         implant_cell ${name}_implant ${name}_implant.gds [expr {$w / 2.0 + 0.18}] [expr {([lindex $b 3] - [lindex $b 1]) / 2.0 + 0.18}] {111}
     }
-    gds readonly true
-    gds read ${name}_implant.gds
-    box values ${cx}um ${cy}um ${cx}um ${cy}um
-    getcell ${name}_implant child 0 0
-    set head [expr {$l / 2.0 + 0.28}]
+    if {$type ne "rsil"} {
+        gds readonly true
+        gds read ${name}_implant.gds
+        box values ${cx}um ${cy}um ${cx}um ${cy}um
+        getcell ${name}_implant child 0 0
+    }
+    set head [expr {$l / 2.0 + ($type eq "rsil" ? 0.2 : 0.28)}]
     set pad [expr {max($w / 2.0 - 0.05, 0.2)}]
     foreach s {1 -1} {
         set hy [expr {$cy + $s * $head}]
@@ -298,7 +319,8 @@ set nmos_y [expr {$tap1_y + 1.6 + $tn_w / 2.0}]
 set bus_y [expr {$nmos_y + $tn_w / 2.0 + 2.2}]
 set bus_top [track [lindex $bus_nets end]]
 set pmos_y [expr {$bus_top + 3.2 + $mirror_w / $mirror_nf / 2.0}]
-set ntap_y [expr {$pmos_y + $mirror_w / $mirror_nf / 2.0 + 1.2}]
+set pmos_bottom [expr {$pmos_y - $mirror_w / $mirror_nf / 2.0}]
+set ntap_y [expr {$pmos_bottom + max($mirror_w / $mirror_nf, $lp_w) + 1.2}]
 
 # control pair, reference and offset devices on one axis: A B R Oa V Ob R B A between dummies
 set unit [expr {$pair_w / $pair_nf}]
@@ -348,6 +370,14 @@ foreach i {0 4} {
 }
 up vlp [strip $d 2] $nmos_y
 foreach i {1 3} { riser [strip $d $i] $nmos_y $tap1_y via1 }
+set x [expr {[right $d] + 1.5}]
+
+# cascode bias diode
+set d [mos Mcd nmos $cdiode_w $cdiode_l 1 $x $nmos_y]
+set bar [gates $d 1 1]
+cut via1 [strip $d 0] $bar
+up dvc [strip $d 0] $nmos_y
+riser [strip $d 1] $nmos_y $tap1_y via1
 set nmos_end [expr {[right $d] + 0.5}]
 
 # threshold replica, every drain on its gate bar
@@ -366,17 +396,86 @@ cut via1 $th_x $bar
 up th $th_x $bar
 set thr_end [expr {$th_x + 0.5}]
 
+# string reference right of the threshold replica, the cascode and then the weak-inversion pair as B A B B A B;
+# b's sources go down to a metal3 rail, its drains and the cascode's sources up to one over the gate bars
+set dvs_y [expr {$tap0_y + 0.8}]
+set dvb_y [expr {$thr_y + $thr_w / $thr_nf / 2.0 + 1.4}]
+set x [expr {$thr_end + 1.5}]
+set d [mos Mbc nmos [expr {$cascode_w / $cascode_nf}] $cascode_l $cascode_nf $x $thr_y]
+set bar [gates $d 1]
+foreach i {0 2 4} { up dvq [strip $d $i] $thr_y }
+foreach i {1 3} { riser [strip $d $i] $thr_y $dvb_y via2 }
+set gx [gate $d 1]
+cut via1 $gx $bar
+up dvc $gx $bar
+set dvb_x1 [expr {[strip $d 1] - 0.2}]
+set x [expr {[right $d] + 1.5}]
+
+set unit [expr {$weak_w / $weak_nf}]
+set weak_nfs [dict create A [expr {$weak_nf / 2}] B [expr {$weak_nf * $weak_ratio / 4}]]
+set count [dict create]
+set pair_x1 {}
+foreach tag {B A B B A B} {
+    dict incr count $tag
+    set nf [dict get $weak_nfs $tag]
+    set d [mos [dict get {A Ma B Mb} $tag]_[dict get $count $tag] nmos $unit $weak_l $nf $x $thr_y]
+    set bar [gates $d 1 1]
+    if {$pair_x1 eq {}} { set pair_x1 [expr {[strip $d 0] - 0.25}] }
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [strip $d $i]
+        if {$tag eq "A" && $i % 2} {
+            riser $sx $thr_y $tap0_y via1
+        } elseif {$tag eq "A"} {
+            riser $sx $thr_y $bar via1
+        } elseif {$i % 2} {
+            riser $sx $thr_y $dvs_y via2
+        } else {
+            riser $sx $thr_y $dvb_y via2
+        }
+    }
+    if {$tag eq "A" && [dict get $count A] == 1} { up dva [strip $d 0] $bar }
+    set x [expr {[right $d] + 0.8}]
+}
+set sx [strip $d [expr {$nf - 1}]]
+up dvs $sx $thr_y
+set pair_x2 [expr {[strip $d $nf] + 0.25}]
+rect metal1 $pair_x1 [edge $d 1 0.75] $pair_x2 [edge $d 1 1.05]
+rail metal3 [expr {$pair_x1 + 0.05}] [expr {$sx + 0.2}] $dvs_y
+rail metal3 $dvb_x1 [expr {$pair_x2 - 0.05}] $dvb_y
+set block_end [expr {[right $d] + 0.5}]
+
 # pmos row above the bus, gate bars facing it
 set x [expr {$x0 + 2.0}]
-set d [mos Mx pmos [expr {$source_w / $source_nf}] $source_l $source_nf $x $pmos_y]
+set d [mos Mi1 pmos [expr {$source_w / $source_nf}] $source_l $source_nf $x $pmos_y]
 set bar [gates $d -1]
-foreach i {0 2} { drain_down $d $i $bar vcr }
+foreach i {0 2} { drain_down $d $i $bar dva }
 riser [strip $d 1] $pmos_y $ntap_y via1
 set gx [gate $d 0]
 cut via1 $gx $bar
 rect metal2 [expr {$gx - 0.1}] [expr {$bar - 1.0}] [expr {$gx + 0.1}] [expr {$bar + 0.2}]
 down vbp $gx [expr {$bar - 0.8}]
 set pmos_x1 [expr {$x - 0.5}]
+set x [expr {[right $d] + 1.0}]
+
+set d [mos Mi2 pmos $cbias_w $cbias_l 1 $x $pmos_y]
+set bar [gates $d -1]
+drain_down $d 0 $bar dvc
+riser [strip $d 1] $pmos_y $ntap_y via1
+set gx [gate $d 0]
+cut via1 $gx $bar
+rect metal2 [expr {$gx - 0.1}] [expr {$bar - 1.0}] [expr {$gx + 0.1}] [expr {$bar + 0.2}]
+down vbp $gx [expr {$bar - 0.8}]
+set x [expr {[right $d] + 1.0}]
+
+# string-current mirror, the diode mq outside and mx inside: A B B A
+set d [mos Mq pmos [expr {$string_w / $string_nf}] $string_l [expr {2 * $string_nf}] $x $pmos_y]
+set bar [gates $d -1 1]
+foreach i {0 4} {
+    cut via1 [strip $d $i] $bar
+    drain_down $d $i $bar dvq
+}
+drain_down $d 2 $bar vcr
+foreach i {1 3} { riser [strip $d $i] $pmos_y $ntap_y via1 }
 set x [expr {[right $d] + 1.0}]
 
 set d [mos Mpr pmos [expr {$refmirror_w / $refmirror_nf}] $refmirror_l $refmirror_nf $x $pmos_y]
@@ -427,15 +526,16 @@ foreach i {0 2} {
 drain_down $d 1 $bar sfa
 set x [expr {[right $d] + 1.0}]
 
-set d [mos Mlp pmos $lp_w $lp_l 1 $x $pmos_y]
+set lp_y [expr {$pmos_bottom + $lp_w / 2.0}]
+set d [mos Mlp pmos $lp_w $lp_l 1 $x $lp_y]
 set bar [gates $d -1 1]
 cut via1 [strip $d 0] $bar
 drain_down $d 0 $bar vlp
-riser [strip $d 1] $pmos_y $ntap_y via1
+riser [strip $d 1] $lp_y $ntap_y via1
 set pmos_x2 [expr {[right $d] + 0.5}]
 
 # well and its tap row, with vdd dropped to the bus on the left
-set well_y1 [expr {$pmos_y - $mirror_w / $mirror_nf / 2.0 - 0.9}]
+set well_y1 [expr {$pmos_bottom - 0.9}]
 rect nwell [expr {$pmos_x1 - 1.0}] $well_y1 [expr {$pmos_x2 + 1.0}] [expr {$ntap_y + 0.8}]
 ntap [expr {$pmos_x1 - 0.4}] [expr {$pmos_x2 + 0.4}] $ntap_y
 set vdd_x [expr {$pmos_x1 - 0.2}]
@@ -454,10 +554,13 @@ set shift_p [string_of rppd Rlsp $rppd_w $rls_l $rls_pieces 2.0]
 set shift_n [string_of rppd Rlsn $rppd_w $rls_l $rls_pieces 2.0]
 set ref_t [string_of rppd Rlt $rppd_w $rlt_l $rlt_pieces 2.0]
 set ref_l [string_of rppd Rl $rppd_w $rl_l $rl_pieces 2.0]
+set ref_h [lindex [string_of rhigh Rh $rh_w $rh_l [list $rh_l] 2.0] 0]
 set deg [string_of rppd Rfa $rppd_w $rfa_l $rfa_pieces 2.0]
+set res_x [expr {$res_x + 0.4}]
+set ref_s [string_of rsil Rs $rsil_w $rsil_l $rsil_pieces 1.6]
 set res_end $res_x
 
-foreach {heads first last} [list $sense_p gp cms $sense_n gn cms $ref_l {} th $deg vdd sfa $ref_t vcr {}] {
+foreach {heads first last} [list $sense_p gp cms $sense_n gn cms $deg vdd sfa $ref_t vcr {} $ref_s dvs vss] {
     foreach net [list $first $last] h [list [lindex $heads 0] [lindex $heads end]] {
         if {$net ne {}} { down $net [lindex $h 0] [lindex $h 1] }
     }
@@ -472,6 +575,13 @@ lassign [lindex $ref_t end] xa hy
 set xb [lindex [lindex $ref_l 0] 0]
 pin metal2 vctlcm [expr {$xa - 0.2}] [expr {$hy - 0.25}] [expr {$xb + 0.2}] [expr {$hy + 0.25}]
 
+# rl to the short rhigh at the bottom, its top head to th
+lassign [lindex $ref_l end] xa ya
+lassign $ref_h xb yb top
+rect metal2 [expr {$xa - 0.2}] [expr {$ya - 0.25}] [expr {$xb + 0.2}] [expr {$ya + 0.25}]
+rect metal2 [expr {$xb - 0.2}] [expr {min($ya, $yb) - 0.25}] [expr {$xb + 0.2}] [expr {max($ya, $yb) + 0.25}]
+down th $xb $top
+
 # caps right of the resistors
 set x [expr {$res_end + 1.0}]
 set y [expr {$bus_top + 2.0}]
@@ -482,7 +592,7 @@ set cell_end [expr {$x + 0.5}]
 
 # substrate taps, joined on the left and to the bus
 set vss_x [expr {$x0 - 1.0}]
-foreach y [list $tap0_y $tap1_y] stop [list $thr_end $nmos_end] {
+foreach y [list $tap0_y $tap1_y] stop [list $block_end $block_end] {
     box values [expr {$vss_x - 0.3}]um [expr {$y - 0.15}]um ${stop}um [expr {$y + 0.15}]um
     sg13g2::subconn_draw
     rail metal1 [expr {$vss_x - 0.3}] $stop $y
