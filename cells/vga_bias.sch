@@ -124,8 +124,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -560 0 0 {name=Mrs
-l=0.15u
-w=4.8u
+l=0.5u
+w=16u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -277,8 +277,8 @@ C {lab_pin.sym} 2220 -230 0 0 {name=l149 sig_type=std_logic lab=tr}
 T {quarter copy of the replica current} 2040 -524 0 0 0.2 0.2 {}
 T {takes the replica current out of the drop, so rt carries iref alone} 2240 -164 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -560 0 0 {name=Mcb
-l=0.15u
-w=3u
+l=0.5u
+w=10u
 ng=1
 m=1
 model=sg13_lv_pmos

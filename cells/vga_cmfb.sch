@@ -155,8 +155,8 @@ m=1
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -600 0 1 {name=Mrp
-l=0.15u
-w=2.4u
+l=0.5u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos

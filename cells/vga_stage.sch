@@ -315,8 +315,8 @@ C {lab_pin.sym} -1020 -170 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1020 -200 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {load replica at 1/20 of the load current, vd is the load's vgs} 1100 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -700 0 0 {name=Mrd
-l=0.15u
-w=2.4u
+l=0.5u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
