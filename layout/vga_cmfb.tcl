@@ -7,8 +7,8 @@ set tail_l 1
 set tail_nf 4
 set mirror_w 2
 set mirror_l 1
-set refsrc_w 2.4
-set refsrc_l 0.15
+set refsrc_w 8
+set refsrc_l 0.5
 set refload_w 1.2
 set refload_l 0.5
 set sense_w 0.5
@@ -163,7 +163,7 @@ proc mim {name size x y} {
 set pair_f [expr {$pair_w / $pair_nf}]
 set tail_f [expr {$tail_w / $tail_nf}]
 set nmos_half [expr {max($pair_f, $tail_f) / 2.0 + 0.37}]
-set pmos_half [expr {max($mirror_w, $bias_load_w) / 2.0 + 0.37}]
+set pmos_half [expr {max($mirror_w, $bias_load_w, $refsrc_w) / 2.0 + 0.37}]
 set tap_y 0.25
 set et_y 0.9
 set nmos_y [expr {2.03 + $nmos_half}]

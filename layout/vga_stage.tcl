@@ -29,8 +29,8 @@ set rtrim_l 1
 set bleed_w 4.16
 set bleed_l 0.5
 set bleed_nf 1
-set replica_w 2.4
-set replica_l 0.15
+set replica_w 8
+set replica_l 0.5
 set diode_w 1.2
 set diode_l 0.5
 set triode_w 8
@@ -271,9 +271,10 @@ rect metal1 [expr {$middle - 0.2}] [dict get $lb drain] [expr {$middle + 0.2}] [
 stack {via1 via2} $middle $outn_y
 set tap_mid [expr {$y + $f / 2.0 + 1.2}]
 
-# load-current fold part
+# load-current fold part, in a row as tall as the load replica Mrd placed beside it
 set f [finger $fb_w $fb_nf]
-set y [expr {$tap_mid + 1.4 + $f / 2.0}]
+set fb_half [expr {max($f, $replica_w) / 2.0}]
+set y [expr {$tap_mid + 1.4 + $fb_half}]
 set fb [quad Mfb pmos $f $fb_l [expr {$fb_nf / 2}] $y -1]
 lassign $fb ba bb bc bd
 rail metal2 [left $ba] $vdd_x $y
@@ -284,7 +285,7 @@ pin metal1 vlp [left $ba] [expr {[dict get $ba gate] - 0.15}] [expr {[left $ba] 
 
 # input-current fold part
 set f [finger $fa_w $fa_nf]
-set y [expr {$y + $f / 2.0 + 2.0 + $f / 2.0}]
+set y [expr {$y + $fb_half + 2.0 + $f / 2.0}]
 set fa [quad Mfa pmos $f $fa_l [expr {$fa_nf / 2}] $y -1]
 set fa_y $y
 lassign $fa aa ab ac ad
