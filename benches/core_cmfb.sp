@@ -3,7 +3,7 @@ capvega cmfb amplifier alone, gain, balance point and unity-gain frequency again
 vdd vdd 0 {vdd}
 
 * replica-load and tail biases from diodes, as the control and bias blocks make them
-xmlp vlp vlp vdd vdd sg13_lv_pmos w=5.5u l=0.15u ng=1
+xmlp vlp vlp vdd vdd sg13_lv_pmos w=18.3u l=0.5u ng=1
 ilp vlp 0 30u
 xmbn vbn vbn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 ibn vdd vbn 20u

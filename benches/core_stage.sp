@@ -8,9 +8,11 @@ xmtr vtn vtn 0 0 sg13_lv_nmos w=5.2u l=0.5u ng=1
 ifa vfa 0 42.39u
 xmfar vfa vfa sfa vdd sg13_lv_pmos w=8.88u l=0.5u ng=2
 xrfar vdd sfa vss rppd w=2u l=21.6u b=0
+* vlp from an l 0.5 diode, within 1 mV of the vga's vlp at maximum gain with Mlp at l 0.5, so Mrd sees that vlp
 ifb vlp 0 5.40u
-xmfbr vlp vlp vdd vdd sg13_lv_pmos w=5.2u l=0.15u ng=1
-itrim vcmfb 0 8.20u
+xmfbr vlp vlp vdd vdd sg13_lv_pmos w=17.3u l=0.5u ng=1
+* the short fold parts lose current at that vlp; the trim takes it up, as the cmfb does in the vga, so the loads keep their current
+itrim vcmfb 0 10.12u
 xmcr vcmfb vcmfb scr vdd sg13_lv_pmos w=5u l=0.5u ng=1
 xrcr vdd scr vss rppd w=1u l=16u b=0
 vcg vcg 0 0.0441
