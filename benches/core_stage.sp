@@ -11,10 +11,10 @@ xrfar vdd sfa vss rppd w=2u l=21.6u b=0
 * vlp from an l 0.5 diode, within 1 mV of the vga's vlp at maximum gain with Mlp at l 0.5, so Mrd sees that vlp
 ifb vlp 0 5.40u
 xmfbr vlp vlp vdd vdd sg13_lv_pmos w=17.3u l=0.5u ng=1
-* the short fold parts lose current at that vlp; the trim takes it up, as the cmfb does in the vga, so the loads keep their current
-itrim vcmfb 0 10.12u
-xmcr vcmfb vcmfb scr vdd sg13_lv_pmos w=5u l=0.5u ng=1
-xrcr vdd scr vss rppd w=1u l=16u b=0
+* the stage's own cmfb holds the loads at the replica's current, as in the vga
+iref vdd vbn 20u
+xmbn vbn vbn 0 0 sg13_lv_nmos w=4u l=1u ng=1
+xcm vdd 0 outp outn vlp vbn vcmfb vga_cmfb
 vcg vcg 0 0.0441
 vss vss 0 0
 

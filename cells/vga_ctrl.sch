@@ -82,7 +82,7 @@ C {lab_pin.sym} 520 -1370 0 1 {name=l125 sig_type=std_logic lab=dvs}
 C {lab_pin.sym} 520 -1400 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 500 -1250 0 0 {name=Rs
 w=0.5u
-l=193u
+l=188u
 model=rsil
 body=vss
 spiceprefix=X

@@ -161,7 +161,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rsil.sym} 580 -270 0 0 {name=Rlp
 w=0.5u
-l=236u
+l=300u
 model=rsil
 body=vss
 spiceprefix=X
@@ -227,7 +227,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rsil.sym} -580 -270 0 1 {name=Rln
 w=0.5u
-l=236u
+l=300u
 model=rsil
 body=vss
 spiceprefix=X
@@ -351,7 +351,7 @@ C {lab_pin.sym} 1200 -430 0 1 {name=l109 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1200 -370 0 1 {name=l110 sig_type=std_logic lab=ap}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -300 0 0 {name=Mtp
 l=0.5u
-w=8u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -392,7 +392,7 @@ C {lab_pin.sym} 1500 -430 0 1 {name=l119 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1500 -370 0 1 {name=l120 sig_type=std_logic lab=an}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -300 0 0 {name=Mtn
 l=0.5u
-w=8u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos

@@ -62,8 +62,8 @@ set rhigh_w 0.5
 set rs_l 110
 set rs_pieces {28 27 28 27}
 set rsil_w 0.5
-set rsil_l 193
-set rsil_pieces {19.3 19.3 19.3 19.3 19.3 19.3 19.3 19.3 19.3 19.3}
+set rsil_l 188
+set rsil_pieces {18.8 18.8 18.8 18.8 18.8 18.8 18.8 18.8 18.8 18.8}
 set cs_size 8
 set ccm_size 30
 

@@ -21,7 +21,7 @@ set casc_w 96
 set casc_l 0.15
 set casc_nf 16
 set rsil_w 0.5
-set rsil_l 236
+set rsil_l 300
 set rfa_w 2
 set rfa_l 2.7
 set rtrim_w 1
@@ -33,7 +33,7 @@ set replica_w 8
 set replica_l 0.5
 set diode_w 1.2
 set diode_l 0.5
-set triode_w 8
+set triode_w 9
 set triode_l 0.5
 set triode_nf 2
 set damp_c 44.7
@@ -358,7 +358,7 @@ pin metal1 vtn $middle [expr {[dict get $tail gate] - 0.15}] [expr {$middle + 1.
 # outputs and load gates to the rsil strings, ten strips each with both ends at the bottom
 set strings 10
 # Magic extracts each rsil strip 0.4 um shorter than the l it is generated with, so each is drawn 0.4 um longer
-set piece [expr {$rsil_l / $strings + 0.4}]
+set piece [expr {$rsil_l / $strings}]
 set x [expr {$vdd_x + 1.6}]
 set head_y [expr {$tap_y + 2.2}]
 foreach side {p n} out [list $outp_y $outn_y] gnd [list $glp_y $gln_y] from [list $col_a $middle] {
