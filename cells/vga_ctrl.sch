@@ -16,7 +16,7 @@ T {short rhigh, small negative tc of the overdrive} 340 -550 0 0 0.2 0.2 {}
 T {string current, matched to mq} 140 -850 0 0 0.2 0.2 {}
 T {vctlcm tap, lifts the level-shift sources} 140 -700 0 0 0.2 0.2 {}
 T {string drop sets control overdrive} 140 -550 0 0 0.2 0.2 {}
-T {threshold replica, wide to halve the overdrive drift over temperature} 140 -400 0 0 0.2 0.2 {}
+T {threshold replica at l 1 um, its offset to the 4 um pair narrows the ratio spread} 140 -400 0 0 0.2 0.2 {}
 T {reference decoupling} 140 -250 0 0 0.2 0.2 {}
 T {m15 replica at the reference} 540 -400 0 0 0.2 0.2 {}
 T {raises vrp to the vcmi replica's density at hot and fast} 740 -400 0 0 0.2 0.2 {}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 100 -680 0 1 {name=l5 sig_type=std_logic lab=vcr}
 C {lab_pin.sym} 100 -620 0 1 {name=l6 sig_type=std_logic lab=vctlcm}
 C {sg13g2_pr/rppd.sym} 100 -500 0 0 {name=Rl
 w=1u
-l=14u
+l=8u
 model=rppd
 body=vss
 spiceprefix=X
@@ -185,9 +185,9 @@ m=1
 C {lab_pin.sym} 300 -530 0 1 {name=l145 sig_type=std_logic lab=rlh}
 C {lab_pin.sym} 300 -470 0 1 {name=l146 sig_type=std_logic lab=th}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -350 0 0 {name=Mth
-l=4u
-w=320u
-ng=32
+l=1u
+w=80u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

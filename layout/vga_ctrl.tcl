@@ -5,9 +5,9 @@ set pair_nf 2
 set ref_w 4.4
 set replica_w 1.1
 set offset_w 0.4
-set thr_w 320
-set thr_l 4
-set thr_nf 32
+set thr_w 80
+set thr_l 1
+set thr_nf 8
 set mirror_w 80
 set mirror_l 1
 set mirror_nf 8
@@ -50,8 +50,8 @@ set cdiode_l 4
 set rppd_w 1
 set rls_l 46
 set rls_pieces {23 23}
-set rl_l 14
-set rl_pieces {7 7}
+set rl_l 8
+set rl_pieces {4 4}
 set rh_w 1
 set rh_l 2
 set rlt_l 23
