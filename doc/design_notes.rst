@@ -279,12 +279,17 @@ Failures met while the gain law was held across conditions. The runs were made o
 Gain at maximum gain spread over 11 dB
 --------------------------------------
 
-Cause: three things moved the gain at the top of the sweep, and the operating point at both control ends split them. The control ratio I_A/I_B at the ends ran from 7.3 to 24.1, because the string current was an iref copy through a 1 um PMOS, so Vov0 followed the rppd sheet (-10% and +10%) and the supply (the copy's drain moved 0.24 V), and Vov0 ran from 0.265 to 0.375 V. At the same Vov0 (an ideal 19 uA through ideal resistors) the ratio still ran from 9.0 to 12.7, higher when cold, because the small branch leaves the square law at its 0.13 V of overdrive. And gm_in/gm_load a stage exceeded the square root of the ratio by -0.2 to +1.8 dB, at 1.08 V more than at 1.32 V, because every vlp-gated replica was 0.15 um long and copied the load current with a ratio that moved 13.7 to 23.4 times I_B with its drain voltage. Fix: the string current comes from a weak-inversion pair fed from iref, I = UT ln(8 I1/I)/R_rsil (Ma 40/2 um, Mb 320/2 um over 193 um of rsil), and Vov0 = I times 23 um and 14 um of rppd and 2 um of rhigh. UT rises 3300 ppm/K and rsil 3100 ppm/K, so the current barely moves with temperature, Vov0 follows a ratio of resistors, and the rhigh tilts it slightly negative against the cold excess of the law. Every vlp-gated replica is 0.5 um long. The end ratio runs from 8.2 to 16.6, gm_in/gm_load a stage from 9.3 to 11.6 dB, and on the schematics gain_max from 13.5 to 18.9 dB and gain_min from -22.9 to -30.3 dB.
+Cause: three things moved the gain at the top of the sweep, and the operating point at both control ends split them. The control ratio I_A/I_B at the ends ran from 7.3 to 24.1, because the string current was an iref copy through a 1 um PMOS, so Vov0 followed the rppd sheet (-10% and +10%) and the supply (the copy's drain moved 0.24 V), and Vov0 ran from 0.265 to 0.375 V. At the same Vov0 (an ideal 19 uA through ideal resistors) the ratio still ran from 9.0 to 12.7, higher when cold, because the small branch leaves the square law at its 0.13 V of overdrive. And gm_in/gm_load a stage exceeded the square root of the ratio by -0.2 to +1.8 dB, at 1.08 V more than at 1.32 V, because every vlp-gated replica was 0.15 um long and copied the load current with a ratio that moved 13.7 to 23.4 times I_B with its drain voltage. Fix: the string current comes from a weak-inversion pair fed from iref, I = UT ln(8 I1/I)/R_rsil (Ma 40/2 um, Mb 320/2 um over 188 um of rsil), and Vov0 = I times 23 um and 8 um of rppd and 2 um of rhigh. UT rises 3300 ppm/K and rsil 3100 ppm/K, so the current barely moves with temperature, Vov0 follows a ratio of resistors, and the rhigh tilts it slightly negative against the cold excess of the law. Every vlp-gated replica is 0.5 um long. On the extraction gain_max now runs from 14.01 to 18.70 dB and gain_min from -23.93 to -29.36 dB over the 24 conditions (README).
 
 Weak-inversion pair followed the supply
 ---------------------------------------
 
 Cause: the degenerated device Mb had its drain one PMOS Vsg below vdd, so its drain moved 0.23 V over the supply range, and drain-induced barrier lowering moved its current by 5.6% (L = 2 um) and Vov0 by 6.5% from 1.08 to 1.32 V at ss, 85 C, bcs. Fix: a cascode Mbc (40/1 um) on Mb, biased from a 5 uA iref copy into a 2/4 um diode, holds Mb's drain near Ma's. Vov0 now moves 1.9% over the supply range.
+
+Band at ss_hot and the control ratio pulled the reference apart
+---------------------------------------------------------------
+
+Cause: the extraction cuts the reference's rsil into ten strips, each with its heads, so the string current came out lower than on the schematic and the gain higher. With 193 um of rsil the whole VGA's band at ss_hot fell to 299 MHz on the extraction, under the locked 300 MHz. With 180 um the band was 335 MHz there, but vga_ctrl's own end ratio at ff_hot fell to 6.15 against its row's 6.31. Fix: 188 um, which gives 311 MHz at ss_hot and 6.41 at ff_hot before the threshold replica was shortened (328 MHz and 6.74 after).
 
 Node name taken by the pair's mirror
 ------------------------------------
@@ -295,6 +300,11 @@ Long vlp diode with short copies
 --------------------------------
 
 Cause: with vga_ctrl's vlp diode and the replicas at 1 um and the feed-forward fold parts still 0.15 um long, the short parts carried far more than their share at the long diode's Vsg, and the CMFB, which can only add current, lost the load current (286 to 800 uA at maximum gain). With the fold parts at 1 um too, the load current was still 207 to 679 uA. Fix: the vlp diode and its replicas (the CMFB replica, the damping replica, the bias replicas) are 0.5 um long at 3.33 times their old width, and the feed-forward fold parts stay at 0.15 um, and the load current at maximum gain is 53 to 158 uA over the conditions run. With everything at 0.3 um the spread of gm_in/gm_load was 2.85 dB a stage, against 1.8 dB at 0.5 um. Note that an 18.3 um diode drawn in two fingers carried about a quarter less than in one finger, so the diode and its replicas are kept in fingers of like width.
+
+Ratio still spread with the threshold replica at 4 um
+-----------------------------------------------------
+
+Cause: with the held reference the end ratio still ran from 7.9 to 15.8 on the schematics, higher at slow devices and when cold, although the string drop moved only a few percent. The pair's overdrive is the string drop plus the threshold replica's Vgs minus the pair's threshold, and with Mth at 320/4 um, the pair's own length, that offset did nothing against the law's own spread. Fix: Mth at 80/1 um. The threshold of a 1 um device against a 4 um one moves with process and temperature in the direction that cancels part of the spread, and the end ratio runs from 8.5 to 14.5 with Rl at 8 um. A 0.5 um replica overshot (5.7 to 7.7, with gm_in/gm_load spread 3.8 dB a stage) and a 2 um one stopped half way. vga_ctrl's own bench reads the end ratios 6.74 and 10.73 at ff_hot and k 0.199.
 
 Current scale held to iref
 --------------------------

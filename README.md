@@ -1,6 +1,6 @@
 # capvega VGA
 
-A two-stage dB-linear variable gain amplifier for the IF strip of an ultra-wideband receiver, on IHP SG13G2 at 1.2 V. Each stage is a folded-cascode transconductor whose NMOS input pair drives the sources of PMOS common-gate devices, loaded by NMOS active inductors (an rsil resistor from drain to gate), so its gain is gm_in/gm_load and the fold node sees no Miller multiplication. Beside each rsil an NMOS triode, AC-coupled through two cap_cmim so that its source and drain sit at 0 V, takes its gate from a replica of the load at 1/20 of its current. Its conductance is then a fixed fraction of the load's gm at every gain, corner and inversion level, so the active inductor's damping holds from maximum to minimum gain. A square-law control pair programs the tail and load currents so that each stage follows ((k + (1 + ax)^2)/(k + (1 - ax)^2))^(1/2) with k near 0.1 (0.14 to 0.20 as built, fitted to the control currents by the model bench). The two stages are AC-coupled through cap_cmim and rhigh, and each has its own common-mode feedback that holds the load at its programmed current. A small NMOS sink at each output takes 8% of the input current through the common-gate device, which raises the fold pole and the output swing at maximum gain. A common-mode loop in the control generator (vga_ctrl with its error amplifier vga_ctlfb) holds the control pair's gates on the generator's own reference, so the gain law does not follow the common mode of the control driver.
+A two-stage dB-linear variable gain amplifier for the IF strip of an ultra-wideband receiver, on IHP SG13G2 at 1.2 V. Each stage is a folded-cascode transconductor whose NMOS input pair drives the sources of PMOS common-gate devices, loaded by NMOS active inductors (an rsil resistor from drain to gate), so its gain is gm_in/gm_load and the fold node sees no Miller multiplication. Beside each rsil an NMOS triode, AC-coupled through two cap_cmim so that its source and drain sit at 0 V, takes its gate from a replica of the load at 1/20 of its current. Its conductance is then a fixed fraction of the load's gm at every gain, corner and inversion level, so the active inductor's damping holds from maximum to minimum gain. A square-law control pair programs the tail and load currents so that each stage follows ((k + (1 + ax)^2)/(k + (1 - ax)^2))^(1/2) with k near 0.1 (0.14 to 0.20 as built, fitted to the control currents by the model bench). The two stages are AC-coupled through cap_cmim and rhigh, and each has its own common-mode feedback that holds the load at its programmed current. A small NMOS sink at each output takes 8% of the input current through the common-gate device, which raises the fold pole and the output swing at maximum gain. The control pair's overdrive Vov0 is the drop of a current I = UT ln(8 I1/I)/R_rsil across rppd and a little rhigh, where the current comes from a weak-inversion pair fed from iref over rsil, so the slope of the law follows a ratio of resistors rather than the rppd sheet, the supply or the temperature. A common-mode loop in the control generator (vga_ctrl with its error amplifier vga_ctlfb) holds the control pair's gates on the generator's own reference, so the gain law does not follow the common mode of the control driver.
 
 ```
             vga_coupling      vga_stage        vga_coupling      vga_stage
@@ -45,6 +45,39 @@ The damped loads cost band at maximum gain: the 1-dB band at ss_hot was 546 MHz 
 The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_hot with the control common mode 50 mV above and below vctlcm: gain_max 13.75 dB or more, gain_min -25.96 dB or less and supply 2.69 mA or less. Each drawn cell passes DRC and LVS in signoff/vga_core.toml, with a short bench of its own (SIGNOFF PASS in that run), the planted layout fault (the CMFB error pair drawn AABB) is caught by LVS, and offset_width_slip is caught by control_k. The operating point of every stage device, the CMFB tails and the fold parts under mismatch are judged on the schematics in signoff/vga_op.toml, because an extraction renumbers the devices that the op bench reads. The crossings of the ranges are judged in signoff/vga_crossings.toml on the extraction, at the nine crossings of the earlier record and at ff and fs devices at 1.32 V and 85 C with wcs passives, where the gain range is tightest; the planted tail-width fault is caught there by crossing_gain_max. Its verdict is SIGNOFF OPEN: every row holds at every crossing (peaking 2.70 dB or less, gain_min -20.55 dB or less) except the band at maximum gain at six hot or bcs crossings, 174 to 285 MHz. That row is the one entry of [signoff/pending](signoff/pending), which CI prints, with its cause and three attempt records in doc/attempts. The compression, function, offset and supply benches are run at the crossings by `make crossings` only; doc/crossings.rst holds the last such record, made on the schematics before the load damping, and it was not remade for this circuit.
 
 `signoff` prints "on the schematic" beside every row of a configuration of kind models, also where the run simulates the extraction; the cells that each run simulated are named in its cells.spice ("extracted by Magic").
+
+## Gain law across conditions
+
+The gain at both ends of the control range and the band at maximum gain were run on the extraction (vga_bias as a schematic) at the four locked corners, the eleven crossings of signoff/vga_crossings.toml and nine more conditions inside the specification's ranges (named more_ below), all listed in benches/conditions.toml, as `signoff sim benches/conditions.toml BENCH --corner NAME --samples 0` for the gain, band and response benches, one run each, on the circuit of commit 559f5a9. The 819970b columns are the same runs on that commit, before the law was held.
+
+Over the 24 conditions gain_max runs from 14.01 to 18.70 dB (a spread of 4.7 dB, against 11.1 dB before and the 4.5 dB that the design aimed at) and gain_min from -23.93 to -29.36 dB (a spread of 5.4 dB, against 13.8 dB before). The extremes are the same over the locked corners and crossings alone. The band at maximum gain misses 300 MHz at three crossings (266 MHz at ss, 1.08 V, 85 C, bcs, 285 MHz at fs_hot and 291 MHz at sf_hot) and at more_tt_hot_low_bcs (291 MHz), and misses the 360 MHz design target at three more conditions (ff_hot_low, ss_hot and ss_hot_bcs). The largest rise above the 100 MHz gain at any of the three control points is 1.77 dB, against the 1 dB aimed at.
+
+| Condition | gain_max, 819970b | gain_max | gain_min, 819970b | gain_min | band, 819970b | band | largest rise |
+|---|---|---|---|---|---|---|---|
+| tt | 17.64 dB | 16.75 dB | -26.25 dB | -26.86 dB | 443 MHz | 479 MHz | 1.43 dB |
+| ss_cold | 21.45 dB | 18.32 dB | -26.49 dB | -25.91 dB | 460 MHz | 593 MHz | 0.57 dB |
+| ss_hot | 16.41 dB | 15.87 dB | -22.74 dB | -25.74 dB | 338 MHz | 328 MHz | 1.16 dB |
+| ff_hot | 13.77 dB | 14.01 dB | -26.05 dB | -25.45 dB | 390 MHz | 390 MHz | 1.48 dB |
+| ff_cold_wcs | 16.45 dB | 16.53 dB | -23.23 dB | -24.75 dB | 939 MHz | 879 MHz | 1.66 dB |
+| ff_hot_low | 14.81 dB | 14.40 dB | -25.95 dB | -25.81 dB | 285 MHz | 323 MHz | 1.33 dB |
+| ff_hot_wcs | 12.89 dB | 14.16 dB | -20.55 dB | -23.93 dB | 601 MHz | 456 MHz | 1.77 dB |
+| fs_cold | 20.32 dB | 18.47 dB | -24.11 dB | -25.09 dB | 597 MHz | 653 MHz | 0.80 dB |
+| fs_hot | 16.47 dB | 15.34 dB | -26.76 dB | -26.41 dB | 219 MHz | 285 MHz | 1.21 dB |
+| fs_hot_high_wcs | 14.21 dB | 15.17 dB | -21.05 dB | -24.30 dB | 530 MHz | 422 MHz | 1.59 dB |
+| sf_cold | 19.73 dB | 17.68 dB | -25.85 dB | -26.98 dB | 576 MHz | 655 MHz | 0.73 dB |
+| sf_hot | 15.71 dB | 14.55 dB | -28.65 dB | -27.33 dB | 211 MHz | 291 MHz | 1.22 dB |
+| ss_cold_bcs | 23.94 dB | 18.70 dB | -34.38 dB | -29.36 dB | 214 MHz | 473 MHz | 0.44 dB |
+| ss_hot_bcs | 15.41 dB | 14.40 dB | -29.15 dB | -27.01 dB | 246 MHz | 332 MHz | 1.14 dB |
+| ss_hot_low_bcs | 16.97 dB | 15.14 dB | -29.22 dB | -27.57 dB | 174 MHz | 266 MHz | 0.94 dB |
+| more_ff_cold_low_bcs | 20.94 dB | 18.15 dB | -30.02 dB | -27.94 dB | 399 MHz | 600 MHz | 1.25 dB |
+| more_fs_cold_high_bcs | 20.01 dB | 17.59 dB | -30.89 dB | -27.94 dB | 487 MHz | 686 MHz | 1.36 dB |
+| more_sf_hot_high_wcs | 13.70 dB | 14.43 dB | -22.47 dB | -25.07 dB | 515 MHz | 429 MHz | 1.59 dB |
+| more_ss_cold_high_wcs | 18.70 dB | 17.06 dB | -26.18 dB | -26.46 dB | 686 MHz | 753 MHz | 1.03 dB |
+| more_ss_mid_bcs | 19.33 dB | 16.75 dB | -31.54 dB | -28.79 dB | 235 MHz | 388 MHz | 1.09 dB |
+| more_tt_bcs | 18.28 dB | 16.58 dB | -29.80 dB | -27.99 dB | 304 MHz | 425 MHz | 1.32 dB |
+| more_tt_cold_bcs | 21.08 dB | 17.85 dB | -32.11 dB | -28.79 dB | 372 MHz | 610 MHz | 1.19 dB |
+| more_tt_hot_low_bcs | 15.99 dB | 14.88 dB | -27.67 dB | -26.81 dB | 218 MHz | 291 MHz | 1.15 dB |
+| more_tt_wcs | 16.81 dB | 16.72 dB | -23.25 dB | -25.91 dB | 564 MHz | 519 MHz | 1.52 dB |
 
 ## Model
 

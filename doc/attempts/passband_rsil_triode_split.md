@@ -2,7 +2,7 @@
 
 Change: with the held law of attempt 5, the stage's rsil and damping triode were swept on the whole VGA: rsil 236 um with an 8 um triode (as drawn before), rsil 300 um with 8, 9 and 10 um triodes.
 
-Run: the band and response decks on the schematics of the whole VGA at the four locked corners, the eleven crossings and nine more conditions, one run per condition.
+Run: the band and response decks on the schematics of the whole VGA at the four locked corners, the eleven crossings and nine more conditions, one run per condition. The 300 um rows with 8 and 10 um triodes and the 236 um row were run with an earlier variant of the control generator (offset devices at 0.8 um and a shorter string, so k about twice the built one), the 9 um row with the generator of attempt 5 before its threshold replica was shortened; the rows compare the split, and the built circuit's extracted figures are in attempt 5.
 
 | rsil, triode | worst band (schematics) | largest rise, vctl = -0.4 V | largest rise, vctl = 0 |
 |---|---|---|---|
