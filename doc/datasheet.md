@@ -13,7 +13,7 @@ Each table names the run and the netlist that its figures come from. There are t
 | outp, outn | output | differential signal. The DC level is the load's gate-source voltage, 0.36 V at maximum gain, 0.45 V at the centre and 0.54 V at minimum gain at tt (0.29 to 0.44 V at maximum gain and 0.47 to 0.61 V at minimum gain over the locked corners), so the next block must AC-couple, as a second VGA does |
 | vctlp, vctln | input | gain control, vctl = vctlp - vctln from -0.4 V (minimum gain) to +0.4 V (maximum gain), centred on vctlcm. A common-mode loop inside holds the control pair's gates on its own reference, so the driver's common mode may be 50 mV off vctlcm either way. Each pin returns the loop's level-shift current (about 8 uA at tt, 4 to 13 uA over that range), which the driver must sink |
 | vctlcm | output | control common-mode reference (0.40 V at tt, 0.32 to 0.48 V over the locked corners), a tap of the internal reference resistor about 110 mV below the pair's gate level, with about 13 kohm output resistance. Its DC load must stay below 0.1 uA (a MOS gate or an amplifier input) |
-| iref | input | 20 uA reference current sunk into the IP, a fixed bench current. The control overdrive Vov0 is iref times an rppd resistance, so it follows the rppd sheet: the gain range is least at hot, fast, wcs conditions and the band at maximum gain is least at hot, slow, bcs conditions (see signoff/pending) |
+| iref | input | 20 uA reference current sunk into the IP, a fixed bench current. It feeds the bias mirrors and the weak-inversion reference that sets the control overdrive Vov0 (about UT ln 8 times a ratio of rppd and rhigh to rsil), so the slope of the gain law does not follow iref's exact value, the resistor sheets or the supply. The stage currents scale with the device factor K, so the band at maximum gain is least at hot, slow conditions at 1.08 V (see signoff/pending) |
 
 ## Operating conditions
 
@@ -27,7 +27,7 @@ Each table names the run and the netlist that its figures come from. There are t
 
 ## Results
 
-The load damping of the third cut (an NMOS triode beside each rsil, rsil at 236 um, Rl of vga_ctrl at 44 um) changed the figures below, and the tables of this section, the model parameters, the settling, the supply rejection, the wiring budget, the operating point, the noise contributions and the curves were not remade for it: they are those of commit be5f5fe, before the damping. The README gives the worst extracted figure of every locked row for the current circuit (run of commit 58877bd), and signoff/pending the crossing band.
+The tables of this section, the model parameters, the settling, the supply rejection, the wiring budget, the operating point, the noise contributions and the curves are those of commit be5f5fe, before the load damping and before the gain law was held (weak-inversion reference for Vov0, vlp replicas at 0.5 um, rsil at 300 um with 9 um damping triodes); they were not remade for the present circuit. The README gives the worst extracted figure of every locked row for the present circuit and the spread of the gain law over 24 conditions, and signoff/pending the crossing band.
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs), ss_hot (ss, 1.08 V, 85 C, wcs) and ff_hot (ff, 1.32 V, 85 C, bcs). The table gives the worst figure over them, with the mismatch rows over 30 fixed-seed samples.
 
@@ -131,17 +131,19 @@ The schematic is symmetric and passes no ripple to the differential output. The 
 
 ## Response away from maximum gain
 
-Each load's rsil has an NMOS triode (Mtp, Mtn, 8/0.5 um) beside it, coupled to the output and to the load gate by two 3 pF cap_cmim and held at 0 V by a 54 kohm rhigh. Its gate sits at the Vgs of a replica load (Mrd, Mdd) at 1/20 of the load current, so its conductance is a fixed fraction of gm_load at every gain, corner and inversion level, and the damping of the active inductor holds as the gain falls. On the extracted core (`signoff sim` runs of the response bench on the circuit of commit 7690b93) the largest rise of the gain above its 100 MHz value, from 100 MHz to 3 GHz, is:
+Each load's rsil has an NMOS triode (Mtp, Mtn, 9/0.5 um) beside it, coupled to the output and to the load gate by two 3 pF cap_cmim and held at 0 V by a 54 kohm rhigh. Its gate sits at the Vgs of a replica load (Mrd, Mdd) at 1/20 of the load current, so its conductance is a fixed fraction of gm_load at every gain, corner and inversion level, and the damping of the active inductor holds as the gain falls. On the extracted core (`signoff sim` runs of the response bench on the circuit of commit 7690b93) the largest rise of the gain above its 100 MHz value, from 100 MHz to 3 GHz, is:
+
+The table gives the largest rise of the gain above its 100 MHz value from 100 MHz to 3 GHz, on the extraction of commit 559f5a9 (response bench, signoff sim at each condition), with rsil at 300 um.
 
 | Condition | vctl = +0.4 V | vctl = 0 | vctl = -0.4 V |
 |---|---|---|---|
-| tt | 0.0 dB | 1.21 dB | 2.27 dB |
-| ss_cold | 0.0 dB | 1.22 dB | 2.03 dB |
-| ss_hot | 0.0 dB | 0.99 dB | 1.98 dB |
-| ff_hot | 0.0 dB | 0.98 dB | 2.12 dB |
-| worst crossing (ff, 1.32 V, -40 C, wcs) | 0.67 dB | 1.94 dB | 2.70 dB |
+| tt | 0.01 dB | 0.78 dB | 1.43 dB |
+| ss_cold | 0.02 dB | 0.57 dB | 0.14 dB |
+| ss_hot | 0.00 dB | 0.59 dB | 1.16 dB |
+| ff_hot | 0.00 dB | 0.67 dB | 1.48 dB |
+| worst crossing (ff, 1.32 V, 85 C, wcs) | 0.08 dB | 1.01 dB | 1.77 dB |
 
-Before the damping the rise was 7.4 dB at vctl = 0 and 13.2 dB at vctl = -0.4 V at tt, and 18.0 dB at ff, 1.32 V, -40 C, wcs. The rows peaking_max, peaking_mid and peaking_min bound it at 3 dB. The triode path's caps add about 0.4 dB a stage to the gain at 100 MHz at minimum gain, which Rl at 44 um makes up in range. The band at maximum gain now follows gm_load over the output capacitance, so it is least at hot, slow, bcs conditions (174 MHz at ss, 1.08 V, 85 C, bcs, in signoff/pending).
+Before the damping the rise was 7.4 dB at vctl = 0 and 13.2 dB at vctl = -0.4 V at tt, and 18.0 dB at ff, 1.32 V, -40 C, wcs. The rows peaking_max, peaking_mid and peaking_min bound it at 3 dB. The triode path's caps add about 0.4 dB a stage to the gain at 100 MHz at minimum gain. The band at maximum gain follows gm_load over the output capacitance, so it is least at hot, slow conditions at 1.08 V (266 MHz at ss, 1.08 V, 85 C, bcs on the extraction of commit 559f5a9, in signoff/pending).
 
 ## Wiring budget of the stage
 
