@@ -11,6 +11,9 @@ xrfar vdd sfa vss rppd w=2u l=21.6u b=0
 * vlp from an l 0.5 diode, within 1 mV of the vga's vlp at maximum gain with Mlp at l 0.5, so Mrd sees that vlp
 ifb vlp 0 5.40u
 xmfbr vlp vlp vdd vdd sg13_lv_pmos w=17.3u l=0.5u ng=1
+* vlf from a short diode at the same current for the load-current fold parts
+ifl vlf 0 5.40u
+xmflr vlf vlf vdd vdd sg13_lv_pmos w=5.5u l=0.15u ng=1
 * the stage's own cmfb holds the loads at the replica's current, as in the vga
 iref vdd vbn 20u
 xmbn vbn vbn 0 0 sg13_lv_nmos w=4u l=1u ng=1
@@ -31,7 +34,7 @@ esn sn cm sig 0 -0.5
 rsp sp inp 50
 rsn sn inn 50
 
-xdut vdd 0 inp inn outp outn vtn vfa vlp vcmfb vcg vga_stage
+xdut vdd 0 inp inn outp outn vtn vfa vlp vcmfb vcg vlf vga_stage
 
 * the next stage's coupling network and input pair as the load
 xnext 0 outp outn gp gn cm vga_coupling

@@ -17,7 +17,7 @@ MOS_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 ROLES = {
     "input": ("n", {"inp"}, {"fn", "tail"}),
     "cascode": ("p", {"vcg"}, {"fn", "outn"}),
-    "fold": ("p", {"vfa", "vlp", "vcmfb"}, None),
+    "fold": ("p", {"vfa", "vlp", "vlf", "vcmfb"}, None),
     "load": ("n", None, {"outn", "vss"}),
     "bleed": ("n", {"vtn"}, {"outn", "vss"}),
 }

@@ -102,6 +102,7 @@ C {ipin.sym} -1140 -590 0 0 {name=p8 lab=vfa}
 C {ipin.sym} -1140 -540 0 0 {name=p9 lab=vlp}
 C {ipin.sym} -1140 -490 0 0 {name=p10 lab=vcmfb}
 C {ipin.sym} -1140 -440 0 0 {name=p11 lab=vcg}
+C {ipin.sym} -1140 -390 0 0 {name=p12 lab=vlf}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -330 0 1 {name=M2
 l=0.28u
 w=24u
@@ -129,7 +130,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -620 0 0 {name=Mfbp
 l=0.15u
-w=52u
+w=58u
 ng=10
 m=1
 model=sg13_lv_pmos
@@ -195,7 +196,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -620 0 1 {name=Mfbn
 l=0.15u
-w=52u
+w=58u
 ng=10
 m=1
 model=sg13_lv_pmos
@@ -256,15 +257,15 @@ C {lab_wire.sym} 60 -260 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {lab_wire.sym} 0 -330 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 140 -620 0 0 {name=l17 sig_type=std_logic lab=vfa}
 C {lab_pin.sym} -140 -620 0 1 {name=l18 sig_type=std_logic lab=vfa}
-C {lab_pin.sym} 440 -620 0 0 {name=l19 sig_type=std_logic lab=vlp}
-C {lab_pin.sym} -440 -620 0 1 {name=l20 sig_type=std_logic lab=vlp}
+C {lab_pin.sym} 440 -620 0 0 {name=l19 sig_type=std_logic lab=vlf}
+C {lab_pin.sym} -440 -620 0 1 {name=l20 sig_type=std_logic lab=vlf}
 C {lab_pin.sym} 740 -620 0 0 {name=l21 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} -740 -620 0 1 {name=l22 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 440 -440 0 0 {name=l23 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} -440 -440 0 1 {name=l24 sig_type=std_logic lab=vcg}
 C {lab_pin.sym} -40 -200 0 0 {name=l25 sig_type=std_logic lab=vtn}
 C {sg13g2_pr/rppd.sym} 780 -730 0 0 {name=Rcp
-w=1u
+w=2u
 l=1u
 model=rppd
 body=vss
@@ -274,9 +275,9 @@ m=1
 }
 C {lab_pin.sym} 860 -620 0 1 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -675 0 1 {name=l90s sig_type=std_logic lab=scp}
-T {trim degeneration, 0.33 kohm} 795 -688 0 0 0.2 0.2 {}
+T {trim degeneration, 0.16 kohm} 795 -688 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -780 -730 0 1 {name=Rcn
-w=1u
+w=2u
 l=1u
 model=rppd
 body=vss
@@ -286,7 +287,7 @@ m=1
 }
 C {lab_pin.sym} -860 -620 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -780 -675 0 0 {name=l91s sig_type=std_logic lab=scn}
-T {trim degeneration, 0.33 kohm} -795 -688 0 1 0.2 0.2 {}
+T {trim degeneration, 0.16 kohm} -795 -688 0 1 0.2 0.2 {}
 T {cascode bleed, 8% of the input current: fold pole and output swing at max gain} 1010 -164 0 0 0.2 0.2 {}
 T {cascode bleed, 8% of the input current: fold pole and output swing at max gain} -1010 -164 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=Mbp

@@ -11,7 +11,7 @@ set load_nf 8
 set fa_w 71.04
 set fa_l 0.5
 set fa_nf 16
-set fb_w 52
+set fb_w 58
 set fb_l 0.15
 set fb_nf 10
 set trim_w 80
@@ -24,7 +24,7 @@ set rsil_w 0.5
 set rsil_l 300
 set rfa_w 2
 set rfa_l 2.7
-set rtrim_w 1
+set rtrim_w 2
 set rtrim_l 1
 set bleed_w 4.16
 set bleed_l 0.5
@@ -281,7 +281,7 @@ rail metal2 [left $ba] $vdd_x $y
 stack {via2 via3} $vdd_x $y
 rail metal1 [left $bb] [right $bc] [dict get $bb drain]
 rail metal1 [expr {[left $ba] - 0.2}] [expr {[right $bd] + 0.2}] [dict get $ba gate]
-pin metal1 vlp [left $ba] [expr {[dict get $ba gate] - 0.15}] [expr {[left $ba] + 1.0}] [expr {[dict get $ba gate] + 0.15}]
+pin metal1 vlf [left $ba] [expr {[dict get $ba gate] - 0.15}] [expr {[left $ba] + 1.0}] [expr {[dict get $ba gate] + 0.15}]
 
 # input-current fold part
 set f [finger $fa_w $fa_nf]
@@ -441,8 +441,10 @@ foreach row [list $fa $trim] sources {{sap san} {scp scn}} {
 set vd_x [expr {[right $ld] + 1.2}]
 set replica [part Mrd pmos $replica_w $replica_l 1 [expr {$vd_x + ($replica_l + 0.38) / 2.0}] [dict get $bd y] -1]
 set gx [gatex $replica 0]
-rail metal1 [right $bd] [expr {$gx + 0.13}] [dict get $bd gate]
-rect metal1 [expr {$gx - 0.13}] [dict get $replica gate] [expr {$gx + 0.13}] [dict get $bd gate]
+set vlp_y [dict get $replica gate]
+stack {via1 via2} $gx $vlp_y
+rail metal3 [left $ba] [expr {$gx + 0.2}] $vlp_y
+pin metal3 vlp [left $ba] [expr {$vlp_y - 0.2}] [expr {[left $ba] + 1.0}] [expr {$vlp_y + 0.2}]
 set diode [part Mdd nmos $diode_w $diode_l 1 [expr {$vd_x + ($diode_l + 0.38) / 2.0}] [dict get $ld y] 1]
 set gx [gatex $diode 0]
 set gate_y [dict get $diode gate]
