@@ -44,6 +44,8 @@ T {copies load current to nbn} 3940 -850 0 0 0.2 0.2 {}
 T {load-current diode, l 2 um} 3940 -400 0 0 0.2 0.2 {}
 T {l 2 um against drain-voltage error} 4340 -400 0 0 0.2 0.2 {}
 T {vlp diode, l 0.5 um as every vlp replica} 4340 -850 0 0 0.2 0.2 {}
+T {copies load current to vlf} 4740 -400 0 0 0.2 0.2 {}
+T {feed-forward diode, l as the fold parts} 4740 -850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -1650 0 0 {name=Mi1
 l=1u
 w=10u
@@ -516,6 +518,30 @@ C {lab_pin.sym} 4320 -770 0 1 {name=l111 sig_type=std_logic lab=vlp}
 C {lab_pin.sym} 4320 -800 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4400 -530 0 1 {name=l113 sig_type=std_logic lab=vlp}
 C {lab_pin.sym} 4400 -470 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -350 0 0 {name=Mlfn
+l=2u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4720 -380 0 1 {name=l147 sig_type=std_logic lab=vlf}
+C {lab_pin.sym} 4680 -350 0 0 {name=l148 sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 4720 -320 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 -350 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -800 0 0 {name=Mlf
+l=0.15u
+w=5.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4720 -830 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4680 -800 0 0 {name=l152 sig_type=std_logic lab=vlf}
+C {lab_pin.sym} 4720 -770 0 1 {name=l153 sig_type=std_logic lab=vlf}
+C {lab_pin.sym} 4720 -800 0 1 {name=l154 sig_type=std_logic lab=vdd}
 C {iopin.sym} -200 -1000 2 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -960 2 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -900 0 0 {name=p3 lab=vctlp}
@@ -529,3 +555,4 @@ C {opin.sym} -200 -600 0 0 {name=p10 lab=vrp}
 C {opin.sym} -200 -560 0 0 {name=p11 lab=vcr}
 C {opin.sym} -200 -520 0 0 {name=p12 lab=cms}
 C {ipin.sym} -200 -480 0 0 {name=p13 lab=vsk}
+C {opin.sym} -200 -440 0 0 {name=p14 lab=vlf}

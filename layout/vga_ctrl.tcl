@@ -30,6 +30,8 @@ set fa_l 0.5
 set fa_nf 2
 set lp_w 18.3
 set lp_l 0.5
+set lf_w 5.5
+set lf_l 0.15
 set tn_w 5
 set tn_l 0.5
 set bn_w 10
@@ -162,7 +164,7 @@ proc dummy {name w l x y rail} {
 }
 
 # the bus: one metal3 track for each net, drawn at the end over the span of its taps
-set bus_nets {vss th vcr gp gn na nb vrp vtn vfa nbn vlp cms vsk vbp sfa dva dvc dvq dvs vdd}
+set bus_nets {vss th vcr gp gn na nb vrp vtn vfa nbn vlp vlf cms vsk vbp sfa dva dvc dvq dvs vdd}
 proc track {net} {
     global bus_y bus_nets
     return [expr {$bus_y + 0.8 * [lsearch -exact $bus_nets $net]}]
@@ -361,15 +363,16 @@ riser [strip $d 1] $nmos_y $tap1_y via1
 up vfa [strip $d 2] $nmos_y
 set x [expr {[right $d] + 1.5}]
 
-# load-current diode and its copy, A B B A
-set d [mos Mbn nmos [expr {$bn_w / $bn_nf}] $bn_l [expr {2 * $bn_nf}] $x $nmos_y]
+# load-current diode and its two copies, A B B C C A
+set d [mos Mbn nmos [expr {$bn_w / $bn_nf}] $bn_l [expr {3 * $bn_nf}] $x $nmos_y]
 set bar [gates $d 1 1]
-foreach i {0 4} {
+foreach i {0 6} {
     cut via1 [strip $d $i] $bar
     up nbn [strip $d $i] $nmos_y
 }
 up vlp [strip $d 2] $nmos_y
-foreach i {1 3} { riser [strip $d $i] $nmos_y $tap1_y via1 }
+up vlf [strip $d 4] $nmos_y
+foreach i {1 3 5} { riser [strip $d $i] $nmos_y $tap1_y via1 }
 set x [expr {[right $d] + 1.5}]
 
 # cascode bias diode
@@ -516,7 +519,7 @@ rect metal2 [expr {$gx - 0.1}] [expr {$bar - 1.0}] [expr {$gx + 0.1}] [expr {$ba
 down vsk $gx [expr {$bar - 0.8}]
 set x [expr {[right $d] + 1.0}]
 
-# vfa diode on its degeneration, and the vlp diode
+# vfa diode on its degeneration, the vlp diode and the short vlf diode
 set d [mos Mfa pmos [expr {$fa_w / $fa_nf}] $fa_l $fa_nf $x $pmos_y]
 set bar [gates $d -1 1]
 foreach i {0 2} {
@@ -532,6 +535,14 @@ set bar [gates $d -1 1]
 cut via1 [strip $d 0] $bar
 drain_down $d 0 $bar vlp
 riser [strip $d 1] $lp_y $ntap_y via1
+set x [expr {[right $d] + 1.0}]
+
+set lf_y [expr {$pmos_bottom + $lf_w / 2.0}]
+set d [mos Mlf pmos $lf_w $lf_l 1 $x $lf_y]
+set bar [gates $d -1 1]
+cut via1 [strip $d 0] $bar
+drain_down $d 0 $bar vlf
+riser [strip $d 1] $lf_y $ntap_y via1
 set pmos_x2 [expr {[right $d] + 0.5}]
 
 # well and its tap row, with vdd dropped to the bus on the left
@@ -608,7 +619,7 @@ foreach net $bus_nets {
     set xs $taps($net)
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-    if {$net in {vcr cms vsk vbp vtn vfa vlp vrp}} {
+    if {$net in {vcr cms vsk vbp vtn vfa vlp vrp vlf}} {
         set x1 $edge_x
         rail metal3 $x1 $x2 [track $net]
         pin metal3 $net $x1 [expr {[track $net] - 0.2}] [expr {$x1 + 1.0}] [expr {[track $net] + 0.2}]

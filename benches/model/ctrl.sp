@@ -15,7 +15,7 @@ ecn cn halfn vctlcm 0 1
 rcp cp vctlp 1k
 rcn cn vctln 1k
 
-xctrl vdd 0 vctlp vctln vctlcm vbp vtn vfa vlp vrp vcr cms vsk vga_ctrl
+xctrl vdd 0 vctlp vctln vctlcm vbp vtn vfa vlp vrp vcr cms vsk vlf vga_ctrl
 xctlfb vdd 0 iref vcr cms vsk vga_ctlfb
 
 * copies of the vtn and vlp diodes with their drains held at the diode voltage carry I_A and I_B
