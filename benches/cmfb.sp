@@ -2,13 +2,13 @@ capvega cmfb loop gain by Tian's probe, both stages at both ends of the control 
 
 * the probe sits in each vcmfb net, so the vga is built here from its leaf cells as in vga_top
 xbias vdd 0 iref vlp vrp vbp vcg vcmi vga_bias
-xctrl vdd 0 vctlp vctln vctlcm vbp vtn vfa vlp vrp vcr cms skx vga_ctrl
+xctrl vdd 0 vctlp vctln vctlcm vbp vtn vfa vlp vrp vcr cms skx vlf vga_ctrl
 xctlfb vdd 0 iref vcr cms sky vga_ctlfb
 xcp1 0 inp inn g1p g1n vcmi vga_coupling
-xs1 vdd 0 g1p g1n o1p o1n vtn vfa vlp fb1x vcg vga_stage
+xs1 vdd 0 g1p g1n o1p o1n vtn vfa vlp fb1x vcg vlf vga_stage
 xcm1 vdd 0 o1p o1n vlp iref fb1y vga_cmfb
 xcp2 0 o1p o1n g2p g2n vcmi vga_coupling
-xs2 vdd 0 g2p g2n outp outn vtn vfa vlp fb2x vcg vga_stage
+xs2 vdd 0 g2p g2n outp outn vtn vfa vlp fb2x vcg vlf vga_stage
 xcm2 vdd 0 outp outn vlp iref fb2y vga_cmfb
 
 * probes: voltage source with + at the stage side, current injected into the stage side

@@ -306,6 +306,11 @@ Ratio still spread with the threshold replica at 4 um
 
 Cause: with the held reference the end ratio still ran from 7.9 to 15.8 on the schematics, higher at slow devices and when cold, although the string drop moved only a few percent. The pair's overdrive is the string drop plus the threshold replica's Vgs minus the pair's threshold, and with Mth at 320/4 um, the pair's own length, that offset did nothing against the law's own spread. Fix: Mth at 80/1 um. The threshold of a 1 um device against a 4 um one moves with process and temperature in the direction that cancels part of the spread, and the end ratio runs from 8.5 to 14.5 with Rl at 8 um. A 0.5 um replica overshot (5.7 to 7.7, with gm_in/gm_load spread 3.8 dB a stage) and a 2 um one stopped half way. vga_ctrl's own bench reads the end ratios 6.74 and 10.73 at ff_hot and k 0.199.
 
+CMFB loop gain under unity at cold corners, minimum gain
+--------------------------------------------------------
+
+Cause: with the vlp diode at 0.5 um, the feed-forward fold parts (52/0.15 um) carried 0.49 to 0.79 of the load current over the conditions instead of a steady share, and at 1.08 V and -40 C the load current at minimum gain rose about a fifth because its replicas no longer lose current there. The trim then had to supply up to 250 uA and left saturation (-30 mV at ss_cold), and the stage CMFB's loop gain at minimum gain fell to -11 dB at ss_cold on the extraction, so the loop never crossed unity there and at two more cold crossings. Fix: vga_ctrl has a second, short diode (Mlf, 5.5/0.15 um, fed by its own copy of I_B) whose line vlf gates the feed-forward parts, which are 58 um wide, and the trim's source rppd is 2 um wide, which halves its drop. On the schematics the CMFB loop gain at minimum gain is 10.9 dB or more at the cold corners, with 61.8 degrees or more of margin, and the trim carries 45 to 252 uA at minimum gain over the 24 conditions. Mfbp at 0.5 um instead (173 um) also tracked, but its drain capacitance on the fold node cost 14% of the band.
+
 Current scale held to iref
 --------------------------
 

@@ -23,17 +23,17 @@ rcn cn vctln 1k
 
 * bias and control, as in vga_top
 xbias vdd 0 iref vlp vrp vbp vcg vcmi vga_bias
-xctrl vdd 0 vctlp vctln vctlcm vbp vtn vfa vlp vrp vcr cms vsk vga_ctrl
+xctrl vdd 0 vctlp vctln vctlcm vbp vtn vfa vlp vrp vcr cms vsk vlf vga_ctrl
 xctlfb vdd 0 iref vcr cms vsk vga_ctlfb
 
 * the stage under test
 xcp1 0 inp inn g1p g1n vcmi vga_coupling
-xs1 vdd 0 g1p g1n o1p o1n vtn vfa vlp vcmfb1 vcg vga_stage
+xs1 vdd 0 g1p g1n o1p o1n vtn vfa vlp vcmfb1 vcg vlf vga_stage
 xcm1 vdd 0 o1p o1n vlp iref vcmfb1 vga_cmfb
 
 * its load: the next stage's coupling and input, biased by their own cmfb
 xcp2 0 o1p o1n g2p g2n vcmi vga_coupling
-xs2 vdd 0 g2p g2n o2p o2n vtn vfa vlp vcmfb2 vcg vga_stage
+xs2 vdd 0 g2p g2n o2p o2n vtn vfa vlp vcmfb2 vcg vlf vga_stage
 xcm2 vdd 0 o2p o2n vlp iref vcmfb2 vga_cmfb
 
 * differential test current into the output, off while the gain is taken
