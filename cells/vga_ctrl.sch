@@ -346,7 +346,7 @@ C {lab_pin.sym} 1800 -980 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1800 -920 0 1 {name=l52 sig_type=std_logic lab=sfa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -800 0 0 {name=Mfa
 l=0.5u
-w=10u
+w=14.64u
 ng=2
 m=1
 model=sg13_lv_pmos

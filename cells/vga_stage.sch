@@ -122,7 +122,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -620 0 0 {name=Mfap
 l=0.5u
-w=71.04u
+w=104u
 ng=16
 m=1
 model=sg13_lv_pmos
@@ -188,7 +188,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -620 0 1 {name=Mfan
 l=0.5u
-w=71.04u
+w=104u
 ng=16
 m=1
 model=sg13_lv_pmos

@@ -25,7 +25,7 @@ set cbias_l 1
 set refmirror_w 20
 set refmirror_l 1
 set refmirror_nf 2
-set fa_w 10
+set fa_w 14.64
 set fa_l 0.5
 set fa_nf 2
 set lp_w 18.3

@@ -8,7 +8,7 @@ set tail_nf 20
 set load_w 24
 set load_l 0.5
 set load_nf 8
-set fa_w 71.04
+set fa_w 104
 set fa_l 0.5
 set fa_nf 16
 set fb_w 58
