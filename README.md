@@ -1,6 +1,6 @@
 # capvega VGA
 
-A two-stage dB-linear variable gain amplifier for the IF strip of an ultra-wideband receiver, on IHP SG13G2 at 1.2 V. Each stage is a folded-cascode transconductor whose NMOS input pair drives the sources of PMOS common-gate devices, loaded by NMOS active inductors (an rsil resistor from drain to gate), so its gain is gm_in/gm_load and the fold node sees no Miller multiplication. Beside each rsil an NMOS triode, AC-coupled through two cap_cmim so that its source and drain sit at 0 V, takes its gate from a replica of the load at 1/20 of its current. Its conductance is then a fixed fraction of the load's gm at every gain, corner and inversion level, so the active inductor's damping holds from maximum to minimum gain. A square-law control pair programs the tail and load currents so that each stage follows ((k + (1 + ax)^2)/(k + (1 - ax)^2))^(1/2) with k near 0.1 (0.14 to 0.20 as built, fitted to the control currents by the model bench). The two stages are AC-coupled through cap_cmim and rhigh, and each has its own common-mode feedback that holds the load at its programmed current. A small NMOS sink at each output takes 8% of the input current through the common-gate device, which raises the fold pole and the output swing at maximum gain. The control pair's overdrive Vov0 is the drop of a current I = UT ln(8 I1/I)/R_rsil across rppd and a little rhigh, where the current comes from a weak-inversion pair fed from iref over rsil, so the slope of the law follows a ratio of resistors rather than the rppd sheet, the supply or the temperature. A common-mode loop in the control generator (vga_ctrl with its error amplifier vga_ctlfb) holds the control pair's gates on the generator's own reference, so the gain law does not follow the common mode of the control driver.
+A two-stage dB-linear variable gain amplifier for the IF strip of an ultra-wideband receiver, on IHP SG13G2 at 1.2 V. Each stage is a folded-cascode transconductor whose NMOS input pair drives the sources of PMOS common-gate devices, loaded by NMOS active inductors (an rsil resistor from drain to gate), so its gain is gm_in/gm_load and the fold node sees no Miller multiplication. Beside each rsil an NMOS triode, AC-coupled through two cap_cmim so that its source and drain sit at 0 V, takes its gate from a replica of the load at 1/20 of its current. Its conductance is then a fixed fraction of the load's gm at every gain, corner and inversion level, so the active inductor's damping holds from maximum to minimum gain. A square-law control pair programs the tail and load currents so that each stage follows ((k + (1 + ax)^2)/(k + (1 - ax)^2))^(1/2) with k near 0.1 (0.14 to 0.20 as built, fitted to the control currents by the model bench). The two stages are AC-coupled through cap_cmim and rhigh, and each has its own common-mode feedback that holds the load at its programmed current. A small NMOS sink at each output takes 8% of the input current through the common-gate device, which raises the fold pole and the output swing at maximum gain. The control pair's overdrive Vov0 is the drop of a current I = UT ln(8 I1/I)/R_rsil across rppd and a little rhigh, where the current comes from a weak-inversion pair fed from iref over rsil, so the slope of the law follows a ratio of resistors rather than the rppd sheet, the supply or the temperature. Every replica of the load-current line vlp is 0.5 um long, so the load current follows the control current rather than the supply, and the stages' short feed-forward fold parts take their gate from a short diode of their own (vlf). A common-mode loop in the control generator (vga_ctrl with its error amplifier vga_ctlfb) holds the control pair's gates on the generator's own reference, so the gain law does not follow the common mode of the control driver.
 
 ```
             vga_coupling      vga_stage        vga_coupling      vga_stage
@@ -8,7 +8,7 @@ A two-stage dB-linear variable gain amplifier for the IF strip of an ultra-wideb
                  ▲               ▲ │    ▲            ▲               ▲ │    ▲
                vcmi      vtn,vfa,vlp   vcmfb1        vcmi    vtn,vfa,vlp   vcmfb2
                                  vga_cmfb 1                          vga_cmfb 2
- vctlp/vctln ──▶ vga_ctrl ⇄ vga_ctlfb ──▶ vtn, vfa, vlp, vrp, vctlcm    iref ──▶ vga_bias ──▶ vbp, vcg, vcmi
+ vctlp/vctln ──▶ vga_ctrl ⇄ vga_ctlfb ──▶ vtn, vfa, vlp, vlf, vrp, vctlcm    iref ──▶ vga_bias ──▶ vbp, vcg, vcmi
 ```
 
 The ports, operating conditions and the full results are in the [datasheet](doc/datasheet.md). The design review of the plan and the cases that the circuit was checked against are in [doc/design_review.rst](doc/design_review.rst), and the failures met while designing are in [doc/design_notes.rst](doc/design_notes.rst).
@@ -48,36 +48,36 @@ The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_h
 
 ## Gain law across conditions
 
-The gain at both ends of the control range and the band at maximum gain were run on the extraction (vga_bias as a schematic) at the four locked corners, the eleven crossings of signoff/vga_crossings.toml and nine more conditions inside the specification's ranges (named more_ below), all listed in benches/conditions.toml, as `signoff sim benches/conditions.toml BENCH --corner NAME --samples 0` for the gain, band and response benches, one run each, on the circuit of commit 559f5a9. The 819970b columns are the same runs on that commit, before the law was held.
+The gain at both ends of the control range, the band at maximum gain, the response at three gains and the CMFB margins were run on the extraction (vga_bias as a schematic) at the four locked corners, the eleven crossings of signoff/vga_crossings.toml and nine more conditions inside the specification's ranges (named more_ below), all listed in benches/conditions.toml, as `signoff sim benches/conditions.toml BENCH --corner NAME --samples 0` for the gain, band, response and cmfb benches, one run each, on the circuit of commit 394e952. The 819970b columns are the gain and band runs on that commit, before the law was held.
 
-Over the 24 conditions gain_max runs from 14.01 to 18.70 dB (a spread of 4.7 dB, against 11.1 dB before and the 4.5 dB that the design aimed at) and gain_min from -23.93 to -29.36 dB (a spread of 5.4 dB, against 13.8 dB before). The extremes are the same over the locked corners and crossings alone. The band at maximum gain misses 300 MHz at three crossings (266 MHz at ss, 1.08 V, 85 C, bcs, 285 MHz at fs_hot and 291 MHz at sf_hot) and at more_tt_hot_low_bcs (291 MHz), and misses the 360 MHz design target at three more conditions (ff_hot_low, ss_hot and ss_hot_bcs). The largest rise above the 100 MHz gain at any of the three control points is 1.77 dB, against the 1 dB aimed at.
+Over the 24 conditions gain_max runs from 13.84 to 18.20 dB (a spread of 4.4 dB, against 11.1 dB before and the 4.5 dB that the design aimed at) and gain_min from -24.18 to -30.94 dB (a spread of 6.8 dB, against 13.8 dB before). The extremes are the same over the locked corners and crossings alone. gain_min lies below the -27 dB end of the -20.5 to -27 dB aimed at in 14 of the 24 conditions (tt among them, at -27.29 dB), so the range is wider than needed at its bottom end; no condition is above -20.5 dB. The band at maximum gain misses 300 MHz at three crossings (270 MHz at ss, 1.08 V, 85 C, bcs, 288 MHz at fs_hot and 290 MHz at sf_hot) and at more_tt_hot_low_bcs (292 MHz), and misses the 360 MHz design target at three more conditions (ff_hot_low, ss_hot and ss_hot_bcs). The largest rise above the 100 MHz gain at any of the three control points is 1.76 dB, against the 1 dB aimed at. The smallest CMFB or control-loop phase margin is 59.6 degrees.
 
-| Condition | gain_max, 819970b | gain_max | gain_min, 819970b | gain_min | band, 819970b | band | largest rise |
-|---|---|---|---|---|---|---|---|
-| tt | 17.64 dB | 16.75 dB | -26.25 dB | -26.86 dB | 443 MHz | 479 MHz | 1.43 dB |
-| ss_cold | 21.45 dB | 18.32 dB | -26.49 dB | -25.91 dB | 460 MHz | 593 MHz | 0.57 dB |
-| ss_hot | 16.41 dB | 15.87 dB | -22.74 dB | -25.74 dB | 338 MHz | 328 MHz | 1.16 dB |
-| ff_hot | 13.77 dB | 14.01 dB | -26.05 dB | -25.45 dB | 390 MHz | 390 MHz | 1.48 dB |
-| ff_cold_wcs | 16.45 dB | 16.53 dB | -23.23 dB | -24.75 dB | 939 MHz | 879 MHz | 1.66 dB |
-| ff_hot_low | 14.81 dB | 14.40 dB | -25.95 dB | -25.81 dB | 285 MHz | 323 MHz | 1.33 dB |
-| ff_hot_wcs | 12.89 dB | 14.16 dB | -20.55 dB | -23.93 dB | 601 MHz | 456 MHz | 1.77 dB |
-| fs_cold | 20.32 dB | 18.47 dB | -24.11 dB | -25.09 dB | 597 MHz | 653 MHz | 0.80 dB |
-| fs_hot | 16.47 dB | 15.34 dB | -26.76 dB | -26.41 dB | 219 MHz | 285 MHz | 1.21 dB |
-| fs_hot_high_wcs | 14.21 dB | 15.17 dB | -21.05 dB | -24.30 dB | 530 MHz | 422 MHz | 1.59 dB |
-| sf_cold | 19.73 dB | 17.68 dB | -25.85 dB | -26.98 dB | 576 MHz | 655 MHz | 0.73 dB |
-| sf_hot | 15.71 dB | 14.55 dB | -28.65 dB | -27.33 dB | 211 MHz | 291 MHz | 1.22 dB |
-| ss_cold_bcs | 23.94 dB | 18.70 dB | -34.38 dB | -29.36 dB | 214 MHz | 473 MHz | 0.44 dB |
-| ss_hot_bcs | 15.41 dB | 14.40 dB | -29.15 dB | -27.01 dB | 246 MHz | 332 MHz | 1.14 dB |
-| ss_hot_low_bcs | 16.97 dB | 15.14 dB | -29.22 dB | -27.57 dB | 174 MHz | 266 MHz | 0.94 dB |
-| more_ff_cold_low_bcs | 20.94 dB | 18.15 dB | -30.02 dB | -27.94 dB | 399 MHz | 600 MHz | 1.25 dB |
-| more_fs_cold_high_bcs | 20.01 dB | 17.59 dB | -30.89 dB | -27.94 dB | 487 MHz | 686 MHz | 1.36 dB |
-| more_sf_hot_high_wcs | 13.70 dB | 14.43 dB | -22.47 dB | -25.07 dB | 515 MHz | 429 MHz | 1.59 dB |
-| more_ss_cold_high_wcs | 18.70 dB | 17.06 dB | -26.18 dB | -26.46 dB | 686 MHz | 753 MHz | 1.03 dB |
-| more_ss_mid_bcs | 19.33 dB | 16.75 dB | -31.54 dB | -28.79 dB | 235 MHz | 388 MHz | 1.09 dB |
-| more_tt_bcs | 18.28 dB | 16.58 dB | -29.80 dB | -27.99 dB | 304 MHz | 425 MHz | 1.32 dB |
-| more_tt_cold_bcs | 21.08 dB | 17.85 dB | -32.11 dB | -28.79 dB | 372 MHz | 610 MHz | 1.19 dB |
-| more_tt_hot_low_bcs | 15.99 dB | 14.88 dB | -27.67 dB | -26.81 dB | 218 MHz | 291 MHz | 1.15 dB |
-| more_tt_wcs | 16.81 dB | 16.72 dB | -23.25 dB | -25.91 dB | 564 MHz | 519 MHz | 1.52 dB |
+| Condition | gain_max, 819970b | gain_max | gain_min, 819970b | gain_min | band, 819970b | band | largest rise | CMFB margin |
+|---|---|---|---|---|---|---|---|---|
+| tt | 17.64 dB | 16.41 dB | -26.25 dB | -27.29 dB | 443 MHz | 485 MHz | 1.48 dB | 65.7 deg |
+| ss_cold | 21.45 dB | 17.75 dB | -26.49 dB | -28.19 dB | 460 MHz | 626 MHz | 1.00 dB | 61.3 deg |
+| ss_hot | 16.41 dB | 15.50 dB | -22.74 dB | -26.30 dB | 338 MHz | 336 MHz | 1.30 dB | 65.8 deg |
+| ff_hot | 13.77 dB | 13.84 dB | -26.05 dB | -25.69 dB | 390 MHz | 388 MHz | 1.46 dB | 70.9 deg |
+| ff_cold_wcs | 16.45 dB | 16.13 dB | -23.23 dB | -25.18 dB | 939 MHz | 891 MHz | 1.71 dB | 62.1 deg |
+| ff_hot_low | 14.81 dB | 14.23 dB | -25.95 dB | -26.07 dB | 285 MHz | 322 MHz | 1.31 dB | 67.8 deg |
+| ff_hot_wcs | 12.89 dB | 13.98 dB | -20.55 dB | -24.18 dB | 601 MHz | 456 MHz | 1.76 dB | 67.9 deg |
+| fs_cold | 20.32 dB | 17.89 dB | -24.11 dB | -26.63 dB | 597 MHz | 688 MHz | 1.39 dB | 59.6 deg |
+| fs_hot | 16.47 dB | 15.05 dB | -26.76 dB | -26.85 dB | 219 MHz | 288 MHz | 1.26 dB | 68.9 deg |
+| fs_hot_high_wcs | 14.21 dB | 14.86 dB | -21.05 dB | -24.70 dB | 530 MHz | 426 MHz | 1.63 dB | 68.3 deg |
+| sf_cold | 19.73 dB | 17.19 dB | -25.85 dB | -27.54 dB | 576 MHz | 679 MHz | 1.21 dB | 61.5 deg |
+| sf_hot | 15.71 dB | 14.34 dB | -28.65 dB | -27.64 dB | 211 MHz | 290 MHz | 1.22 dB | 70.7 deg |
+| ss_cold_bcs | 23.94 dB | 18.20 dB | -34.38 dB | -30.94 dB | 214 MHz | 493 MHz | 0.98 dB | 62.5 deg |
+| ss_hot_bcs | 15.41 dB | 14.09 dB | -29.15 dB | -27.45 dB | 246 MHz | 334 MHz | 1.18 dB | 71.5 deg |
+| ss_hot_low_bcs | 16.97 dB | 14.81 dB | -29.22 dB | -28.07 dB | 174 MHz | 270 MHz | 1.03 dB | 67.5 deg |
+| more_ff_cold_low_bcs | 20.94 dB | 17.75 dB | -30.02 dB | -28.38 dB | 399 MHz | 616 MHz | 1.45 dB | 61.6 deg |
+| more_fs_cold_high_bcs | 20.01 dB | 17.16 dB | -30.89 dB | -28.47 dB | 487 MHz | 698 MHz | 1.44 dB | 62.3 deg |
+| more_sf_hot_high_wcs | 13.70 dB | 14.21 dB | -22.47 dB | -25.36 dB | 515 MHz | 429 MHz | 1.59 dB | 69.7 deg |
+| more_ss_cold_high_wcs | 18.70 dB | 16.51 dB | -26.18 dB | -27.05 dB | 686 MHz | 772 MHz | 1.21 dB | 63.7 deg |
+| more_ss_mid_bcs | 19.33 dB | 16.37 dB | -31.54 dB | -29.32 dB | 235 MHz | 395 MHz | 1.18 dB | 67.0 deg |
+| more_tt_bcs | 18.28 dB | 16.27 dB | -29.80 dB | -28.40 dB | 304 MHz | 429 MHz | 1.35 dB | 66.9 deg |
+| more_tt_cold_bcs | 21.08 dB | 17.43 dB | -32.11 dB | -29.30 dB | 372 MHz | 624 MHz | 1.32 dB | 63.3 deg |
+| more_tt_hot_low_bcs | 15.99 dB | 14.63 dB | -27.67 dB | -27.18 dB | 218 MHz | 292 MHz | 1.17 dB | 67.5 deg |
+| more_tt_wcs | 16.81 dB | 16.36 dB | -23.25 dB | -26.35 dB | 564 MHz | 527 MHz | 1.57 dB | 64.8 deg |
 
 ## Model
 
