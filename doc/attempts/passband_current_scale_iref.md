@@ -12,4 +12,4 @@ Run: the gain law's operating point at vctl = +0.4 and -0.4 V on the schematics 
 | input tail current at ss, 1.08 V, 85 C, bcs | 478 uA | 732 uA |
 | spread of gm_in/gm_load a stage | 6.4 dB | 4.2 dB |
 
-The current scale holds to within about 20%, and the tail at the slowest hot condition rises by half. The slope now follows K instead of the rppd sheet: the pair's overdrive is (I/K)^(1/2), so the end ratio is three times larger at -40 C than at 85 C. Any one diode size then leaves either the hot conditions short of the gain range (end ratio 6.3, about 32 dB of span with no margin) or the cold ones far above it; a diode of 17.6/4 um gave end ratios of 12.5 to 14.9 when hot and 37 to 59 when cold. Not kept.
+Read through the law with k = 0.1, the end ratios put ax at 0.49 to 0.50 at 85 C and 0.74 to 0.78 at -40 C (0.52 to 0.80 over all conditions with the rppd drop, and 0.56 to 0.68 with the held law of attempt 5). The current scale holds to within about 20%, and the tail at the slowest hot condition rises by half. The slope now follows K instead of the rppd sheet: the pair's overdrive is (I/K)^(1/2), so the end ratio is three times larger at -40 C than at 85 C. Any one diode size then leaves either the hot conditions short of the gain range (end ratio 6.3, about 32 dB of span with no margin) or the cold ones far above it; a diode of 17.6/4 um gave end ratios of 12.5 to 14.9 when hot and 37 to 59 when cold. Not kept.
