@@ -50,7 +50,7 @@ The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_h
 
 The gain at both ends of the control range, the band at maximum gain, the response at three gains and the CMFB margins were run on the extraction (vga_bias as a schematic) at the four locked corners, the eleven crossings of signoff/vga_crossings.toml and nine more conditions inside the specification's ranges (named more_ below), all listed in benches/conditions.toml, as `signoff sim benches/conditions.toml BENCH --corner NAME --samples 0` for the gain, band, response and cmfb benches, one run each, on the circuit of commit 394e952. The 819970b columns are the gain and band runs on that commit, before the law was held.
 
-Over the 24 conditions gain_max runs from 13.84 to 18.20 dB (a spread of 4.4 dB, against 11.1 dB before and the 4.5 dB that the design aimed at) and gain_min from -24.18 to -30.94 dB (a spread of 6.8 dB, against 13.8 dB before). The extremes are the same over the locked corners and crossings alone. gain_min lies below the -27 dB end of the -20.5 to -27 dB aimed at in 14 of the 24 conditions (tt among them, at -27.29 dB), so the range is wider than needed at its bottom end; no condition is above -20.5 dB. The band at maximum gain misses 300 MHz at three crossings (270 MHz at ss, 1.08 V, 85 C, bcs, 288 MHz at fs_hot and 290 MHz at sf_hot) and at more_tt_hot_low_bcs (292 MHz), and misses the 360 MHz design target at three more conditions (ff_hot_low, ss_hot and ss_hot_bcs). The largest rise above the 100 MHz gain at any of the three control points is 1.76 dB, against the 1 dB aimed at. The smallest CMFB or control-loop phase margin is 59.6 degrees.
+Over the 24 conditions gain_max runs from 13.84 to 18.20 dB (a spread of 4.4 dB, against 11.1 dB before and the 4.5 dB that the design aimed at) and gain_min from -24.18 to -30.94 dB (a spread of 6.8 dB, against 13.8 dB before). The extremes are the same over the locked corners and crossings alone. gain_min lies below the -27 dB end of the -20.5 to -27 dB aimed at in 14 of the 24 conditions (tt among them, at -27.29 dB), so the range is wider than needed at its bottom end; no condition is above -20.5 dB. The band at maximum gain misses 300 MHz at three crossings (270 MHz at ss, 1.08 V, 85 C, bcs, 288 MHz at fs_hot and 290 MHz at sf_hot) and at more_tt_hot_low_bcs (292 MHz), and misses the 360 MHz design target at three more conditions (ff_hot_low, ss_hot and ss_hot_bcs). The largest rise above the 100 MHz gain at any of the three control points is 1.76 dB, against the 1 dB aimed at. The smallest CMFB or control-loop phase margin is 59.6 degrees. On the schematics the control ratio at the ends runs from 8.5 to 14.5 over the 24 conditions, which puts ax at 0.56 to 0.68 through the law with k = 0.1, so the small branch at the slow and cold conditions still runs above the ax of about 0.6 aimed at.
 
 | Condition | gain_max, 819970b | gain_max | gain_min, 819970b | gain_min | band, 819970b | band | largest rise | CMFB margin |
 |---|---|---|---|---|---|---|---|---|
