@@ -13,8 +13,8 @@ rsn sn inn 50
 xdut 0 inp inn outp outn vcmi vga_coupling
 
 * the next stage's input pair as the load
-xmp vdd outp tail 0 sg13_lv_nmos w=24u l=0.28u ng=6
-xmn vdd outn tail 0 sg13_lv_nmos w=24u l=0.28u ng=6
+xmp vdd outp tail 0 sg13_lv_nmos w=27u l=0.28u ng=6
+xmn vdd outn tail 0 sg13_lv_nmos w=27u l=0.28u ng=6
 itail tail 0 450u
 
 .control

@@ -38,8 +38,8 @@ xdut vdd 0 inp inn outp outn vtn vfa vlp vcmfb vcg vlf vga_stage
 
 * the next stage's coupling network and input pair as the load
 xnext 0 outp outn gp gn cm vga_coupling
-xmnp vdd gp ntail 0 sg13_lv_nmos w=24u l=0.28u ng=6
-xmnn vdd gn ntail 0 sg13_lv_nmos w=24u l=0.28u ng=6
+xmnp vdd gp ntail 0 sg13_lv_nmos w=27u l=0.28u ng=6
+xmnn vdd gn ntail 0 sg13_lv_nmos w=27u l=0.28u ng=6
 inext ntail 0 993u
 
 .control

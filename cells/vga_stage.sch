@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {input pair, wl 6.7 um2 for offset} 180 -294 0 0 0.2 0.2 {}
+T {input pair, wl 7.6 um2 for offset} 180 -294 0 0 0.2 0.2 {}
 T {degeneration for noise, 0.38 kohm} 195 -688 0 0 0.2 0.2 {}
 T {input-current fold and bleed, 7.1x vfa diode, trim gives the rest} 190 -584 0 0 0.2 0.2 {}
 T {load-current fold, short l for headroom} 490 -584 0 0 0.2 0.2 {}
@@ -12,7 +12,7 @@ T {cmfb trim, wide for headroom at ss cold} 790 -584 0 0 0.2 0.2 {}
 T {short wide cascode, its vsg at max gain sets the fold node, wide for that headroom} 490 -404 0 0 0.2 0.2 {}
 T {active-inductor load, l 0.5 um} 470 -164 0 1 0.2 0.2 {}
 T {gate resistor for the zero at max gain, 3.3 kohm} 595 -228 0 0 0.2 0.2 {}
-T {input pair, wl 6.7 um2 for offset} -180 -294 0 1 0.2 0.2 {}
+T {input pair, wl 7.6 um2 for offset} -180 -294 0 1 0.2 0.2 {}
 T {degeneration for noise, 0.38 kohm} -195 -688 0 1 0.2 0.2 {}
 T {input-current fold and bleed, 7.1x vfa diode, trim gives the rest} -190 -584 0 1 0.2 0.2 {}
 T {load-current fold, short l for headroom} -490 -584 0 1 0.2 0.2 {}
@@ -105,7 +105,7 @@ C {ipin.sym} -1140 -440 0 0 {name=p11 lab=vcg}
 C {ipin.sym} -1140 -390 0 0 {name=p12 lab=vlf}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -330 0 1 {name=M2
 l=0.28u
-w=24u
+w=27u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -171,7 +171,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 -330 0 0 {name=M1
 l=0.28u
-w=24u
+w=27u
 ng=6
 m=1
 model=sg13_lv_nmos

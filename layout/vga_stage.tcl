@@ -1,5 +1,5 @@
 # device sizes, totals as in the schematic (finger counts of the quads must be even)
-set in_w 24
+set in_w 27
 set in_l 0.28
 set in_nf 6
 set tail_w 104
