@@ -279,7 +279,7 @@ Failures met while the gain law was held across conditions. The runs were made o
 Gain at maximum gain spread over 11 dB
 --------------------------------------
 
-Cause: three things moved the gain at the top of the sweep, and the operating point at both control ends split them. The control ratio I_A/I_B at the ends ran from 7.3 to 24.1, because the string current was an iref copy through a 1 um PMOS, so Vov0 followed the rppd sheet (-10% and +10%) and the supply (the copy's drain moved 0.24 V), and Vov0 ran from 0.265 to 0.375 V. At the same Vov0 (an ideal 19 uA through ideal resistors) the ratio still ran from 9.0 to 12.7, higher when cold, because the small branch leaves the square law at its 0.13 V of overdrive. And gm_in/gm_load a stage exceeded the square root of the ratio by -0.2 to +1.8 dB, at 1.08 V more than at 1.32 V, because every vlp-gated replica was 0.15 um long and copied the load current with a ratio that moved 13.7 to 23.4 times I_B with its drain voltage. Fix: the string current comes from a weak-inversion pair fed from iref, I = UT ln(8 I1/I)/R_rsil (Ma 40/2 um, Mb 320/2 um over 188 um of rsil), and Vov0 = I times 23 um and 8 um of rppd and 2 um of rhigh. UT rises 3300 ppm/K and rsil 3100 ppm/K, so the current barely moves with temperature, Vov0 follows a ratio of resistors, and the rhigh tilts it slightly negative against the cold excess of the law. Every vlp-gated replica is 0.5 um long. On the extraction gain_max now runs from 13.84 to 18.20 dB and gain_min from -24.18 to -30.94 dB over the 24 conditions (README).
+Cause: three things moved the gain at the top of the sweep, and the operating point at both control ends split them. The control ratio I_A/I_B at the ends ran from 7.3 to 24.1, because the string current was an iref copy through a 1 um PMOS, so Vov0 followed the rppd sheet (-10% and +10%) and the supply (the copy's drain moved 0.24 V), and Vov0 ran from 0.265 to 0.375 V. At the same Vov0 (an ideal 19 uA through ideal resistors) the ratio still ran from 9.0 to 12.7, higher when cold, because the small branch leaves the square law at its 0.13 V of overdrive. And gm_in/gm_load a stage exceeded the square root of the ratio by -0.2 to +1.8 dB, at 1.08 V more than at 1.32 V, because every vlp-gated replica was 0.15 um long and copied the load current with a ratio that moved 13.7 to 23.4 times I_B with its drain voltage. Fix: the string current comes from a weak-inversion pair fed from iref, I = UT ln(8 I1/I)/R_rsil (Ma 40/2 um, Mb 320/2 um over 188 um of rsil), and Vov0 = I times 23 um and 8 um of rppd and 2 um of rhigh. UT rises 3300 ppm/K and rsil 3100 ppm/K, so the current barely moves with temperature, Vov0 follows a ratio of resistors, and the rhigh tilts it slightly negative against the cold excess of the law. Every vlp-gated replica is 0.5 um long. On the extraction gain_max now runs from 14.52 to 19.01 dB and gain_min from -23.57 to -30.26 dB over the 24 conditions (README).
 
 Weak-inversion pair followed the supply
 ---------------------------------------
@@ -315,6 +315,11 @@ Input-current fold part out of saturation under mismatch at ss_cold
 -------------------------------------------------------------------
 
 Cause: the held law raised the load current at maximum gain at ss_cold from 61 to 99 uA, and the cascode carries it with the bleed at vcg near 0 V, so its Vsg, which sets the fold node there, rose about 11 mV. The input-current fold part kept 30 mV nominal at ss_cold but went to -12.6 mV in the worst of the 30 mismatch samples (fold_headroom_input_mismatch in signoff/vga_op.toml). A longer Roff (lower vcg) and a wider fold rppd gave 1 to 2 mV, because vcg already sits near ground at maximum gain and the part's current follows its degeneration. Fix: the input-current fold part is 104 um instead of 71 um and its vfa diode 14.64 um instead of 10 um, the same 7.1 ratio at a lower overdrive. The margin is 50 mV nominal and 5.1 mV in the worst sample, and the band at ss, 1.08 V, 85 C, bcs fell from 277 to 270 MHz with the larger fold-node capacitance.
+
+Noise over 8 nV/rtHz at ss, 1.08 V, 85 C, bcs
+---------------------------------------------
+
+Cause: the held law gives that condition a smaller gain at maximum gain (14.8 against 17.0 dB) and more load current, so the loads, the trim, the feed-forward fold parts and the triodes, now 9 um beside 300 um of rsil, are less suppressed behind the input pair, and the halved trim degeneration adds to it. The crossing row read 8.03 nV/rtHz on the extraction. A 10% larger tail brought it to 7.48 nV/rtHz on the schematic but took the input-current fold part to -20.7 mV under mismatch, and a 30 um input pair loaded the first stage's output enough to take the band at ss_hot under 300 MHz. Fix: the input pair is 27 um (7.6 um2), which gives 7.69 nV/rtHz there and 7.36 nV/rtHz at ss_hot on the extraction, at about 6% of band and 0.7 dB more gain everywhere.
 
 Current scale held to iref
 --------------------------

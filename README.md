@@ -15,75 +15,75 @@ The ports, operating conditions and the full results are in the [datasheet](doc/
 
 ## Results
 
-The table gives the worst figure of the extracted core over the locked corners tt, ss at 1.08 V and -40 C (ss_cold), ss at 1.08 V and 85 C (ss_hot) and ff at 1.32 V and 85 C (ff_hot), with the mismatch rows over 30 fixed-seed samples. It comes from the run `signoff run signoff/vga.toml` made by `make test` in a clean clone of commit 58877bd on 2026-12-23, with vga_coupling, vga_cmfb, vga_stage, vga_ctrl and vga_ctlfb simulated from their extraction (capacitance only) and vga_bias as a schematic. Every row of that run passed. Its verdict was SIGNOFF FAIL only because the planted slip offset_width_slip was no longer caught by gain_max, and the slip has since moved to signoff/vga_core.toml (see Model). The commits after 58877bd change no circuit; they change the benches' solver options, which give the same figures within 0.005 dB (function) and 2e-7 dB (gain), and they leave the crossing compression to `make crossings`.
+The table gives the worst figure of the extracted core over the locked corners tt, ss at 1.08 V and -40 C (ss_cold), ss at 1.08 V and 85 C (ss_hot) and ff at 1.32 V and 85 C (ff_hot), with the mismatch rows over 30 fixed-seed samples. It comes from the run `signoff run signoff/vga.toml` made by `make test` in a clean clone of commit 27713b7 on 2026-12-24 (the circuit of this README; the commits after it change documents only), with vga_coupling, vga_cmfb, vga_stage, vga_ctrl and vga_ctlfb simulated from their extraction (capacitance only) and vga_bias as a schematic. Its verdict was SIGNOFF PASS. The 819970b column is the same run on that commit, before the gain law was held.
 
-| Row | Limit | Extracted | Worst corner |
-|---|---|---|---|
-| Gain span in transient from power-up, typical | at least 32 dB | 43.8 dB | tt |
-| Gain span in transient from power-up | at least 32 dB | 39.2 dB | ss_hot |
-| Gain at vctl = +0.4 V, 100 MHz | at least 12 dB | 13.8 dB | ff_hot |
-| Gain at vctl = -0.4 V, 100 MHz | at most -20 dB | -22.7 dB | ss_hot |
-| Gain rises at every control step | every step | every step | every corner |
-| 1-dB band from 30 MHz at maximum gain | at least 300 MHz | 338 MHz | ss_hot |
-| Error from a dB-linear fit, central 26 dB | at most 1 dB | 0.51 dB | ss_hot |
-| Output 1-dB compression at maximum gain | at least 0.3 Vppd | 0.54 Vppd | ss_hot |
-| Input noise at 100 MHz, maximum gain | at most 8 nV/rtHz | 7.25 nV/rtHz | ss_hot |
-| Monotonic gain under mismatch | every sample | every sample | ss_cold |
-| Gain range under mismatch | at least 28 dB | 43.7 dB | ss_cold |
-| Output offset sigma at maximum gain | at most 20 mV | 6.2 mV | ss_cold |
-| Supply current, worst control setting | at most 3.5 mA | 2.68 mA | tt |
-| Loop phase margin, CMFB of both stages and the control loop, both gain ends | at least 45 deg | 62.5 deg | ss_cold |
-| Model against transistors, 41-point control sweep at 100 MHz | at most 0.5 dB | 0.34 dB | ss_cold |
-| Largest rise above the 100 MHz gain, vctl = +0.4 V (project row) | at most 3 dB | 0.0 dB | tt |
-| Largest rise above the 100 MHz gain, vctl = 0 (project row) | at most 3 dB | 1.22 dB | ss_cold |
-| Largest rise above the 100 MHz gain, vctl = -0.4 V (project row) | at most 3 dB | 2.27 dB | tt |
-| Stretch: 1-dB band to 500 MHz | at least 500 MHz | 338 MHz (missed) | ss_hot |
-| Stretch: gain range of 40 dB | at least 40 dB | 39.2 dB (missed) | ss_hot |
+| Row | Limit | Extracted | Worst corner | 819970b |
+|---|---|---|---|---|
+| Gain span in transient from power-up, typical | at least 32 dB | 43.8 dB | tt | 43.8 dB |
+| Gain span in transient from power-up | at least 32 dB | 39.6 dB | ff_hot | 39.2 dB (ss_hot) |
+| Gain at vctl = +0.4 V, 100 MHz | at least 12 dB | 14.52 dB | ff_hot | 13.77 dB |
+| Gain at vctl = -0.4 V, 100 MHz | at most -20 dB | -25.10 dB | ff_hot | -22.74 dB (ss_hot) |
+| Gain rises at every control step | every step | every step | every corner | every step |
+| 1-dB band from 30 MHz at maximum gain | at least 300 MHz | 320 MHz | ss_hot | 338 MHz |
+| Error from a dB-linear fit, central 26 dB | at most 1 dB | 0.49 dB | ss_cold | 0.51 dB |
+| Output 1-dB compression at maximum gain | at least 0.3 Vppd | 0.51 Vppd | ss_hot | 0.54 Vppd |
+| Input noise at 100 MHz, maximum gain | at most 8 nV/rtHz | 7.36 nV/rtHz | ss_hot | 7.25 nV/rtHz |
+| Monotonic gain under mismatch | every sample | every sample | ss_cold | every sample |
+| Gain range under mismatch | at least 28 dB | 43.3 dB | ss_cold | 43.7 dB |
+| Output offset sigma at maximum gain | at most 20 mV | 7.0 mV | ss_cold | 6.2 mV |
+| Supply current, worst control setting | at most 3.5 mA | 3.13 mA | tt | 2.68 mA |
+| Loop phase margin, CMFB of both stages and the control loop, both gain ends | at least 45 deg | 61.1 deg | ss_cold | 62.5 deg |
+| Model against transistors, 41-point control sweep at 100 MHz | at most 0.5 dB | 0.32 dB | ss_cold | 0.34 dB |
+| Largest rise above the 100 MHz gain, vctl = +0.4 V (project row) | at most 3 dB | 0.03 dB | ss_cold | 0.0 dB |
+| Largest rise above the 100 MHz gain, vctl = 0 (project row) | at most 3 dB | 0.72 dB | tt | 1.22 dB |
+| Largest rise above the 100 MHz gain, vctl = -0.4 V (project row) | at most 3 dB | 1.43 dB | tt | 2.27 dB |
+| Stretch: 1-dB band to 500 MHz | at least 500 MHz | 320 MHz (missed) | ss_hot | 338 MHz (missed) |
+| Stretch: gain range of 40 dB | at least 40 dB | 39.6 dB (missed) | ff_hot | 39.2 dB (missed) |
 
-The damped loads cost band at maximum gain: the 1-dB band at ss_hot was 546 MHz before them, so the 500 MHz stretch row, met then, is missed now. Before them the response rose 7.4 dB (vctl = 0) and 13.2 dB (vctl = -0.4 V) above its 100 MHz gain at tt. The design target of 1 dB of peaking at every gain is not reached below maximum gain (2.3 dB at tt, 2.7 dB at ff, 1.32 V, -40 C, wcs).
+The held law spends some of the supply and noise margins: the supply at tt rose from 2.68 to 3.13 mA, because the load current no longer falls with the short replicas' drain voltage, and the noise at ss_hot from 7.25 to 7.36 nV/rtHz with rsil at 300 um and a 27 um input pair. The design target of 1 dB of peaking at every gain is still not reached below maximum gain (1.43 dB at tt, 1.69 dB at ff, 1.32 V, 85 C, wcs).
 
-The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_hot with the control common mode 50 mV above and below vctlcm: gain_max 13.75 dB or more, gain_min -25.96 dB or less and supply 2.69 mA or less. Each drawn cell passes DRC and LVS in signoff/vga_core.toml, with a short bench of its own (SIGNOFF PASS in that run), the planted layout fault (the CMFB error pair drawn AABB) is caught by LVS, and offset_width_slip is caught by control_k. The operating point of every stage device, the CMFB tails and the fold parts under mismatch are judged on the schematics in signoff/vga_op.toml, because an extraction renumbers the devices that the op bench reads. The crossings of the ranges are judged in signoff/vga_crossings.toml on the extraction, at the nine crossings of the earlier record and at ff and fs devices at 1.32 V and 85 C with wcs passives, where the gain range is tightest; the planted tail-width fault is caught there by crossing_gain_max. Its verdict is SIGNOFF OPEN: every row holds at every crossing (peaking 2.70 dB or less, gain_min -20.55 dB or less) except the band at maximum gain at six hot or bcs crossings, 174 to 285 MHz. That row is the one entry of [signoff/pending](signoff/pending), which CI prints, with its cause and three attempt records in doc/attempts. The compression, function, offset and supply benches are run at the crossings by `make crossings` only; doc/crossings.rst holds the last such record, made on the schematics before the load damping, and it was not remade for this circuit.
+The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_hot with the control common mode 50 mV above and below vctlcm: gain_max 14.51 dB or more, gain_min -25.03 dB or less and supply 3.14 mA or less. Each drawn cell passes DRC and LVS in signoff/vga_core.toml, with a short bench of its own (SIGNOFF PASS in that run), the planted layout fault (the CMFB error pair drawn AABB) is caught by LVS, and offset_width_slip is caught by control_k. The operating point of every stage device, the CMFB tails and the fold parts under mismatch are judged on the schematics in signoff/vga_op.toml, because an extraction renumbers the devices that the op bench reads. The crossings of the ranges are judged in signoff/vga_crossings.toml on the extraction; the planted tail-width fault is caught there by crossing_gain_max. Its verdict is SIGNOFF OPEN: every row holds at every crossing (gain_max 14.63 dB or more, gain_min -23.57 dB or less, peaking 1.69 dB or less, loop margin 59.3 degrees or more, noise 7.69 nV/rtHz at ss, 1.08 V, 85 C, bcs) except the band at maximum gain at three slow or hot crossings at 1.08 V (257, 274 and 276 MHz). That row is the one entry of [signoff/pending](signoff/pending), which CI prints, with its cause and six attempt records in doc/attempts. The compression, function, offset and supply benches are run at the crossings by `make crossings` only; doc/crossings.rst holds the last such record, made on the schematics before the load damping, and it was not remade for this circuit.
 
 `signoff` prints "on the schematic" beside every row of a configuration of kind models, also where the run simulates the extraction; the cells that each run simulated are named in its cells.spice ("extracted by Magic").
 
 ## Gain law across conditions
 
-The gain at both ends of the control range, the band at maximum gain, the response at three gains and the CMFB margins were run on the extraction (vga_bias as a schematic) at the four locked corners, the eleven crossings of signoff/vga_crossings.toml and nine more conditions inside the specification's ranges (named more_ below), all listed in benches/conditions.toml, as `signoff sim benches/conditions.toml BENCH --corner NAME --samples 0` for the gain, band, response and cmfb benches, one run each, on the circuit of commit 394e952. The 819970b columns are the gain and band runs on that commit, before the law was held.
+The gain at both ends of the control range, the band at maximum gain, the response at three gains and the CMFB margins were run on the extraction (vga_bias as a schematic) at the four locked corners, the eleven crossings of signoff/vga_crossings.toml and nine more conditions inside the specification's ranges (named more_ below), all listed in benches/conditions.toml, as `signoff sim benches/conditions.toml BENCH --corner NAME --samples 0` for the gain, band, response and cmfb benches, one run each, on the circuit of commit 27713b7. The 819970b columns are the gain and band runs on that commit, before the law was held.
 
-Over the 24 conditions gain_max runs from 13.84 to 18.20 dB (a spread of 4.4 dB, against 11.1 dB before and the 4.5 dB that the design aimed at) and gain_min from -24.18 to -30.94 dB (a spread of 6.8 dB, against 13.8 dB before). The extremes are the same over the locked corners and crossings alone. gain_min lies below the -27 dB end of the -20.5 to -27 dB aimed at in 14 of the 24 conditions (tt among them, at -27.29 dB), so the range is wider than needed at its bottom end; no condition is above -20.5 dB. The band at maximum gain misses 300 MHz at three crossings (270 MHz at ss, 1.08 V, 85 C, bcs, 288 MHz at fs_hot and 290 MHz at sf_hot) and at more_tt_hot_low_bcs (292 MHz), and misses the 360 MHz design target at three more conditions (ff_hot_low, ss_hot and ss_hot_bcs). The largest rise above the 100 MHz gain at any of the three control points is 1.76 dB, against the 1 dB aimed at. The smallest CMFB or control-loop phase margin is 59.6 degrees. On the schematics the control ratio at the ends runs from 8.5 to 14.5 over the 24 conditions, which puts ax at 0.56 to 0.68 through the law with k = 0.1, so the small branch at the slow and cold conditions still runs above the ax of about 0.6 aimed at.
+Over the 24 conditions gain_max runs from 14.52 to 19.01 dB (a spread of 4.5 dB, against 11.1 dB before and the 4.5 dB that the design aimed at) and gain_min from -23.57 to -30.26 dB (a spread of 6.7 dB, against 13.8 dB before). The extremes are the same over the locked corners and crossings alone. gain_max lies above the 17 dB end of the 12.5 to 17 dB aimed at in 12 of the 24 conditions (tt among them, at 17.15 dB), and gain_min below the -27 dB end of the -20.5 to -27 dB aimed at in 9, all slow, cold or bcs ones, so the range is centred about 1 dB high and is wider than needed at the slow and cold conditions. The band at maximum gain misses 300 MHz at three crossings (257 MHz at ss, 1.08 V, 85 C, bcs, 274 MHz at fs_hot and 276 MHz at sf_hot) and at more_tt_hot_low_bcs (279 MHz), and misses the 360 MHz design target at three more conditions (ff_hot_low, ss_hot and ss_hot_bcs). The largest rise above the 100 MHz gain at any of the three control points is 1.69 dB, against the 1 dB aimed at. The smallest CMFB or control-loop phase margin is 59.3 degrees. On the schematics the control ratio at the ends runs from 8.5 to 14.5 over the 24 conditions, which puts ax at 0.56 to 0.68 through the law with k = 0.1, so the small branch at the slow and cold conditions still runs above the ax of about 0.6 aimed at.
 
 | Condition | gain_max, 819970b | gain_max | gain_min, 819970b | gain_min | band, 819970b | band | largest rise | CMFB margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 17.64 dB | 16.41 dB | -26.25 dB | -27.29 dB | 443 MHz | 485 MHz | 1.48 dB | 65.7 deg |
-| ss_cold | 21.45 dB | 17.75 dB | -26.49 dB | -28.19 dB | 460 MHz | 626 MHz | 1.00 dB | 61.3 deg |
-| ss_hot | 16.41 dB | 15.50 dB | -22.74 dB | -26.30 dB | 338 MHz | 336 MHz | 1.30 dB | 65.8 deg |
-| ff_hot | 13.77 dB | 13.84 dB | -26.05 dB | -25.69 dB | 390 MHz | 388 MHz | 1.46 dB | 70.9 deg |
-| ff_cold_wcs | 16.45 dB | 16.13 dB | -23.23 dB | -25.18 dB | 939 MHz | 891 MHz | 1.71 dB | 62.1 deg |
-| ff_hot_low | 14.81 dB | 14.23 dB | -25.95 dB | -26.07 dB | 285 MHz | 322 MHz | 1.31 dB | 67.8 deg |
-| ff_hot_wcs | 12.89 dB | 13.98 dB | -20.55 dB | -24.18 dB | 601 MHz | 456 MHz | 1.76 dB | 67.9 deg |
-| fs_cold | 20.32 dB | 17.89 dB | -24.11 dB | -26.63 dB | 597 MHz | 688 MHz | 1.39 dB | 59.6 deg |
-| fs_hot | 16.47 dB | 15.05 dB | -26.76 dB | -26.85 dB | 219 MHz | 288 MHz | 1.26 dB | 68.9 deg |
-| fs_hot_high_wcs | 14.21 dB | 14.86 dB | -21.05 dB | -24.70 dB | 530 MHz | 426 MHz | 1.63 dB | 68.3 deg |
-| sf_cold | 19.73 dB | 17.19 dB | -25.85 dB | -27.54 dB | 576 MHz | 679 MHz | 1.21 dB | 61.5 deg |
-| sf_hot | 15.71 dB | 14.34 dB | -28.65 dB | -27.64 dB | 211 MHz | 290 MHz | 1.22 dB | 70.7 deg |
-| ss_cold_bcs | 23.94 dB | 18.20 dB | -34.38 dB | -30.94 dB | 214 MHz | 493 MHz | 0.98 dB | 62.5 deg |
-| ss_hot_bcs | 15.41 dB | 14.09 dB | -29.15 dB | -27.45 dB | 246 MHz | 334 MHz | 1.18 dB | 71.5 deg |
-| ss_hot_low_bcs | 16.97 dB | 14.81 dB | -29.22 dB | -28.07 dB | 174 MHz | 270 MHz | 1.03 dB | 67.5 deg |
-| more_ff_cold_low_bcs | 20.94 dB | 17.75 dB | -30.02 dB | -28.38 dB | 399 MHz | 616 MHz | 1.45 dB | 61.6 deg |
-| more_fs_cold_high_bcs | 20.01 dB | 17.16 dB | -30.89 dB | -28.47 dB | 487 MHz | 698 MHz | 1.44 dB | 62.3 deg |
-| more_sf_hot_high_wcs | 13.70 dB | 14.21 dB | -22.47 dB | -25.36 dB | 515 MHz | 429 MHz | 1.59 dB | 69.7 deg |
-| more_ss_cold_high_wcs | 18.70 dB | 16.51 dB | -26.18 dB | -27.05 dB | 686 MHz | 772 MHz | 1.21 dB | 63.7 deg |
-| more_ss_mid_bcs | 19.33 dB | 16.37 dB | -31.54 dB | -29.32 dB | 235 MHz | 395 MHz | 1.18 dB | 67.0 deg |
-| more_tt_bcs | 18.28 dB | 16.27 dB | -29.80 dB | -28.40 dB | 304 MHz | 429 MHz | 1.35 dB | 66.9 deg |
-| more_tt_cold_bcs | 21.08 dB | 17.43 dB | -32.11 dB | -29.30 dB | 372 MHz | 624 MHz | 1.32 dB | 63.3 deg |
-| more_tt_hot_low_bcs | 15.99 dB | 14.63 dB | -27.67 dB | -27.18 dB | 218 MHz | 292 MHz | 1.17 dB | 67.5 deg |
-| more_tt_wcs | 16.81 dB | 16.36 dB | -23.25 dB | -26.35 dB | 564 MHz | 527 MHz | 1.57 dB | 64.8 deg |
+| tt | 17.64 dB | 17.15 dB | -26.25 dB | -26.65 dB | 443 MHz | 463 MHz | 1.43 dB | 65.3 deg |
+| ss_cold | 21.45 dB | 18.58 dB | -26.49 dB | -27.45 dB | 460 MHz | 599 MHz | 0.95 dB | 61.1 deg |
+| ss_hot | 16.41 dB | 16.18 dB | -22.74 dB | -25.70 dB | 338 MHz | 320 MHz | 1.26 dB | 65.5 deg |
+| ff_hot | 13.77 dB | 14.52 dB | -26.05 dB | -25.10 dB | 390 MHz | 369 MHz | 1.41 dB | 70.9 deg |
+| ff_cold_wcs | 16.45 dB | 16.95 dB | -23.23 dB | -24.45 dB | 939 MHz | 860 MHz | 1.65 dB | 62.1 deg |
+| ff_hot_low | 14.81 dB | 14.86 dB | -25.95 dB | -25.51 dB | 285 MHz | 307 MHz | 1.27 dB | 67.3 deg |
+| ff_hot_wcs | 12.89 dB | 14.63 dB | -20.55 dB | -23.57 dB | 601 MHz | 438 MHz | 1.69 dB | 67.9 deg |
+| fs_cold | 20.32 dB | 18.70 dB | -24.11 dB | -25.91 dB | 597 MHz | 659 MHz | 1.33 dB | 59.3 deg |
+| fs_hot | 16.47 dB | 15.72 dB | -26.76 dB | -26.29 dB | 219 MHz | 274 MHz | 1.21 dB | 68.5 deg |
+| fs_hot_high_wcs | 14.21 dB | 15.55 dB | -21.05 dB | -24.09 dB | 530 MHz | 409 MHz | 1.57 dB | 68.0 deg |
+| sf_cold | 19.73 dB | 18.01 dB | -25.85 dB | -26.81 dB | 576 MHz | 651 MHz | 1.16 dB | 61.3 deg |
+| sf_hot | 15.71 dB | 15.01 dB | -28.65 dB | -27.07 dB | 211 MHz | 276 MHz | 1.18 dB | 70.3 deg |
+| ss_cold_bcs | 23.94 dB | 19.01 dB | -34.38 dB | -30.26 dB | 214 MHz | 467 MHz | 0.94 dB | 62.2 deg |
+| ss_hot_bcs | 15.41 dB | 14.79 dB | -29.15 dB | -26.86 dB | 246 MHz | 318 MHz | 1.13 dB | 71.1 deg |
+| ss_hot_low_bcs | 16.97 dB | 15.49 dB | -29.22 dB | -27.51 dB | 174 MHz | 257 MHz | 0.99 dB | 67.2 deg |
+| more_ff_cold_low_bcs | 20.94 dB | 18.54 dB | -30.02 dB | -27.70 dB | 399 MHz | 584 MHz | 1.40 dB | 61.3 deg |
+| more_fs_cold_high_bcs | 20.01 dB | 17.96 dB | -30.89 dB | -27.76 dB | 487 MHz | 666 MHz | 1.39 dB | 62.3 deg |
+| more_sf_hot_high_wcs | 13.70 dB | 14.89 dB | -22.47 dB | -24.73 dB | 515 MHz | 412 MHz | 1.53 dB | 69.7 deg |
+| more_ss_cold_high_wcs | 18.70 dB | 17.37 dB | -26.18 dB | -26.29 dB | 686 MHz | 744 MHz | 1.16 dB | 63.5 deg |
+| more_ss_mid_bcs | 19.33 dB | 17.11 dB | -31.54 dB | -28.70 dB | 235 MHz | 375 MHz | 1.14 dB | 66.7 deg |
+| more_tt_bcs | 18.28 dB | 17.00 dB | -29.80 dB | -27.79 dB | 304 MHz | 407 MHz | 1.31 dB | 66.5 deg |
+| more_tt_cold_bcs | 21.08 dB | 18.23 dB | -32.11 dB | -28.60 dB | 372 MHz | 592 MHz | 1.27 dB | 63.3 deg |
+| more_tt_hot_low_bcs | 15.99 dB | 15.28 dB | -27.67 dB | -26.61 dB | 218 MHz | 279 MHz | 1.12 dB | 67.1 deg |
+| more_tt_wcs | 16.81 dB | 17.10 dB | -23.25 dB | -25.70 dB | 564 MHz | 506 MHz | 1.52 dB | 64.5 deg |
 
 ## Model
 
-capvega/model.py models both stages by the design's equations: per stage gm_in times the fold split through the fold pole, into the active-inductor load with its rsil zero and output poles, and the two stages in cascade with their couplings and the load of the next input. The command bench model (capvega/model_bench.py) takes every parameter from block simulations at the same corner (vga_ctrl's control sweep for k and a, one vga_stage's operating point and AC response for gm_in, gm_load, the split, the poles and the zero), runs the whole VGA's gain sweep beside them, and prints model.error_db, the largest gap over the 41 points. It is 0.21 to 0.34 dB over the locked corners on the extraction (run of 58877bd). The bench also prints k, a, Vov0, A0, the split, the loading, the poles and zero, and the model's noise and offset. The records too long for CI use the model: `make record-gain-law`, `make record-noise` and `make record-offset` (or `make records` for all three) write doc/records/gain_law.md, noise.md and offset.md; those pages were made before the load damping and were not remade for this circuit.
+capvega/model.py models both stages by the design's equations: per stage gm_in times the fold split through the fold pole, into the active-inductor load with its rsil zero and output poles, and the two stages in cascade with their couplings and the load of the next input. The command bench model (capvega/model_bench.py) takes every parameter from block simulations at the same corner (vga_ctrl's control sweep for k and a, one vga_stage's operating point and AC response for gm_in, gm_load, the split, the poles and the zero), runs the whole VGA's gain sweep beside them, and prints model.error_db, the largest gap over the 41 points. It is 0.22 to 0.32 dB over the locked corners on the extraction (CI run of 27713b7). The bench also prints k, a, Vov0, A0, the split, the loading, the poles and zero, and the model's noise and offset. The records too long for CI use the model: `make record-gain-law`, `make record-noise` and `make record-offset` (or `make records` for all three) write doc/records/gain_law.md, noise.md and offset.md; those pages were made before the load damping and were not remade for this circuit.
 
-The planted circuit fault offset_width_slip draws the control pair's offset devices M15o and M16o at twice their width. On the circuit of commit af7167f it moved the model's k from 0.167 to 0.271 at tt and from 0.197 to 0.298 at ff_hot, and the model's gain at vctl = +0.4 V at ff_hot from 13.0 to 11.7 dB (`signoff sim signoff/vga.toml model` on a patched copy). Since Rl in vga_ctrl was shortened for the gain range, the whole VGA keeps 12.43 dB at ff_hot under the slip (faults check of the run of 58877bd), so gain_max no longer catches it. It is judged in signoff/vga_core.toml, where vga_ctrl's own bench reads k over its 0.28 limit. The model bench's fit of the load stops at 300 MHz, because the damping path adds a pole-zero pair above the band that the model's load form does not carry; model_agreement is 0.21 to 0.34 dB over the locked corners.
+The planted circuit fault offset_width_slip draws the control pair's offset devices M15o and M16o at twice their width. On the circuit of commit af7167f it moved the model's k from 0.167 to 0.271 at tt and from 0.197 to 0.298 at ff_hot, and the model's gain at vctl = +0.4 V at ff_hot from 13.0 to 11.7 dB (`signoff sim signoff/vga.toml model` on a patched copy). Since Rl in vga_ctrl was shortened for the gain range, the whole VGA keeps 12.43 dB at ff_hot under the slip (faults check of the run of 58877bd), so gain_max no longer catches it. It is judged in signoff/vga_core.toml, where vga_ctrl's own bench reads k over its 0.28 limit. The model bench's fit of the load stops at 300 MHz, because the damping path adds a pole-zero pair above the band that the model's load form does not carry; model_agreement is 0.22 to 0.32 dB over the locked corners (CI run of 27713b7).
 
 ## Tools
 
@@ -115,7 +115,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 
 The plots in doc/plots are written by `make` and `make layout-plots`, and doc/records/ by the record targets. All are committed with their generators.
 
-CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit 58877bd with an empty HOME, held to five cores (`taskset -c 0-4`) while other runs used the other three, took 56 min 49 s of wall time and 233 CPU-minutes of user time (1.2 of sys). That is far over the aim of 90 CPU-minutes and would not finish on two cores within CI's two hours. Since then the gain, offset and function benches take their operating points and time steps more cheaply with the same figures, and the crossing compression (over 20 CPU-minutes on the extraction) is left to `make crossings`. A whole `.ci/run` in a clean clone of commit 6f84ac3 (the circuit and benches of this README) with an empty HOME then passed on 8 cores in 22 min 59 s, with 155 CPU-minutes of user time and 1.0 of sys (SIGNOFF PASS for vga, vga_core and vga_op, OPEN for vga_crossings with its one pending row, 165 tests), and the same figures as the run of 58877bd. That is still over the aim of 90 CPU-minutes: on two cores it would need at least 78 minutes, within CI's two hours but with little margin. The run held to two cores (`taskset -c 0,1`) was not made. Most of the time is the function bench at four corners, the compression runs at two, the 30 mismatch samples of the gain sweep and the crossing benches on the extraction at eleven corners.
+CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit 27713b7 (the circuit of this README) with shared/ beside it and an empty HOME passed on 8 cores, with nothing else running, in 30 min 10 s of wall time, with 190.9 CPU-minutes of user time and 1.1 of sys (SIGNOFF PASS for vga, vga_core and vga_op, OPEN for vga_crossings with its one pending row, 165 tests). That is over the 155 CPU-minutes of commit 6f84ac3, which the gain-law work was to keep, and far over the aim of 90. Most of it is the function bench at four corners (53 CPU-minutes by the run folders' times) and the compression bench at two (38); the larger extracted vga_ctrl (the weak-inversion pair alone is 36 fingers) is one cause, and the split between causes was not measured. The run held to two cores (`taskset -c 0,1`) was started for commit 394e952 beside a run on the other six cores and stopped unfinished when that commit's crossing noise failed; it was not made for 27713b7, and on two cores the run would need at least 96 minutes.
 
 ## Layout of the repository
 

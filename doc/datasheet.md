@@ -133,17 +133,17 @@ The schematic is symmetric and passes no ripple to the differential output. The 
 
 Each load's rsil has an NMOS triode (Mtp, Mtn, 9/0.5 um) beside it, coupled to the output and to the load gate by two 3 pF cap_cmim and held at 0 V by a 54 kohm rhigh. Its gate sits at the Vgs of a replica load (Mrd, Mdd) at 1/20 of the load current, so its conductance is a fixed fraction of gm_load at every gain, corner and inversion level, and the damping of the active inductor holds as the gain falls. On the extracted core (`signoff sim` runs of the response bench on the circuit of commit 7690b93) the largest rise of the gain above its 100 MHz value, from 100 MHz to 3 GHz, is:
 
-The table gives the largest rise of the gain above its 100 MHz value from 100 MHz to 3 GHz, on the extraction of commit 394e952 (response bench, signoff sim at each condition), with rsil at 300 um.
+The table gives the largest rise of the gain above its 100 MHz value from 100 MHz to 3 GHz, on the extraction of commit 27713b7 (response bench, signoff sim at each condition), with rsil at 300 um.
 
 | Condition | vctl = +0.4 V | vctl = 0 | vctl = -0.4 V |
 |---|---|---|---|
-| tt | 0.01 dB | 0.80 dB | 1.48 dB |
-| ss_cold | 0.06 dB | 0.71 dB | 1.00 dB |
-| ss_hot | 0.00 dB | 0.64 dB | 1.30 dB |
-| ff_hot | 0.00 dB | 0.66 dB | 1.46 dB |
-| worst crossing (ff, 1.32 V, 85 C, wcs) | 0.08 dB | 1.00 dB | 1.76 dB |
+| tt | 0.00 dB | 0.72 dB | 1.43 dB |
+| ss_cold | 0.03 dB | 0.64 dB | 0.95 dB |
+| ss_hot | 0.00 dB | 0.58 dB | 1.26 dB |
+| ff_hot | 0.00 dB | 0.59 dB | 1.41 dB |
+| worst crossing (ff, 1.32 V, 85 C, wcs) | 0.05 dB | 0.92 dB | 1.69 dB |
 
-Before the damping the rise was 7.4 dB at vctl = 0 and 13.2 dB at vctl = -0.4 V at tt, and 18.0 dB at ff, 1.32 V, -40 C, wcs. The rows peaking_max, peaking_mid and peaking_min bound it at 3 dB. The triode path's caps add about 0.4 dB a stage to the gain at 100 MHz at minimum gain. The band at maximum gain follows gm_load over the output capacitance, so it is least at hot, slow conditions at 1.08 V (270 MHz at ss, 1.08 V, 85 C, bcs on the extraction of commit 394e952, in signoff/pending).
+Before the damping the rise was 7.4 dB at vctl = 0 and 13.2 dB at vctl = -0.4 V at tt, and 18.0 dB at ff, 1.32 V, -40 C, wcs. The rows peaking_max, peaking_mid and peaking_min bound it at 3 dB. The triode path's caps add about 0.4 dB a stage to the gain at 100 MHz at minimum gain. The band at maximum gain follows gm_load over the output capacitance, so it is least at hot, slow conditions at 1.08 V (257 MHz at ss, 1.08 V, 85 C, bcs on the extraction of commit 27713b7, in signoff/pending).
 
 ## Wiring budget of the stage
 
