@@ -22,6 +22,7 @@ vprobe3 skx sky dc 0 ac 0
 iprobe3 0 skx dc 0 ac 0
 
 .include cells/vga_top.spice
+.include benches/load.sp
 
 * supplies and reference currents
 vdd vdd 0 {vdd}
@@ -43,7 +44,7 @@ rcn cn vctln 1k
 rlcp cp lvctlp 1k
 rlcn cn lvctln 1k
 
-xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
+xload vddl 0 outp outn lvctlp lvctln lvctlcm irefl vga_load
 
 .option method=gear reltol=1e-4
 

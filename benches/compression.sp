@@ -1,6 +1,7 @@
 capvega output compression at maximum gain, 100 MHz
 
 .include cells/vga_top.spice
+.include benches/load.sp
 
 * supplies and reference currents
 vdd vdd 0 {vdd}
@@ -26,7 +27,7 @@ rlcp cp lvctlp 1k
 rlcn cn lvctln 1k
 
 xdut vdd 0 inp inn outp outn vctlp vctln vctlcm iref vga_top
-xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
+xload vddl 0 outp outn lvctlp lvctln lvctlcm irefl vga_load
 
 .option method=gear reltol=1e-4
 
@@ -38,6 +39,8 @@ save inp inn outp outn
 
 * differential source amplitude from 1 mV to 300 mV peak in 25 log steps
 * each step starts from the operating point, settles for 5 periods and keeps the next 5
+* (the gain near the 1-dB point settles only after about 300 ns, so these windows read it 0.2 to 0.5 dB low,
+* and the figure errs low; a maximum step of 0.25 ns, 40 points a period, moves it by 0.3% or less)
 * the steps end one past the first whose gain at the tone is 1 dB or more under that of the first step:
 * the 1-dB point of the post-script (a monotone cubic between the steps around it) depends on no later
 * step, and the post-script checks that the files reach that far; the gain here is the post-script's,
@@ -50,7 +53,7 @@ let k = 0
 while k <= last
   let amplitude = 1m * 300 ^ (k / (steps - 1))
   alter @vsig[sin] = [ 0 $&amplitude 100meg ]
-  tran 0.1n 100n 50n
+  tran 0.1n 100n 50n 0.25n
   linearize v(inp) v(inn) v(outp) v(outn)
   let vin = v(inp) - v(inn)
   let vout = v(outp) - v(outn)

@@ -1,6 +1,7 @@
 capvega gain ends and supply current with the control common mode off vctlcm
 
 .include cells/vga_top.spice
+.include benches/load.sp
 
 * supplies and reference currents, the reference counted with the dut
 vdd vdd 0 {vdd}
@@ -27,7 +28,7 @@ rlcp cp lvctlp 1k
 rlcn cn lvctln 1k
 
 xdut vdd 0 inp inn outp outn vctlp vctln vctlcm iref vga_top
-xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
+xload vddl 0 outp outn lvctlp lvctln lvctlcm irefl vga_load
 
 .option method=gear reltol=1e-4
 

@@ -1,6 +1,7 @@
 capvega power-up and gain span in transient, 100 MHz tone
 
 .include cells/vga_top.spice
+.include benches/load.sp
 
 * supplies and reference currents ramped from zero in 200 ns
 vdd vdd 0 pwl(0 0 200n {vdd})
@@ -27,7 +28,7 @@ rlcp cp lvctlp 1k
 rlcn cn lvctln 1k
 
 xdut vdd 0 inp inn outp outn vctlp vctln vctlcm iref vga_top
-xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
+xload vddl 0 outp outn lvctlp lvctln lvctlcm irefl vga_load
 
 .option method=gear reltol=1e-4
 

@@ -1,6 +1,7 @@
 capvega supply ripple to the outputs at both ends of the control range
 
 .include cells/vga_top.spice
+.include benches/load.sp
 
 * ripple on the dut's supply only; the reference current source rides on it
 vdd vdd 0 dc {vdd} ac 0
@@ -26,7 +27,7 @@ rlcp cp lvctlp 1k
 rlcn cn lvctln 1k
 
 xdut vdd 0 inp inn outp outn vctlp vctln vctlcm iref vga_top
-xload vddl 0 outp outn loutp loutn lvctlp lvctln lvctlcm irefl vga_top
+xload vddl 0 outp outn lvctlp lvctln lvctlcm irefl vga_load
 
 .option method=gear reltol=1e-4
 

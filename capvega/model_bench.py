@@ -91,9 +91,11 @@ def write_deck(template, path, replacements):
 def vga_deck(header, netlist, root):
     """The gain bench's own deck with the configured models and cells in place of its include."""
     text = GAIN_DECK.read_text()
-    include = ".include cells/vga_top.spice"
-    if include not in text:
-        raise BenchError(f"{GAIN_DECK} no longer includes cells/vga_top.spice")
+    include, load = ".include cells/vga_top.spice", ".include benches/load.sp"
+    for line in (include, load):
+        if line not in text:
+            raise BenchError(f"{GAIN_DECK} no longer has the line {line}")
+    text = text.replace(load, f".include {root / 'benches/load.sp'}")
     return text.replace(include, f".include {header}\n.include {netlist}\n.include {root / 'cells/vga_top.spice'}")
 
 

@@ -325,3 +325,20 @@ Current scale held to iref
 --------------------------
 
 The control pair's overdrive taken from a diode fed from iref holds every control current to within about 20% of its typical value and raises the tail at ss, 1.08 V, 85 C, bcs from 478 to 732 uA, but the slope then follows K: the end ratio was 18 to 22 at -40 C and 6.3 to 6.8 at 85 C. Not kept, because no diode size serves both temperature ends (doc/attempts/passband_current_scale_iref.md). The currents therefore still follow K times Vov0 squared, and the band at the hot bcs conditions is still short of the target.
+
+Bench time
+==========
+
+Failures met while the CPU time of CI was brought back under the 155 CPU-minutes that the gain-law work was to keep. The runs were made with ``signoff sim signoff/vga.toml`` on the extraction of commit 27713b7, one bench at one corner, and with ngspice alone on copies of their decks.
+
+Every whole-VGA run carried two whole VGAs
+------------------------------------------
+
+Cause: the output load, a copy of the VGA's input, was a second vga_top, so its second stage and CMFB (205 of the 1100 extracted MOS fingers of a run, each a PSP instance) were simulated in every bench although, behind the first stage's cascodes, they do not reach its input. One 100 ns compression step at ss_cold took 48.6 s with it and 38.7 s without it, with the same gain to 1e-5 dB. Fix: benches/load.sp holds vga_load, vga_top up to the first stage's outputs and the second coupling; every whole-VGA deck loads its output with it, and a test compares its lines with vga_top's. At tt the gain bench gives the same gain_max, gain_min and fit (17.151 dB, -26.649 dB, 0.397 dB) and the response bench the same rises; the band at ss_hot moved from 320.17 to 320.12 MHz.
+
+Compression steps held to 0.1 ns
+--------------------------------
+
+Cause: the compression deck's transients had no maximum step, so ngspice held them to the 0.1 ns print step, 100 points a period of the tone, in the linear steps as well. Fix: a maximum step of 0.25 ns, as in the function bench. With the lighter load the bench took 502 s at ss_cold and 343 s at ss_hot (1287 and 1038 s in the CI run of 27713b7, on a busier machine), and op1db moved from 0.7344 to 0.7326 Vppd at ss_cold and from 0.5134 to 0.5122 Vppd at ss_hot.
+
+A single transient over all the steps, each step 2 periods of settling and 3 kept, cost 490 and 440 s but read 0.848 and 0.583 Vppd. Runs of 3 us at fixed amplitudes near the 1-dB point show why: the gain at maximum gain settles only after about 300 ns (the load damping's coupling nodes, design review B3), and the settled gains give 0.82 Vppd at ss_cold and 0.55 Vppd at ss_hot. The deck's steps from the operating point, 5 periods of settling and 5 kept, read 0.2 to 0.5 dB under the settled gain near the 1-dB point, so its figure is 8 to 11% low; the single transient carries the state of the smaller steps before it and reads 0.1 to 0.14 dB over, 5 to 7% high. The steps from the operating point were kept, because they err on the low side. The slow settling itself is finding B3 of the design review, still open.
