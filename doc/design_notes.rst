@@ -342,3 +342,18 @@ Compression steps held to 0.1 ns
 Cause: the compression deck's transients had no maximum step, so ngspice held them to the 0.1 ns print step, 100 points a period of the tone, in the linear steps as well. Fix: a maximum step of 0.25 ns, as in the function bench. With the lighter load the bench took 502 s at ss_cold and 343 s at ss_hot (1287 and 1038 s in the CI run of 27713b7, on a busier machine), and op1db moved from 0.7344 to 0.7326 Vppd at ss_cold and from 0.5134 to 0.5122 Vppd at ss_hot.
 
 A single transient over all the steps, each step 2 periods of settling and 3 kept, cost 490 and 440 s but read 0.848 and 0.583 Vppd. Runs of 3 us at fixed amplitudes near the 1-dB point show why: the gain at maximum gain settles only after about 300 ns (the load damping's coupling nodes, design review B3), and the settled gains give 0.82 Vppd at ss_cold and 0.55 Vppd at ss_hot. The deck's steps from the operating point, 5 periods of settling and 5 kept, read 0.2 to 0.5 dB under the settled gain near the 1-dB point, so its figure is 8 to 11% low; the single transient carries the state of the smaller steps before it and reads 0.1 to 0.14 dB over, 5 to 7% high. The steps from the operating point were kept, because they err on the low side. The slow settling itself is finding B3 of the design review, still open.
+
+Damping through a control step
+==============================
+
+First runs toward design review B3, which is still open. They were made with ngspice on copies of the whole-VGA decks of ``signoff sim signoff/vga.toml`` on the extraction of commit 27713b7 (vga_bias as a schematic, vga_load as the output load): the control stepped between its ends in 2 ns, then 20 mV differential input steps of alternating sign at 20, 50, 100, 200, 300, 500, 1000 and 1500 ns after it. The overshoot of each step is taken against the output's own drift, a straight line fitted over the 8 ns before the step, and against the step's mean value 3 to 6 ns after it, because the output's offset moves by about a millivolt after a control step, as much as a step at minimum gain.
+
+Damping lost for a microsecond after a step to minimum gain
+-----------------------------------------------------------
+
+Cause: as the review found, the output common mode rises about 0.17 V from maximum to minimum gain (0.37 to 0.55 V at tt), the two 3 pF caps carry that onto the triode's nodes (0.17 V in stage 2 at 20 ns after the step) and the 54 kohm rhigh returns them in about 400 ns, while the triode's gate stays at its replica's Vgs above ground. At tt the steps at minimum gain overshoot 119% 100 ns after the step, 71% after 300 ns and 40% after 1000 ns, against 36% before any step; at ss_cold 123%, 77% and 37%. The step the other way, to maximum gain, overshoots 3 to 5% at every delay at tt, as before it. No fix yet.
+
+A shorter rhigh loaded the output
+---------------------------------
+
+The rhigh of the triode's nodes at 2 um (about 5.4 kohm, a time constant near 35 ns) restored them in time: at tt the overshoot was 8% at 100 ns against 12% settled. But the 3 pF caps pass the signal, so that resistor stands across the output: the band at ss_hot fell from 320 to 217 MHz and gain_max at ff_hot from 14.52 to 12.02 dB (gain and band decks on the same edited extraction). Not kept. A restore of the triode's nodes that loads the output no more than the 54 kohm does must act on their common mode alone, or the triode's gate must follow the common mode of its own nodes; both need the nodes off ground (an NMOS sink cannot pull a node at 0 V), which is the next step.

@@ -15,7 +15,7 @@ The ports, operating conditions and the full results are in the [datasheet](doc/
 
 ## Results
 
-The table gives the worst figure of the extracted core over the locked corners tt, ss at 1.08 V and -40 C (ss_cold), ss at 1.08 V and 85 C (ss_hot) and ff at 1.32 V and 85 C (ff_hot), with the mismatch rows over 30 fixed-seed samples. It comes from the run `signoff run signoff/vga.toml` made by `make test` in a clean clone of commit 27713b7 on 2026-12-24 (the circuit of this README; the commits after it change documents only), with vga_coupling, vga_cmfb, vga_stage, vga_ctrl and vga_ctlfb simulated from their extraction (capacitance only) and vga_bias as a schematic. Its verdict was SIGNOFF PASS. The 819970b column is the same run on that commit, before the gain law was held.
+The table gives the worst figure of the extracted core over the locked corners tt, ss at 1.08 V and -40 C (ss_cold), ss at 1.08 V and 85 C (ss_hot) and ff at 1.32 V and 85 C (ff_hot), with the mismatch rows over 30 fixed-seed samples. It comes from the run `signoff run signoff/vga.toml` made by `make test` in a clean clone of commit 27713b7 on 2026-12-24 (the circuit of this README; the commits after it change documents and benches only), with vga_coupling, vga_cmfb, vga_stage, vga_ctrl and vga_ctlfb simulated from their extraction (capacitance only) and vga_bias as a schematic. Its verdict was SIGNOFF PASS. The same run on commit df94459, whose benches load the output with a copy of the VGA input in place of a second whole VGA, was also SIGNOFF PASS with every figure within 0.3% or 0.002 dB of these (compression 0.5122 against 0.5134 Vppd at ss_hot). The 819970b column is the same run on that commit, before the gain law was held.
 
 | Row | Limit | Extracted | Worst corner | 819970b |
 |---|---|---|---|---|
@@ -115,7 +115,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 
 The plots in doc/plots are written by `make` and `make layout-plots`, and doc/records/ by the record targets. All are committed with their generators.
 
-CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit 27713b7 (the circuit of this README) with shared/ beside it and an empty HOME passed on 8 cores, with nothing else running, in 30 min 10 s of wall time, with 190.9 CPU-minutes of user time and 1.1 of sys (SIGNOFF PASS for vga, vga_core and vga_op, OPEN for vga_crossings with its one pending row, 165 tests). That is over the 155 CPU-minutes of commit 6f84ac3, which the gain-law work was to keep, and far over the aim of 90. Most of it is the function bench at four corners (53 CPU-minutes by the run folders' times) and the compression bench at two (38); the larger extracted vga_ctrl (the weak-inversion pair alone is 36 fingers) is one cause, and the split between causes was not measured. The run held to two cores (`taskset -c 0,1`) was started for commit 394e952 beside a run on the other six cores and stopped unfinished when that commit's crossing noise failed; it was not made for 27713b7, and on two cores the run would need at least 96 minutes.
+CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit df94459 (the circuit of commit 27713b7, with the benches' lighter output load) with shared/ beside it and an empty HOME passed on 8 cores, with nothing else running, in 17 min 45 s of wall time, with 114.1 CPU-minutes of user time and 0.9 of sys (SIGNOFF PASS for vga, vga_core and vga_op, OPEN for vga_crossings with its one pending row, 167 tests). That is under the 155 CPU-minutes of commit 6f84ac3, which the gain-law work was to keep, and still over the aim of 90. By the run folders' times the function bench at four corners takes 28 CPU-minutes, the gain bench 14 (most of it the 30 mismatch samples at ss_cold), the compression bench at two corners 14, the crossings' loop-gain runs 12 and the offset samples 8. The run of 27713b7 took 190.9 CPU-minutes of user time: each whole-VGA bench then carried a second whole VGA as its load, where a copy of its input now stands (benches/load.sp), and the compression steps ran at a 0.1 ns step (design notes, "Bench time"); those two account for about 55 of the 77 CPU-minutes saved, and the rest (the function bench took 54 CPU-minutes then and 28 now with no change but its load) was not traced. The same commit held to two cores (`taskset -c 0,1`, otherwise as above) passed in 65 min 14 s of wall time, with 127.7 CPU-minutes of user time and 1.0 of sys; during its first 25 minutes up to six ngspice design runs shared the machine on the other cores. That leaves about 55 minutes under the 120-minute stop of CI on two cores.
 
 ## Layout of the repository
 
