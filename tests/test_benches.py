@@ -1,22 +1,14 @@
 """The benches' shared parts against the cells they copy."""
 from pathlib import Path
 
+from capvega.netlist import subcircuit
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def instances(path, name):
-    """Instance lines of subcircuit name in path, without comments or blank lines."""
-    lines, inside = [], False
-    for line in (ROOT / path).read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", name]:
-            inside = True
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and not line.startswith("*"):
-            lines.append(" ".join(words))
-    assert lines, f"no subcircuit {name} in {path}"
-    return lines
+    """Instance lines of subcircuit name in path, with single spaces between words."""
+    return [" ".join(line.split()) for line in subcircuit((ROOT / path).read_text(), name)]
 
 
 def test_load_is_the_vga_up_to_the_second_coupling():
