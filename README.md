@@ -115,7 +115,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 
 The plots in doc/plots are written by `make` and `make layout-plots`, and doc/records/ by the record targets. All are committed with their generators.
 
-CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit df94459 (the circuit of commit 27713b7, with the benches' lighter output load) with shared/ beside it and an empty HOME passed on 8 cores, with nothing else running, in 17 min 45 s of wall time, with 114.1 CPU-minutes of user time and 0.9 of sys (SIGNOFF PASS for vga, vga_core and vga_op, OPEN for vga_crossings with its one pending row, 167 tests). That is under the 155 CPU-minutes of commit 6f84ac3, which the gain-law work was to keep, and still over the aim of 90. By the run folders' times the function bench at four corners takes 28 CPU-minutes, the gain bench 14 (most of it the 30 mismatch samples at ss_cold), the compression bench at two corners 14, the crossings' loop-gain runs 12 and the offset samples 8. The run of 27713b7 took 190.9 CPU-minutes of user time: each whole-VGA bench then carried a second whole VGA as its load, where a copy of its input now stands (benches/load.sp), and the compression steps ran at a 0.1 ns step (design notes, "Bench time"); those two account for about 55 of the 77 CPU-minutes saved, and the rest (the function bench took 54 CPU-minutes then and 28 now with no change but its load) was not traced. The same commit held to two cores (`taskset -c 0,1`, otherwise as above) passed in 65 min 14 s of wall time, with 127.7 CPU-minutes of user time and 1.0 of sys; during its first 25 minutes up to six ngspice design runs shared the machine on the other cores. That leaves about 55 minutes under the 120-minute stop of CI on two cores.
+CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit df94459 (the circuit of commit 27713b7, with the benches' lighter output load) with shared/ beside it and an empty HOME passed on 8 cores, with nothing else running, in 17 min 45 s of wall time, with 114.1 CPU-minutes of user time and 0.9 of sys (SIGNOFF PASS for vga, vga_core and vga_op, OPEN for vga_crossings with its one pending row, 167 tests). That is under the 155 CPU-minutes of commit 6f84ac3, which the gain-law work was to keep, and still over the aim of 90. By the run folders' times the function bench at four corners takes 28 CPU-minutes, the gain bench 14 (most of it the 30 mismatch samples at ss_cold), the compression bench at two corners 14, the crossings' loop-gain runs 12 and the offset samples 8. The run of 27713b7 took 190.9 CPU-minutes of user time: each whole-VGA bench then carried a second whole VGA as its load, where a copy of its input now stands (benches/load.sp), and the compression steps ran at a 0.1 ns step (design notes, "Bench time"); those two account for about 55 of the 77 CPU-minutes saved, and the rest (the function bench took 54 CPU-minutes then and 28 now with no change but its load) was not traced. The same work does not take the same CPU time on this machine: a third 8-core run, of commit e456370 (df94459 with documents and a test's parser changed), passed in 21 min 51 s of wall time with 144.2 CPU-minutes of user time and 1.1 of sys, every bench's run folder about 30% slower than in the run of df94459 (function 38 CPU-minutes, gain 19, compression 18), with nothing else of this project running. The CPU time of CI is therefore known only to within about a third, and it is 115 to 145 CPU-minutes for this commit's benches. The same commit held to two cores (`taskset -c 0,1`, otherwise as above) passed in 65 min 14 s of wall time, with 127.7 CPU-minutes of user time and 1.0 of sys; during its first 25 minutes up to six ngspice design runs shared the machine on the other cores. That leaves about 55 minutes under the 120-minute stop of CI on two cores.
 
 ## Layout of the repository
 
