@@ -314,7 +314,7 @@ C {lab_pin.sym} -1020 -230 0 0 {name=l44 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -980 -200 0 1 {name=l45 sig_type=std_logic lab=vtn}
 C {lab_pin.sym} -1020 -170 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1020 -200 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {load replica at 1/20 of the load current, vd is the load's vgs} 1100 -760 0 0 0.2 0.2 {}
+T {load replica at 1/20 of the load current, vd is the load's vgs above ap and an} 1100 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -700 0 0 {name=Mrd
 l=0.5u
 w=8u
@@ -327,9 +327,9 @@ C {lab_pin.sym} 1180 -730 0 1 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1140 -700 0 0 {name=l102 sig_type=std_logic lab=vlp}
 C {lab_pin.sym} 1180 -670 0 1 {name=l103 sig_type=std_logic lab=vd}
 C {lab_pin.sym} 1180 -700 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -600 0 0 {name=Mdd
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -600 0 0 {name=Mdp
 l=0.5u
-w=1.2u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -337,10 +337,72 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1180 -630 0 1 {name=l105 sig_type=std_logic lab=vd}
 C {lab_pin.sym} 1140 -600 0 0 {name=l106 sig_type=std_logic lab=vd}
-C {lab_pin.sym} 1180 -570 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 -570 0 1 {name=l107 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1180 -600 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -600 0 0 {name=Mdn
+l=0.5u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 -630 0 1 {name=l130 sig_type=std_logic lab=vd}
+C {lab_pin.sym} 1260 -600 0 0 {name=l131 sig_type=std_logic lab=vd}
+C {lab_pin.sym} 1300 -570 0 1 {name=l132 sig_type=std_logic lab=an}
+C {lab_pin.sym} 1300 -600 0 1 {name=l133 sig_type=std_logic lab=vss}
+T {replica halves on ap and an, so vd follows their dc} 1100 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -700 0 0 {name=Mrs
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -730 0 1 {name=l134 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1440 -700 0 0 {name=l135 sig_type=std_logic lab=vlp}
+C {lab_pin.sym} 1480 -670 0 1 {name=l136 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 1480 -700 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -600 0 0 {name=Mq
+l=0.5u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -630 0 1 {name=l138 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 1440 -600 0 0 {name=l139 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 1480 -570 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 -600 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -600 0 0 {name=Msp
+l=0.5u
+w=0.65u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 -630 0 1 {name=l142 sig_type=std_logic lab=ap}
+C {lab_pin.sym} 1560 -600 0 0 {name=l143 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 1600 -570 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 -600 0 1 {name=l145 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -600 0 0 {name=Msn
+l=0.5u
+w=0.65u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -630 0 1 {name=l146 sig_type=std_logic lab=an}
+C {lab_pin.sym} 1680 -600 0 0 {name=l147 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 1720 -570 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 -600 0 1 {name=l149 sig_type=std_logic lab=vss}
+T {sink mirror, takes the halves' current back off ap and an} 1400 -540 0 0 0.2 0.2 {}
 T {damping triodes at the load's vgs, gds = n gm of the load, so the q holds at every gain} 1100 -500 0 0 0.2 0.2 {}
-T {both ends at dc 0 through 3 pf cmim, since vd + vout leaves no headroom} 1100 -480 0 0 0.2 0.2 {}
+T {ac-coupled through 3 pf cmim, since vd + vout leaves no headroom} 1100 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -400 0 0 {name=C1p
 w=44.7u
 l=44.7u
@@ -352,7 +414,7 @@ C {lab_pin.sym} 1200 -430 0 1 {name=l109 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1200 -370 0 1 {name=l110 sig_type=std_logic lab=ap}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -300 0 0 {name=Mtp
 l=0.5u
-w=9u
+w=8.4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -373,7 +435,7 @@ C {lab_pin.sym} 1200 -230 0 1 {name=l115 sig_type=std_logic lab=glp}
 C {lab_pin.sym} 1200 -170 0 1 {name=l116 sig_type=std_logic lab=bp}
 C {sg13g2_pr/rhigh.sym} 1380 -300 0 0 {name=Rbp
 w=0.5u
-l=20u
+l=40u
 model=rhigh
 body=vss
 b=0
@@ -393,7 +455,7 @@ C {lab_pin.sym} 1500 -430 0 1 {name=l119 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1500 -370 0 1 {name=l120 sig_type=std_logic lab=an}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -300 0 0 {name=Mtn
 l=0.5u
-w=9u
+w=8.4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -414,7 +476,7 @@ C {lab_pin.sym} 1500 -230 0 1 {name=l125 sig_type=std_logic lab=gln}
 C {lab_pin.sym} 1500 -170 0 1 {name=l126 sig_type=std_logic lab=bn}
 C {sg13g2_pr/rhigh.sym} 1680 -300 0 0 {name=Rbn
 w=0.5u
-l=20u
+l=40u
 model=rhigh
 body=vss
 b=0
@@ -423,4 +485,4 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1680 -330 0 1 {name=l127 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1680 -270 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {dc path for the triode nodes} 1380 -260 0 0 0.2 0.2 {}
+T {108 kohm, long since the sinks hold the dc, so the output sees less load} 1720 -310 0 0 0.2 0.2 {}

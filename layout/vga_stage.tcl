@@ -31,14 +31,18 @@ set bleed_l 0.5
 set bleed_nf 1
 set replica_w 8
 set replica_l 0.5
-set diode_w 1.2
-set diode_l 0.5
-set triode_w 9
+set mirror_w 1.2
+set mirror_l 0.5
+set half_w 0.6
+set half_l 0.5
+set sink_w 0.65
+set sink_l 0.5
+set triode_w 8.4
 set triode_l 0.5
 set triode_nf 2
 set damp_c 44.7
 set rbias_w 0.5
-set rbias_l 20
+set rbias_l 40
 
 # share of each strip under contacts; a short strip keeps the metal1 between source and drain small
 set cover 30
@@ -136,6 +140,15 @@ proc gatex {d i} {
     return [expr {[dict get $d x1] + 0.15 + ($i + 0.5) * [dict get $d pitch]}]
 }
 
+# drain strapped to gate in metal2 over the drain strip
+proc diode {d} {
+    set x [strip $d 0]
+    set gate_y [dict get $d gate]
+    rect metal1 [expr {$x - 0.2}] [expr {$gate_y - 0.23}] [expr {[gatex $d 0] + 0.13}] [expr {$gate_y + 0.23}]
+    riser $x [dict get $d drain] $gate_y via1
+    cut via1 $x [dict get $d drain]
+}
+
 proc left {d} { return [expr {[dict get $d x1] - 0.2}] }
 proc right {d} { return [expr {[dict get $d x1] + [dict get $d nf] * [dict get $d pitch] + 0.5}] }
 
@@ -226,7 +239,9 @@ lassign $columns col_a col_b col_c col_d
 set middle [expr {$x0 + 2 * $pitch}]
 set row_end [expr {$x0 + 4 * $pitch}]
 set vss_x [expr {$x0 - 1.0}]
-set vdd_x [expr {$row_end + 0.6}]
+# room beside the rows for the replica Mrd and its copy Mrs
+set copy_pitch [expr {$replica_l + 1.28}]
+set vdd_x [expr {$row_end + 0.6 + $copy_pitch}]
 
 # loads
 set tap_y 0.25
@@ -437,24 +452,21 @@ foreach row [list $fa $trim] sources {{sap san} {scp scn}} {
     riser $middle $y [expr {$y - 0.7}] via2
 }
 
-# load replica, Mrd beside the fold part that it copies and Mdd beside the loads
+# load replica Mrd and its copy Mrs beside the fold part that they copy, the sink mirror's diode Mq beside the loads
 set vd_x [expr {[right $ld] + 1.2}]
+set vq_x [expr {$vd_x + $copy_pitch}]
 set replica [part Mrd pmos $replica_w $replica_l 1 [expr {$vd_x + ($replica_l + 0.38) / 2.0}] [dict get $bd y] -1]
+set copy [part Mrs pmos $replica_w $replica_l 1 [expr {$vq_x + ($replica_l + 0.38) / 2.0}] [dict get $bd y] -1]
 set gx [gatex $replica 0]
 set vlp_y [dict get $replica gate]
+rail metal1 [expr {$gx - 0.13}] [expr {[gatex $copy 0] + 0.13}] $vlp_y
 stack {via1 via2} $gx $vlp_y
 rail metal3 [left $ba] [expr {$gx + 0.2}] $vlp_y
 pin metal3 vlp [left $ba] [expr {$vlp_y - 0.2}] [expr {[left $ba] + 1.0}] [expr {$vlp_y + 0.2}]
-set diode [part Mdd nmos $diode_w $diode_l 1 [expr {$vd_x + ($diode_l + 0.38) / 2.0}] [dict get $ld y] 1]
-set gx [gatex $diode 0]
-set gate_y [dict get $diode gate]
-rect metal1 [expr {$vd_x - 0.2}] [expr {$gate_y - 0.23}] [expr {$gx + 0.13}] [expr {$gate_y + 0.23}]
-riser [strip $diode 1] [dict get $diode y] $tap_y via1
-set vd_y [expr {$tap_y - 2.65}]
-rect metal2 [expr {$vd_x - 0.1}] [expr {$vd_y - 0.2}] [expr {$vd_x + 0.1}] [expr {[dict get $replica drain] + 0.2}]
-foreach y [list [dict get $replica drain] [dict get $diode drain] $gate_y] { cut via1 $vd_x $y }
-cut via2 $vd_x $vd_y
-rail metal3 [expr {$middle - 0.2}] [expr {$vd_x + 0.2}] $vd_y
+set mirror [part Mq nmos $mirror_w $mirror_l 1 [expr {$vq_x + ($mirror_l + 0.38) / 2.0}] [dict get $ld y] 1]
+diode $mirror
+riser [strip $mirror 1] [dict get $mirror y] $tap_y via1
+foreach d [list $replica $copy] { cut via1 [strip $d 0] [dict get $d drain] }
 
 # damping caps below the stage, C2p C1p and C1n C2n either side of a gap
 set gap 15.0
@@ -470,6 +482,10 @@ foreach side {p n} s {-1 1} {
         set cap($name) [expr {$x + $cap_size / 2.0}]
     }
 }
+
+# replica halves and sinks in a row over the gap, with vd and vq along it
+set sense_y [expr {$tap_y - 2.3}]
+set vd_y [expr {$tap_y - 2.35}]
 
 # triode pair in the gap, A B B A with one finger each
 set damp_y [expr {$cap_top - 5.1}]
@@ -506,6 +522,7 @@ foreach side {p n} s {-1 1} {
     # bias resistors from the tap row to the same plates
     set x [expr {$middle + $s * 6.0}]
     lassign [resistor rhigh Rb$side $rbias_w $rbias_l [expr {$x - $rbias_w / 2.0}] [expr {$cap_top - 1.2 - $rbias_l - 0.86}] {7 111 14} 0.28] cx cy head
+    set bias_x($side) $cx
     riser $cx [expr {$cy + $head}] $tap_y via1
     set hy [expr {$cy - $head}]
     stack {via2 via3 via4} $cx $hy
@@ -522,6 +539,37 @@ foreach side {p n} s {-1 1} {
     cut via3 $x $rail_y(b$side) 0.4
     lappend ends(b$side) $x
 }
+
+# sinks with their sources on the rhigh vss risers, halves either side of the middle riser
+set half_dx [expr {$middle - [strip $ta 0] + 1.03 - ($half_l + 0.68) / 2.0}]
+foreach side {p n} s {-1 1} {
+    set x [expr {$bias_x($side) - 1.03 + ($sink_l + 0.68) / 2.0}]
+    set sink [part Ms$side nmos $sink_w $sink_l 1 $x $sense_y -1]
+    set gate_y [dict get $sink gate]
+    rect metal1 [expr {[gatex $sink 0] - 0.13}] [expr {$gate_y - 0.23}] [expr {$bias_x($side) + 0.73}] [expr {$gate_y + 0.23}]
+    stack {via1 via2} [expr {$bias_x($side) + 0.6}] $gate_y
+    cut via1 [strip $sink 0] [dict get $sink drain]
+    riser [strip $sink 0] [dict get $sink drain] $rail_y(a$side) via2
+    lappend ends(a$side) [strip $sink 0]
+    lappend gates [expr {$bias_x($side) + 0.6}]
+
+    set half [part Md$side nmos $half_w $half_l 1 [expr {$middle + $s * $half_dx}] $sense_y -1]
+    diode $half
+    cut via2 [strip $half 0] $vd_y
+    riser [strip $half 1] $sense_y $rail_y(a$side) via2
+    lappend ends(a$side) [strip $half 1]
+    lappend straps [strip $half 0]
+}
+set vq_y $gate_y
+
+# vd and vq down from the replica column
+rect metal2 [expr {$vd_x - 0.1}] [expr {$vd_y - 0.2}] [expr {$vd_x + 0.1}] [expr {[dict get $replica drain] + 0.2}]
+cut via2 $vd_x $vd_y
+rail metal3 [expr {[lindex $straps 0] - 0.2}] [expr {$vd_x + 0.2}] $vd_y
+rect metal2 [expr {$vq_x - 0.1}] [expr {$vq_y - 0.2}] [expr {$vq_x + 0.1}] [expr {[dict get $copy drain] + 0.2}]
+cut via2 $vq_x $vq_y
+rail metal3 [expr {[lindex $gates 0] - 0.2}] [expr {$vq_x + 0.2}] $vq_y
+
 foreach net {ap an bp bn} {
     rail metal3 [expr {[tcl::mathfunc::min {*}$ends($net)] - 0.2}] [expr {[tcl::mathfunc::max {*}$ends($net)] + 0.2}] $rail_y($net)
 }
