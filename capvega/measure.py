@@ -351,3 +351,45 @@ def largest_rise(frequency, gain_db, start=100e6, stop=3e9):
             best = rise[k] + slope * offset + curvature * offset**2
             where = x[k] + offset
     return float(best), float(np.exp(where))
+
+
+def step_overshoot(time, signal, start, drift=8e-9, final=(3e-9, 6e-9)):
+    """Overshoot in percent of a step at start, and the step's size.
+
+    The signal's own drift is taken off first: a straight line fitted over the drift window
+    before the step (a control step moves the output's offset by about as much as a small
+    step at minimum gain). The step's size is the mean of the remainder over the final window
+    after the step, and the overshoot is its peak beyond that size, both in the step's sign.
+    """
+    t, v = _vectors(time, signal)
+    _rising(t, "time")
+    if not t[0] <= start - drift or start + final[1] > t[-1]:
+        raise MeasurementError(f"the record ({t[0]:g} to {t[-1]:g} s) does not hold the step at {start:g} s and its windows")
+    before = (t > start - drift) & (t <= start)
+    after = (t > start) & (t <= start + final[1])
+    tail = after & (t > start + final[0])
+    if np.count_nonzero(before) < 10 or np.count_nonzero(tail) < 10:
+        raise MeasurementError(f"too few points around the step at {start:g} s")
+    line = np.polyfit(t[before] - start, v[before], 1)
+    rest = v[after] - np.polyval(line, t[after] - start)
+    size = float(np.mean(v[tail] - np.polyval(line, t[tail] - start)))
+    if size == 0:
+        raise MeasurementError(f"no step at {start:g} s")
+    peak = rest.max() if size > 0 else rest.min()
+    return 100 * (peak - size) / size, size
+
+
+def recovery_time(delays, overshoot, settled, window=5.0):
+    """First of the delays from which every later overshoot lies within window points of the settled one.
+
+    Returns None when the last one is still outside.
+    """
+    d, o = _vectors(delays, overshoot)
+    _rising(d, "delay")
+    inside = np.abs(o - settled) <= window
+    if not inside[-1]:
+        return None
+    k = len(inside) - 1
+    while k > 0 and inside[k - 1]:
+        k -= 1
+    return float(d[k])

@@ -18,6 +18,11 @@ STEP_START = 1000e-9
 SWEEP_POINTS = 41
 SWEEP_LIMIT = 0.4
 COMPRESSION_STEPS = 25
+RECOVERY_SETTLED_STEP = 20e-9
+RECOVERY_CONTROL_STEP = 40e-9
+RECOVERY_DELAYS_NS = [20, 50, 100, 200, 300]
+RECOVERY_END = 350e-9
+RECOVERY_WINDOW = 5.0
 
 
 class DataError(Exception):
@@ -216,8 +221,43 @@ def response(run):
     return figures
 
 
+def recovery(run):
+    """Overshoot of small input steps after a full control step, against the settled gain's own.
+
+    recovery_down.txt steps the control from maximum to minimum gain at RECOVERY_CONTROL_STEP and
+    recovery_up.txt back; each run also steps the input once on its settled starting gain, which is
+    the reference for the other run's steps after its control step. The recovery time is the first
+    delay from which every later step lies within RECOVERY_WINDOW points of the settled overshoot,
+    and where the last step is still outside it, the run's end after the control step is printed.
+    """
+    overshoot = {}
+    for direction in ("down", "up"):
+        time, vout = read_table(run / f"recovery_{direction}.txt", ["time", "vout"])
+        if time[-1] < RECOVERY_END * (1 - 1e-6):
+            raise DataError(f"recovery_{direction}.txt ends at {time[-1]:g} s, ahead of {RECOVERY_END:g} s")
+        starts = [RECOVERY_SETTLED_STEP] + [RECOVERY_CONTROL_STEP + d * 1e-9 for d in RECOVERY_DELAYS_NS]
+        overshoot[direction] = [measure.step_overshoot(time, vout, start)[0] for start in starts]
+
+    settled = {"down": overshoot["up"][0], "up": overshoot["down"][0]}
+    figures = {"settled_max_pct": settled["up"], "settled_min_pct": settled["down"]}
+    times = []
+    for direction in ("down", "up"):
+        after = overshoot[direction][1:]
+        for delay, value in zip(RECOVERY_DELAYS_NS, after):
+            figures[f"{direction}_{delay}ns_pct"] = value
+        recovered = measure.recovery_time(RECOVERY_DELAYS_NS, after, settled[direction], RECOVERY_WINDOW)
+        if recovered is None:
+            recovered = (RECOVERY_END - RECOVERY_CONTROL_STEP) * 1e9
+            print(f"recovery: the {direction} step is still outside {RECOVERY_WINDOW:g} points at the last delay",
+                  file=sys.stderr)
+        figures[f"recovery_{direction}_ns"] = recovered
+        times.append(recovered)
+    figures["recovery_ns"] = max(times)
+    return figures
+
+
 BENCHES = {"gain": gain, "band": band, "compression": compression, "function": function, "cmfb": cmfb, "noise": noise,
-           "response": response}
+           "response": response, "recovery": recovery}
 
 
 def main(argv=None):

@@ -287,3 +287,38 @@ def test_noise_fails_when_sources_miss_the_total():
 def test_noise_fails_on_garbled_or_missing_file(tmp_path):
     assert "not a number" in fails("noise", CASES / "noise_garbled")
     assert "missing" in fails("noise", tmp_path)
+
+
+def test_recovery_figures():
+    figures = passes("recovery", CASES / "recovery")
+    assert figures["settled_max_pct"] == pytest.approx(5, abs=0.1)
+    assert figures["settled_min_pct"] == pytest.approx(20, abs=0.1)
+    for delay, expected in zip((20, 50, 100, 200, 300), (150, 60, 22, 21, 20)):
+        assert figures[f"down_{delay}ns_pct"] == pytest.approx(expected, rel=0.02)
+    assert figures["recovery_down_ns"] == 100
+    assert figures["recovery_up_ns"] == 50
+    assert figures["recovery_ns"] == 100
+
+
+def test_recovery_still_outside_at_the_last_step_prints_the_run_end(tmp_path):
+    shutil.copytree(CASES / "recovery", tmp_path, dirs_exist_ok=True)
+    shutil.copy(CASES / "recovery_late" / "recovery_down.txt", tmp_path)
+    code, figures, stderr = post("recovery", tmp_path)
+    assert code == 0, stderr
+    assert figures["recovery_down_ns"] == 310
+    assert figures["recovery_ns"] == 310
+    assert "still outside" in stderr
+
+
+def test_recovery_with_a_short_run_fails(tmp_path):
+    shutil.copytree(CASES / "recovery", tmp_path, dirs_exist_ok=True)
+    path = tmp_path / "recovery_up.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:3400]) + "\n")
+    assert "recovery_up.txt" in fails("recovery", tmp_path)
+
+
+def test_recovery_without_the_up_run_fails(tmp_path):
+    shutil.copytree(CASES / "recovery", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "recovery_up.txt").unlink()
+    assert "recovery_up.txt is missing" in fails("recovery", tmp_path)

@@ -95,6 +95,42 @@ def response_cases():
 KEPT = {"model"}
 
 
+def overshooting_step(time, start, size, overshoot):
+    """A step with a 50 ps edge and a sine-squared bump of overshoot percent, 1 ns long, peaking 0.5 ns after it."""
+    after = np.clip(time - start, 0, None)
+    bump = np.where(after < 1e-9, np.sin(np.pi * after / 1e-9) ** 2, 0.0)
+    return np.where(time > start, size * (1 - np.exp(-after / 50e-12) + overshoot / 100 * bump), 0.0)
+
+
+def recovery_cases():
+    """Steps at 20 ns and at 20, 50, 100, 200 and 300 ns after a control step at 40 ns.
+
+    Down: settled 5% at maximum gain, then 150, 60, 22, 21 and 20% against 20% settled at minimum
+    gain, so it recovers at 100 ns. Up: settled 20%, then 40, 9, 6, 5 and 5% against 5%, so 50 ns.
+    The down run also drifts by 0.2 mV/ns after its control step, which the measurement takes off.
+    recovery_late holds a down run whose last step still overshoots 30%.
+    """
+    time = 0.1e-9 * np.arange(3501)
+    starts = [20e-9, 60e-9, 90e-9, 140e-9, 240e-9, 340e-9]
+    runs = {
+        "down": ([0.14] + [1e-3] * 5, [5, 150, 60, 22, 21, 20]),
+        "up": ([1e-3] + [0.14] * 5, [20, 40, 9, 6, 5, 5]),
+    }
+    for folder, last in (("recovery", None), ("recovery_late", 30)):
+        for direction, (sizes, overshoots) in runs.items():
+            if last and direction == "up":
+                continue
+            overshoots = list(overshoots)
+            if last:
+                overshoots[-1] = last
+            vout = np.zeros_like(time)
+            for k, (start, size, overshoot) in enumerate(zip(starts, sizes, overshoots)):
+                vout += overshooting_step(time, start, (-1) ** k * size, overshoot)
+            if direction == "down":
+                vout += 2e5 * np.clip(time - 40e-9, 0, None)
+            write(HERE / folder / f"recovery_{direction}.txt", ["time", "vout"], [time, vout])
+
+
 def main():
     for folder in HERE.iterdir():
         if folder.is_dir() and folder.name not in KEPT:
@@ -142,6 +178,8 @@ def main():
     envelope = 25e-3 - (25e-3 - 0.5e-3) * np.exp(-after / 40e-9)
     vout = envelope * np.sin(2 * np.pi * TONE_HZ * time + 0.3) + 0.004
     write(HERE / "function" / "function_settle.txt", ["time", "vout"], [time, vout])
+
+    recovery_cases()
 
     frequency = 1e3 * 10 ** (np.arange(141) / 20)
     two_pole = loop_gain(frequency, 1000, [1e5, 50e6])
