@@ -69,19 +69,21 @@ signoff: netlist layout $(PYTHON)
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# once before the corners count as closed, outside CI: the short benches at the crossings of the ranges, one run each,
-# on the extracted core, for the record in doc/crossings.rst (CI runs the same corners whole through signoff/vga_crossings.toml)
+# outside CI: the short benches at the crossings of the ranges, one run each, on the extracted core, for the
+# record in doc/crossings.rst (CI runs gain, band, response, cmfb and noise at the same corners through
+# signoff/vga_crossings.toml); a missed row still leaves its figures, which the record prints in bold
 CROSSINGS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^name = / { gsub(/"/, "", $$3); print $$3 }' signoff/vga_crossings.toml)
-CROSSING_BENCHES := gain band response cmfb noise compression function
+CROSSING_BENCHES := band cmfb compression function gain noise recovery response
+CROSSING_JOBS ?= 4
 
 crossings: netlist layout $(PYTHON)
 	@test -n "$(CROSSINGS)" || { echo "make: no corners in signoff/vga_crossings.toml" >&2; exit 1; }
-	@for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim signoff/vga_crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner-$$bench | grep -E "^(row|$$bench $$corner:)" \
-	      || { echo "make: no figures from $$bench at $$corner" >&2; exit 1; }; \
-	  done; \
-	done
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo "with local changes"; date +%F; } | paste -sd' ' > build/crossings/commit.txt
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done \
+	  | xargs -P $(CROSSING_JOBS) -n 2 sh -c 'signoff sim signoff/vga_crossings.toml $$1 --corner $$0 --samples 0 --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; true'
+	$(PYTHON) -m capvega.crossings build/crossings doc/crossings.rst
 
 # outside CI: the model's long records from its block runs at the locked corners on the extracted core, one page
 # each in doc/records: the gain law on a fine control grid, the noise spectrum and the offset statistics
