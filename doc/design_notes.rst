@@ -346,14 +346,35 @@ A single transient over all the steps, each step 2 periods of settling and 3 kep
 Damping through a control step
 ==============================
 
-First runs toward design review B3, which is still open. They were made with ngspice on copies of the whole-VGA decks of ``signoff sim signoff/vga.toml`` on the extraction of commit 27713b7 (vga_bias as a schematic, vga_load as the output load): the control stepped between its ends in 2 ns, then 20 mV differential input steps of alternating sign at 20, 50, 100, 200, 300, 500, 1000 and 1500 ns after it. The overshoot of each step is taken against the output's own drift, a straight line fitted over the 8 ns before the step, and against the step's mean value 3 to 6 ns after it, because the output's offset moves by about a millivolt after a control step, as much as a step at minimum gain.
+Failures met while design review B3 was closed. The first runs were made with ngspice on copies of the whole-VGA decks of ``signoff sim signoff/vga.toml`` on the extraction of commit 27713b7 (vga_bias as a schematic, vga_load as the output load): the control stepped between its ends in 2 ns, then 20 mV differential input steps of alternating sign at 20, 50, 100, 200, 300, 500, 1000 and 1500 ns after it. The overshoot of each step is taken against the output's own drift, a straight line fitted over the 8 ns before the step, and against the step's mean value 3 to 6 ns after it, because the output's offset moves by about a millivolt after a control step, as much as a step at minimum gain. The recovery bench (benches/recovery.sp) measures the same way at 20, 50, 100, 200 and 300 ns. The later runs were made on the stage's extracted netlist edited by hand (named so), and the last on the drawn stage of commit ef0c0ff.
 
 Damping lost for a microsecond after a step to minimum gain
 -----------------------------------------------------------
 
-Cause: as the review found, the output common mode rises about 0.17 V from maximum to minimum gain (0.37 to 0.55 V at tt), the two 3 pF caps carry that onto the triode's nodes (0.17 V in stage 2 at 20 ns after the step) and the 54 kohm rhigh returns them in about 400 ns, while the triode's gate stays at its replica's Vgs above ground. At tt the steps at minimum gain overshoot 119% 100 ns after the step, 71% after 300 ns and 40% after 1000 ns, against 36% before any step; at ss_cold 123%, 77% and 37%. The step the other way, to maximum gain, overshoots 3 to 5% at every delay at tt, as before it. No fix yet.
+Cause: as the review found, the output common mode rises about 0.17 V from maximum to minimum gain (0.37 to 0.55 V at tt), the two 3 pF caps carry that onto the triode's nodes (0.17 V in stage 2 at 20 ns after the step) and the 54 kohm rhigh returns them in about 400 ns, while the triode's gate stays at its replica's Vgs above ground. At tt the steps at minimum gain overshoot 119% 100 ns after the step, 71% after 300 ns and 40% after 1000 ns, against 36% before any step; at ss_cold 123%, 77% and 37%. The step the other way, to maximum gain, overshoots 3 to 5% at every delay at tt, as before it. Fix: in the entries below.
 
 A shorter rhigh loaded the output
 ---------------------------------
 
 The rhigh of the triode's nodes at 2 um (about 5.4 kohm, a time constant near 35 ns) restored them in time: at tt the overshoot was 8% at 100 ns against 12% settled. But the 3 pF caps pass the signal, so that resistor stands across the output: the band at ss_hot fell from 320 to 217 MHz and gain_max at ff_hot from 14.52 to 12.02 dB (gain and band decks on the same edited extraction). Not kept. A restore of the triode's nodes that loads the output no more than the 54 kohm does must act on their common mode alone, or the triode's gate must follow the common mode of its own nodes; both need the nodes off ground (an NMOS sink cannot pull a node at 0 V), which is the next step.
+
+Small replica under the triode's nodes over-damped the band
+-----------------------------------------------------------
+
+Cause: the replica diode was split into two halves whose sources are the triode's nodes (ap and an), so that the triode's gate follows their DC level. Its current then flows through the rhigh, so the first try ran the replica at 1/200 of the load current (Mrd 0.8 um, halves 0.15/1.25 um, triodes at 1.25 um long) to keep the nodes within 70 mV of ground. At tt the damping was back 100 ns after the control step (39% against 35% settled, edited extraction), but the band at ss_hot was 161 MHz, and a triode of half the width gave 154 MHz with 8.2 dB of rise at minimum gain. The 0.15 um halves read a higher threshold than the wide triode, so the triode was over-driven at maximum gain, where its overdrive is smallest. Fix: halves of 0.6/0.5 um at the full replica current, whose current is taken off ap and an by a mirrored sink (Mrs, Mq, Msp, Msn), in the next entry.
+
+Replica halves loaded the output
+--------------------------------
+
+Cause: with the halves at 0.6/0.5 um and sinks of 0.5 and 0.55 um the damping was back by 50 ns at tt (23% against 16% settled), but the band at ss_hot fell from 320 to 284 MHz and gain_max at ff_hot from 14.52 to 13.98 dB (edited extraction). Each half's 1/gm, an estimated 40 kohm at maximum gain, stands beside the 54 kohm rhigh, and through the 3 pF caps both stand on the output. Fix: the rhigh at 40 um (108 kohm), since the sinks now hold the nodes' DC, and triode fingers of 4.2 um instead of 4.5 to give back the damping that the halves took. With the 0.55 um sinks the band at ss_hot was 322 MHz, the largest rise 1.91 dB at tt and gain_max at ff_hot 14.16 dB. With all of it at 1 um long and half the replica current, the band and the rise moved far for a small change of the triode (9 um: 195 MHz; 7 um: 309 MHz with 2.93 dB of rise at minimum gain; 6 um: 353 MHz with 4.54 dB), so that form was not kept.
+
+Replica left no headroom at ss_cold
+-----------------------------------
+
+Cause: the sinks copy the replica's current into a 1.2 um diode, and at their own low drain voltage they carry less than their width gives, so with 0.55 um sinks the nodes sat at 0.287 V and vd at 0.946 V at ss_cold and minimum gain, 0.13 V under the 1.08 V supply for the replica's PMOS (edited extraction). Fix: sinks of 0.65 um, which hold the nodes at 0.216 V and vd at 0.881 V there, and the nodes at 0.067 to 0.182 V at tt. With them the band at ss_hot is 320.8 MHz and the largest rise 1.76 dB at tt on the edited extraction, and 320.0 MHz and 1.76 dB on the drawn stage.
+
+Steps to maximum gain recover last
+----------------------------------
+
+On the drawn stage (commit ef0c0ff) the recovery bench gives 100 ns at every locked corner. After a step to minimum gain the overshoot at 100 ns is within 1.1 points of the settled one, and within 4 points already at 50 ns at ss_cold and ss_hot. After a step to maximum gain the overshoot at 50 ns is 13 to 29% against 2 to 14% settled, and at 100 ns it is within 0.6 to 4.7 points, least at ss_hot. Two levers were tried on the edited extraction and neither moved the 100 ns figure: a replica of the whole load current (two NMOS on the load gates into a PMOS mirror in place of the vlp copy) gave 4.5 points at tt and 3.4 at ss_hot, and ideal sinks gave 5.4 points at ss_hot. So that part of the settling is not the triode's nodes. It was not traced further.
+
