@@ -18,6 +18,7 @@ STEP_START = 1000e-9
 SWEEP_POINTS = 41
 SWEEP_LIMIT = 0.4
 COMPRESSION_STEPS = 25
+COMPRESSION_MIN_STEPS = 15
 
 
 class DataError(Exception):
@@ -71,14 +72,14 @@ def band(run):
     return {"f1db_mhz": measure.band_top(frequency, gain_db) / 1e6}
 
 
-def compression_amplitudes(run):
+def compression_amplitudes(run, steps=COMPRESSION_STEPS):
     """Input and output amplitudes of the tone at each compression step, in step order.
 
     The deck ends its sweep one step past the first step whose gain is 1 dB under that of the first
     (measure.compression_point needs no later step), so the files run from compression_00.txt, without
-    a gap, to that step or to the last of the COMPRESSION_STEPS.
+    a gap, to that step or to the last of its steps.
     """
-    names = [f"compression_{step:02d}.txt" for step in range(COMPRESSION_STEPS)]
+    names = [f"compression_{step:02d}.txt" for step in range(steps)]
     found = {path.name for path in run.glob("compression_*.txt")}
     extra = sorted(found - set(names))
     if extra:
@@ -95,7 +96,7 @@ def compression_amplitudes(run):
         input_amplitude.append(measure.fundamental_amplitude(time, vin, TONE_HZ))
         output_amplitude.append(measure.fundamental_amplitude(time, vout, TONE_HZ))
     input_amplitude, output_amplitude = np.array(input_amplitude), np.array(output_amplitude)
-    if count < COMPRESSION_STEPS:
+    if count < steps:
         compressed = measure.first_compressed_step(input_amplitude, output_amplitude)
         if compressed is None or compressed + 1 >= count:
             raise DataError(f"the steps end at {names[count - 1]}, ahead of the step after the first one 1 dB down")
@@ -106,6 +107,13 @@ def compression(run):
     input_amplitude, output_amplitude = compression_amplitudes(run)
     output, small_signal_db = measure.compression_point(input_amplitude, output_amplitude)
     return {"gain_ss_db": small_signal_db, "op1db_vppd": 2 * output}
+
+
+def compression_min(run):
+    input_amplitude, output_amplitude = compression_amplitudes(run, COMPRESSION_MIN_STEPS)
+    output, small_signal_db = measure.compression_point(input_amplitude, output_amplitude)
+    input_point = output / 10 ** ((small_signal_db - 1) / 20)
+    return {"gain_ss_db": small_signal_db, "ip1db_vppd": 2 * input_point, "op1db_vppd": 2 * output}
 
 
 def function(run):
@@ -216,8 +224,8 @@ def response(run):
     return figures
 
 
-BENCHES = {"gain": gain, "band": band, "compression": compression, "function": function, "cmfb": cmfb, "noise": noise,
-           "response": response}
+BENCHES = {"gain": gain, "band": band, "compression": compression, "compression_min": compression_min, "function": function,
+           "cmfb": cmfb, "noise": noise, "response": response}
 
 
 def main(argv=None):

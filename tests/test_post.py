@@ -117,6 +117,20 @@ def test_compression_figures():
     assert figures["gain_ss_db"] == pytest.approx(20 * np.log10(6), abs=0.01)
 
 
+def clipped_fundamental(amplitude):
+    value, _ = quad(lambda angle: 0.006 * np.tanh(0.05 * amplitude * np.sin(angle) / 0.006) * np.sin(angle), 0, np.pi)
+    return 2 * value / np.pi
+
+
+def test_compression_min_figures():
+    figures = passes("compression_min", CASES / "compression_min")
+    level = brentq(lambda a: 20 * np.log10(clipped_fundamental(a) / (0.05 * a)) + 1, 1e-3, 0.4)
+    assert figures["ip1db_vppd"] == pytest.approx(2 * level, rel=3e-3)
+    assert figures["op1db_vppd"] == pytest.approx(2 * clipped_fundamental(level), rel=3e-3)
+    assert figures["gain_ss_db"] == pytest.approx(20 * np.log10(0.05), abs=0.01)
+    assert figures["ip1db_vppd"] / figures["op1db_vppd"] == pytest.approx(10 ** ((1 - figures["gain_ss_db"]) / 20), rel=2e-5)
+
+
 def test_function_figures():
     figures = passes("function", CASES / "function")
     assert figures["span_db"] == pytest.approx(20 * np.log10(25 / 0.5), abs=1e-3)
@@ -178,7 +192,7 @@ def test_garbled_gain_sweep_fails(case, message):
     assert message in fails("gain", CASES / case)
 
 
-@pytest.mark.parametrize("bench", ["gain", "band", "compression", "function", "cmfb", "response"])
+@pytest.mark.parametrize("bench", ["gain", "band", "compression", "compression_min", "function", "cmfb", "response"])
 def test_missing_files_fail(bench, tmp_path):
     message = fails(bench, tmp_path)
     assert "missing" in message or "no tian_" in message
@@ -287,3 +301,28 @@ def test_noise_fails_when_sources_miss_the_total():
 def test_noise_fails_on_garbled_or_missing_file(tmp_path):
     assert "not a number" in fails("noise", CASES / "noise_garbled")
     assert "missing" in fails("noise", tmp_path)
+
+
+def test_compression_min_sweep_may_end_one_step_past_the_first_compressed_step(tmp_path):
+    # in the case, step 7 is the first 1 dB under step 0
+    whole = passes("compression_min", CASES / "compression_min")
+    assert passes("compression_min", compression_steps(tmp_path, 9, CASES / "compression_min")) == whole
+
+
+def test_compression_min_sweep_ended_at_the_first_compressed_step_fails(tmp_path):
+    assert "steps end at compression_07.txt" in fails("compression_min", compression_steps(tmp_path, 8, CASES / "compression_min"))
+
+
+def test_compression_min_step_past_its_sweep_fails(tmp_path):
+    compression_steps(tmp_path, 15, CASES / "compression_min")
+    shutil.copy(tmp_path / "compression_14.txt", tmp_path / "compression_15.txt")
+    assert "compression_15.txt" in fails("compression_min", tmp_path)
+
+
+def test_compression_min_with_garbled_step_fails(tmp_path):
+    shutil.copytree(CASES / "compression_min", tmp_path, dirs_exist_ok=True)
+    path = tmp_path / "compression_06.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert "compression_06.txt, line 41: not a number" in fails("compression_min", tmp_path)

@@ -130,6 +130,14 @@ def main():
         vout = 0.25 * np.tanh(6 * vin / 0.25) + 0.02
         write(HERE / "compression" / f"compression_{step:02d}.txt", ["time", "vin", "vout"], [time, vin, vout])
 
+    # minimum gain: a first step of 1 mV, then the maximum-gain grid from its step 13; a gain of 0.05 that
+    # clips at 6 mV, so the 1-dB point falls between steps 6 and 7
+    amplitudes = np.concatenate(([1e-3], 1e-3 * 300 ** ((np.arange(1, 15) + 12) / 24)))
+    for step, amplitude in enumerate(amplitudes):
+        vin = amplitude * np.sin(2 * np.pi * TONE_HZ * time)
+        vout = 0.006 * np.tanh(0.05 * vin / 0.006) - 0.01
+        write(HERE / "compression_min" / f"compression_{step:02d}.txt", ["time", "vin", "vout"], [time, vin, vout])
+
     time = np.linspace(0, 10 * period, 201)
     for window, amplitude, start in (("min", 0.5e-3, 900e-9), ("step", 20e-3, 1900e-9), ("max", 25e-3, 900e-9)):
         phase = 2 * np.pi * TONE_HZ * (time + start)
