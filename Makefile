@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all characterise crossings netlist layout layout-plots records record-gain-law record-noise record-offset test pytest signoff
+.PHONY: all characterise crossings netlist layout layout-plots mim-area records record-gain-law record-noise record-offset test pytest signoff
 .DELETE_ON_ERROR:
 
 all: characterise
@@ -43,6 +43,10 @@ build/layout/%.gds: layout/%.tcl
 # the committed doc/plots/layout_*.png, from the built GDS
 layout-plots: layout
 	$(PYTHON_EXE) layout/plot.py $(DRAWN)
+
+# box and cap_cmim area of the stage, for the datasheet
+mim-area: build/layout/vga_stage.gds
+	$(PYTHON_EXE) layout/mim_area.py vga_stage
 
 $(PYTHON): requirements.txt
 	python3 -m venv .venv
