@@ -55,7 +55,7 @@ $(PYTHON): requirements.txt
 
 test: netlist pytest signoff
 
-pytest: $(PYTHON)
+pytest: netlist $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration is run whole; OPEN (all failures pending) and PASS pass, anything else fails

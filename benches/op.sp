@@ -44,6 +44,9 @@ let sat_load = 1
 let sat_tail = 1
 let sat_bleed = 1
 let points = 9
+* total width in um of the NMOS diode that the damping replica Mrd feeds in vga_stage
+* (tests/test_benches.py holds it to the stage's netlist)
+let replica_diode_um = 1.2
 let op_vctl = vector(points)
 let op_tail = vector(points)
 let j = 0
@@ -181,6 +184,18 @@ while j < points
     echo "op_load_ua_$end = $&load_ua"
     echo "op_load_vov_mv_$end = $&load_vov_mv"
     echo "op_output_cm_mv_$end = $&output_cm_mv"
+
+* current density of the damping replica's diode against that of the loads, both stages
+    let replica_density = abs(@n.xdut.xs1.xmrd.nsg13_lv_pmos[ids]) / const.replica_diode_um
+    let load_current = @n.xdut.xs1.xmlp.nsg13_lv_nmos[ids] + @n.xdut.xs1.xmln.nsg13_lv_nmos[ids]
+    let load_width_um = (@n.xdut.xs1.xmlp.nsg13_lv_nmos[w] + @n.xdut.xs1.xmln.nsg13_lv_nmos[w]) * 1e6
+    let replica_ratio = replica_density / (load_current / load_width_um)
+    echo "replica_ratio_$end = $&replica_ratio"
+    let replica_density = abs(@n.xdut.xs2.xmrd.nsg13_lv_pmos[ids]) / const.replica_diode_um
+    let load_current = @n.xdut.xs2.xmlp.nsg13_lv_nmos[ids] + @n.xdut.xs2.xmln.nsg13_lv_nmos[ids]
+    let load_width_um = (@n.xdut.xs2.xmlp.nsg13_lv_nmos[w] + @n.xdut.xs2.xmln.nsg13_lv_nmos[w]) * 1e6
+    let replica2_ratio = replica_density / (load_current / load_width_um)
+    echo "replica2_ratio_$end = $&replica2_ratio"
   end
 
 * output-stage load at maximum gain, where it sets the output compression, and the cmfb error-pair tails there
