@@ -111,7 +111,9 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | `make crossings` | outside CI: the short benches, one at a time, at the crossings of the ranges that the locked corners leave out (the corners of signoff/vga_crossings.toml), recorded in doc/crossings.rst |
 | `make layout` | runs each script in layout/ in Magic and writes build/layout/CELL.gds |
 | `make layout-plots` | writes doc/plots/layout_CELL.png from the built GDS (layout/plot.py, with KLayout's Python module in `PYTHON_EXE`) |
+| `make mim-area` | prints the bounding-box area of the drawn vga_stage, the summed area of its cap_cmim devices (found on the kit's MIM layer in the GDS) and their share (layout/mim_area.py) |
 | `signoff sim signoff/vga.toml BENCH --corner tt --samples 0` | one bench at one corner while designing |
+| `signoff sim benches/characterise.toml compression_min --corner tt --samples 0` | outside CI: the input 1-dB compression point at minimum gain on the extracted core (ip1db_vppd), with the output point and the small-signal gain |
 
 The plots in doc/plots are written by `make` and `make layout-plots`, and doc/records/ by the record targets. All are committed with their generators.
 
@@ -122,8 +124,8 @@ CI (`.ci/run`) installs make, patch and git where they are missing, checks that 
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics (vga_bias, vga_ctrl, vga_ctlfb, vga_stage, vga_cmfb, vga_coupling) and the hand-written vga_top.spice |
-| layout/ | one Magic Tcl script for each drawn cell (vga_coupling, vga_cmfb, vga_stage, vga_ctrl, vga_ctlfb) and the plot script |
-| benches/ | one plain ngspice deck for each bench of the whole VGA (gain, band, compression, noise, offset, supply, function, cmfb, control_cm, op), the output load that they share (load.sp: a copy of the VGA input, vga_top up to its first stage) and one deck for each drawn cell alone (core_*.sp); benches/model/ holds the block decks of the model bench; characterise.toml adds the decks of the datasheet's curves (response, noise_spectrum, supply_rejection), schematic.toml judges the locked rows on the schematics and conditions.toml holds the 24 conditions of the gain-law spread, all outside CI |
+| layout/ | one Magic Tcl script for each drawn cell (vga_coupling, vga_cmfb, vga_stage, vga_ctrl, vga_ctlfb), the plot script and the MIM-area script |
+| benches/ | one plain ngspice deck for each bench of the whole VGA (gain, band, compression, noise, offset, supply, function, cmfb, control_cm, op), the output load that they share (load.sp: a copy of the VGA input, vga_top up to its first stage) and one deck for each drawn cell alone (core_*.sp); benches/model/ holds the block decks of the model bench; characterise.toml adds the decks of the datasheet's curves and figures (response, noise_spectrum, supply_rejection, compression_min), schematic.toml judges the locked rows on the schematics and conditions.toml holds the 24 conditions of the gain-law spread, all outside CI |
 | capvega/ | measurement code that turns what the decks write into figures (post.py, measure.py), the model (model.py), its command bench (model_bench.py, netlist.py), the model records (records.py) and the characterisation script |
 | signoff/ | vga.toml (the locked rows and the project's own on the whole VGA, drawn cells extracted), vga.limits.toml (the locked limits, never edited here), vga_crossings.toml (the crossings of the ranges), vga_op.toml (operating points and headroom on the schematics), vga_core.toml (DRC, LVS and a short bench of each drawn cell), parts/vga_benches.toml (cells and benches that vga.toml and vga_crossings.toml share), and pending |
 | tests/ | pytest tests of the measurement code, the model and the characterisation; tests/cases holds the inputs that the project writes (made by tests/cases/make_cases.py, and the netlists and tables of tests/cases/model written by hand); tests/faults holds the planted faults |
