@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all characterise crossings netlist layout layout-plots records record-gain-law record-noise record-offset test pytest signoff
+.PHONY: all characterise crossings netlist layout layout-plots mim-area records record-gain-law record-noise record-offset test pytest signoff
 .DELETE_ON_ERROR:
 
 all: characterise
@@ -44,6 +44,10 @@ build/layout/%.gds: layout/%.tcl
 layout-plots: layout
 	$(PYTHON_EXE) layout/plot.py $(DRAWN)
 
+# box and cap_cmim area of the stage, for the datasheet
+mim-area: build/layout/vga_stage.gds
+	$(PYTHON_EXE) layout/mim_area.py vga_stage
+
 $(PYTHON): requirements.txt
 	python3 -m venv .venv
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -51,7 +55,7 @@ $(PYTHON): requirements.txt
 
 test: netlist pytest signoff
 
-pytest: $(PYTHON)
+pytest: netlist $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration is run whole; OPEN (all failures pending) and PASS pass, anything else fails
