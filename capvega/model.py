@@ -110,14 +110,21 @@ def fit_coupling(frequency, response):
     return float(1 / inverse_divider), float(corner_over_divider / inverse_divider)
 
 
-def load_impedance(frequency, resistance, zero, pole_frequency, pole_q):
-    """Output impedance: R (1 + jf/fz) / (1 + jf/(Q f0) - (f/f0)^2), the active inductor's zero and the output poles."""
+def load_impedance(frequency, resistance, zero_time, pole_frequency, pole_q):
+    """Output impedance: R (1 + jw tz) / (1 + jf/(Q f0) - (f/f0)^2), the active inductor's zero and the output poles.
+
+    The zero is given by its time constant tz = 1/(2 pi fz), which is 0 where no zero lies within the fit.
+    """
     f = np.asarray(frequency, dtype=float)
-    return resistance * (1 + 1j * f / zero) / (1 + 1j * f / (pole_q * pole_frequency) - (f / pole_frequency) ** 2)
+    return resistance * (1 + 2j * np.pi * f * zero_time) / (1 + 1j * f / (pole_q * pole_frequency) - (f / pole_frequency) ** 2)
 
 
 def fit_load(frequency, impedance, resistance):
-    """zero, pole frequency and Q of the output impedance, with R given (Levy's linear fit)."""
+    """Zero time constant, pole frequency and Q of the output impedance, with R given (Levy's linear fit).
+
+    Where the best zero lies in the right half-plane, the data show none within the fit, and the
+    poles are fitted again without it (time constant 0).
+    """
     f = _array(frequency, "frequency")
     z = np.asarray(impedance, dtype=complex)
     w = 2 * np.pi * f
@@ -130,11 +137,14 @@ def fit_load(frequency, impedance, resistance):
     # each equation weighted by 1/|Z| so that every frequency counts alike
     weight = np.concatenate([1 / np.abs(z), 1 / np.abs(z)])
     (b1, b2, c1), *_ = np.linalg.lstsq(design * weight[:, None], rhs * weight, rcond=None)
-    if b2 <= 0 or b1 <= 0 or c1 <= 0:
-        raise ModelError("the output impedance does not fit one zero and two poles")
+    if c1 <= 0:
+        (b1, b2), *_ = np.linalg.lstsq(design[:, :2] * weight[:, None], rhs * weight, rcond=None)
+        c1 = 0.0
+    if b2 <= 0 or b1 <= 0:
+        raise ModelError("the output impedance does not fit two poles and at most one zero")
     pole = 1 / (2 * np.pi * np.sqrt(b2))
     q = np.sqrt(b2) / b1
-    return float(1 / (2 * np.pi * c1)), float(pole), float(q)
+    return float(c1), float(pole), float(q)
 
 
 def fold_response(frequency, pole):
@@ -152,10 +162,10 @@ def fit_fold_pole(frequency, transconductance_response, low_frequency):
     return float(1 / inverse)
 
 
-def stage_gain(frequency, gm_input, split, fold_pole, resistance, zero, pole_frequency, pole_q):
+def stage_gain(frequency, gm_input, split, fold_pole, resistance, zero_time, pole_frequency, pole_q):
     """Gain of one stage: gm_in s / (1 + jf/fp) times its output impedance."""
     return (transconductance(gm_input, split) * fold_response(frequency, fold_pole)
-            * load_impedance(frequency, resistance, zero, pole_frequency, pole_q))
+            * load_impedance(frequency, resistance, zero_time, pole_frequency, pole_q))
 
 
 def vga_gain(coupling_in, stage, coupling_next):

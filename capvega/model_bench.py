@@ -20,9 +20,11 @@ DECKS = Path("benches/model")
 GAIN_DECK = Path("benches/gain.sp")
 SWEEP_POINTS = 41
 FREQUENCY = 100e6
-# the load's one-zero, two-pole form holds only up to about the specification's band: above it the damping
-# triode's path through its caps adds a pole-zero pair that the form does not carry, so the fits stop at 300 MHz
-FIT_BAND = (10e6, 300e6)
+# the load's one-zero, two-pole form holds only within about the specification's band: above it the damping
+# triode's path through its caps adds a pole-zero pair that the form does not carry, so the fits stop at 300 MHz,
+# and below 30 MHz the caps still part the output from the replica halves and sinks on the triode's nodes, which
+# lifts the impedance by 2 to 5% at 10 MHz, so the fits and R start at 30 MHz
+FIT_BAND = (30e6, 300e6)
 
 # op quantities summed over the fingers of each role on the n side of the stage under test
 OP_QUANTITIES = [
@@ -41,7 +43,7 @@ OP_QUANTITIES = [
 FOLD_QUANTITIES = ["gm", "gmb", "gds", "ids"]
 
 # stage parameters at each control point, in the order of model_points.txt
-POINT_NAMES = ["gm_in", "split", "fold_pole", "resistance", "zero", "pole", "q", "divider_in", "corner_in",
+POINT_NAMES = ["gm_in", "split", "fold_pole", "resistance", "zero_time", "pole", "q", "divider_in", "corner_in",
                "divider_next", "corner_next", "gm_load", "gm_fold", "gm_bleed"]
 
 
@@ -143,8 +145,8 @@ def stage_point(op, point, nets, frequency, columns):
     band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
     # the test current drives both outputs, so half the differential impedance is one side's
     impedance = columns["impedance"] / 2
-    resistance = float(impedance[0].real)
-    zero, pole, q = model.fit_load(frequency[band], impedance[band], resistance)
+    resistance = float(impedance[band][0].real)
+    zero_time, pole, q = model.fit_load(frequency[band], impedance[band], resistance)
     g_fold, gm_fold = fold_conductance(op, point, nets)
     split = model.fold_split(op["gm_cascode"][point], op["gmb_cascode"][point], op["gds_cascode"][point],
                              g_fold, op["gds_in"][point], resistance)
@@ -155,7 +157,7 @@ def stage_point(op, point, nets, frequency, columns):
     divider_next, corner_next = model.fit_coupling(frequency, columns["coupling_next"])
     return {
         "gm_in": gm_input, "gm_load": op["gm_load"][point], "gm_fold": gm_fold, "gm_bleed": op["gm_bleed"][point],
-        "split": split, "resistance": resistance, "zero": zero, "pole": pole, "q": q, "fold_pole": fold_pole,
+        "split": split, "resistance": resistance, "zero_time": zero_time, "pole": pole, "q": q, "fold_pole": fold_pole,
         "divider_in": divider_in, "corner_in": corner_in, "divider_next": divider_next, "corner_next": corner_next,
     }
 
@@ -163,7 +165,7 @@ def stage_point(op, point, nets, frequency, columns):
 def predict(point, frequency=FREQUENCY):
     """Stage gain, couplings and VGA gain of the model at one control point."""
     stage = model.stage_gain(frequency, point["gm_in"], point["split"], point["fold_pole"], point["resistance"],
-                             point["zero"], point["pole"], point["q"])
+                             point["zero_time"], point["pole"], point["q"])
     coupling_in = model.coupling_response(frequency, point["divider_in"], point["corner_in"])
     coupling_next = model.coupling_response(frequency, point["divider_next"], point["corner_next"])
     return stage, coupling_in, coupling_next, model.vga_gain(coupling_in, stage, coupling_next)
@@ -231,7 +233,7 @@ def build(folder, roles):
         "split_min_db": model.db(points[0]["split"]),
         "loading_max_db": model.db(points[-1]["gm_load"] * points[-1]["resistance"]),
         "loading_min_db": model.db(points[0]["gm_load"] * points[0]["resistance"]),
-        "zero_max_mhz": top["zero"] / 1e6,
+        "zero_time_max_ps": top["zero_time"] * 1e12,
         "pole_max_mhz": top["pole"] / 1e6,
         "pole_q_max": top["q"],
         "fold_pole_max_mhz": top["fold_pole"] / 1e6,

@@ -378,3 +378,8 @@ Steps to maximum gain recover last
 
 On the drawn stage (commit ef0c0ff) the recovery bench gives 100 ns at every locked corner. After a step to minimum gain the overshoot at 100 ns is within 1.1 points of the settled one, and within 4 points already at 50 ns at ss_cold and ss_hot. After a step to maximum gain the overshoot at 50 ns is 13 to 29% against 2 to 14% settled, and at 100 ns it is within 0.6 to 4.7 points, least at ss_hot. Two levers were tried on the edited extraction and neither moved the 100 ns figure: a replica of the whole load current (two NMOS on the load gates into a PMOS mirror in place of the vlp copy) gave 4.5 points at tt and 3.4 at ss_hot, and ideal sinks gave 5.4 points at ss_hot. So that part of the settling is not the triode's nodes. It was not traced further.
 
+Model missed by 0.56 dB after the replica halves
+------------------------------------------------
+
+Cause: model_agreement read 0.56 dB at ss_hot and ff_hot on the drawn stage of commit ef0c0ff, and the model bench stopped at ss_hot because the output impedance near maximum gain gave a zero in the right half-plane. The replica halves and sinks load the triode's nodes, so the damping path's low corner moved from about 0.5 MHz to the tens of MHz, and the impedance at 10 MHz, which the fits took for R, lay 2 to 5% over its value at 50 to 100 MHz. The model's gain was high by that much in each stage, most at mid control. Up to 300 MHz the load at maximum gain now shows no zero at three corners. Fix: R and the fits start at 30 MHz, and a fitted zero in the right half-plane is taken as no zero within the fit (its time constant 0, the two poles fitted again alone). On the same runs the model agrees within 0.15 to 0.25 dB.
+

@@ -94,9 +94,10 @@ def test_coupling_fit_rejects_a_low_pass():
 
 
 def test_load_fit_recovers_zero_and_poles():
-    impedance = model.load_impedance(FREQUENCY, 700.0, 0.9e9, 1.1e9, 0.6)
-    zero, pole, q = model.fit_load(FREQUENCY, impedance, 700.0)
-    assert zero == pytest.approx(0.9e9, rel=1e-6)
+    zero_time = 1 / (2 * np.pi * 0.9e9)
+    impedance = model.load_impedance(FREQUENCY, 700.0, zero_time, 1.1e9, 0.6)
+    fitted, pole, q = model.fit_load(FREQUENCY, impedance, 700.0)
+    assert fitted == pytest.approx(zero_time, rel=1e-6)
     assert pole == pytest.approx(1.1e9, rel=1e-6)
     assert q == pytest.approx(0.6, rel=1e-6)
 
@@ -109,7 +110,7 @@ def test_fold_pole_fit_recovers_the_pole():
 
 
 def test_stage_gain_at_low_frequency_is_gm_split_r():
-    gain = model.stage_gain(1e3, 3e-3, 0.9, 2e9, 700.0, 0.9e9, 1.1e9, 0.6)
+    gain = model.stage_gain(1e3, 3e-3, 0.9, 2e9, 700.0, 1 / (2 * np.pi * 0.9e9), 1.1e9, 0.6)
     assert abs(gain) == pytest.approx(3e-3 * 0.9 * 700, rel=1e-5)
 
 
@@ -233,3 +234,10 @@ def test_build_fails_on_a_missing_block_result(tmp_path):
 def test_unfilled_placeholders_fail(tmp_path):
     with pytest.raises(model_bench.BenchError):
         model_bench.write_deck(model_bench.DECKS / "stage.sp", tmp_path / "stage.sp", {"@HEADER@": "h", "@NETLIST@": "n"})
+
+
+def test_load_fit_without_a_zero_in_band_fits_the_poles_alone():
+    impedance = model.load_impedance(FREQUENCY, 700.0, 0.0, 1.1e9, 0.6) * (1 - 1j * FREQUENCY / 5e9)
+    zero_time, pole, q = model.fit_load(FREQUENCY, impedance, 700.0)
+    assert zero_time == 0
+    assert pole > 0 and q > 0

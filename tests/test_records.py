@@ -13,7 +13,7 @@ def points():
     x = VCTL / 2
     return {
         "gm_in": 2.4e-3 * (1 + 2.5 * x), "split": 0.93 - 0.1 * x, "fold_pole": 2e9 - 1e9 * x,
-        "resistance": 380 * (1 + 2.5 * x), "zero": 0.9e9 + 0 * x, "pole": 1.6e9 - 2e9 * x, "q": 0.8 - x,
+        "resistance": 380 * (1 + 2.5 * x), "zero_time": 1 / (2 * np.pi * 0.9e9) + 0 * x, "pole": 1.6e9 - 2e9 * x, "q": 0.8 - x,
         "divider_in": 0.97 + 0 * x, "corner_in": 1.6e6 + 0 * x, "divider_next": 0.97 + 0 * x,
         "corner_next": 1.6e6 + 0 * x, "gm_load": 2.4e-3 * (1 - 2.5 * x), "gm_fold": 1e-3 + 0 * x,
         "gm_bleed": 1e-4 + 0 * x,
