@@ -1,6 +1,6 @@
 # capvega VGA
 
-A two-stage dB-linear variable gain amplifier for the IF strip of an ultra-wideband receiver, on IHP SG13G2 at 1.2 V. Each stage is a folded-cascode transconductor whose NMOS input pair drives the sources of PMOS common-gate devices, loaded by NMOS active inductors (an rsil resistor from drain to gate), so its gain is gm_in/gm_load and the fold node sees no Miller multiplication. Beside each rsil an NMOS triode, AC-coupled through two cap_cmim so that its source and drain sit at 0 V, takes its gate from a replica of the load at 1/20 of its current. Its conductance is then a fixed fraction of the load's gm at every gain, corner and inversion level, so the active inductor's damping holds from maximum to minimum gain. A square-law control pair programs the tail and load currents so that each stage follows ((k + (1 + ax)^2)/(k + (1 - ax)^2))^(1/2) with k near 0.1 (0.14 to 0.20 as built, fitted to the control currents by the model bench). The two stages are AC-coupled through cap_cmim and rhigh, and each has its own common-mode feedback that holds the load at its programmed current. A small NMOS sink at each output takes 8% of the input current through the common-gate device, which raises the fold pole and the output swing at maximum gain. The control pair's overdrive Vov0 is the drop of a current I = UT ln(8 I1/I)/R_rsil across rppd and a little rhigh, where the current comes from a weak-inversion pair fed from iref over rsil, so the slope of the law follows a ratio of resistors rather than the rppd sheet, the supply or the temperature. Every replica of the load-current line vlp is 0.5 um long, so the load current follows the control current rather than the supply, and the stages' short feed-forward fold parts take their gate from a short diode of their own (vlf). A common-mode loop in the control generator (vga_ctrl with its error amplifier vga_ctlfb) holds the control pair's gates on the generator's own reference, so the gain law does not follow the common mode of the control driver.
+A two-stage dB-linear variable gain amplifier for the IF strip of an ultra-wideband receiver, on IHP SG13G2 at 1.2 V. Each stage is a folded-cascode transconductor whose NMOS input pair drives the sources of PMOS common-gate devices, loaded by NMOS active inductors (an rsil resistor from drain to gate), so its gain is gm_in/gm_load and the fold node sees no Miller multiplication. Beside each rsil an NMOS triode, AC-coupled through two cap_cmim so that its source and drain sit near ground, takes its gate from a replica of the load at about 1/20 of its current. The replica's diode is split in two halves whose sources are the triode's own nodes, and a mirrored sink takes their current off those nodes, so the triode's gate stays one replica Vgs above its channel also while a control step moves the output common mode and the caps carry that step onto the triode. Its conductance is then a fixed fraction of the load's gm at every gain, corner and inversion level, so the active inductor's damping holds from maximum to minimum gain and within 100 ns of a full control step. A square-law control pair programs the tail and load currents so that each stage follows ((k + (1 + ax)^2)/(k + (1 - ax)^2))^(1/2) with k near 0.1 (0.14 to 0.20 as built, fitted to the control currents by the model bench). The two stages are AC-coupled through cap_cmim and rhigh, and each has its own common-mode feedback that holds the load at its programmed current. A small NMOS sink at each output takes 8% of the input current through the common-gate device, which raises the fold pole and the output swing at maximum gain. The control pair's overdrive Vov0 is the drop of a current I = UT ln(8 I1/I)/R_rsil across rppd and a little rhigh, where the current comes from a weak-inversion pair fed from iref over rsil, so the slope of the law follows a ratio of resistors rather than the rppd sheet, the supply or the temperature. Every replica of the load-current line vlp is 0.5 um long, so the load current follows the control current rather than the supply, and the stages' short feed-forward fold parts take their gate from a short diode of their own (vlf). A common-mode loop in the control generator (vga_ctrl with its error amplifier vga_ctlfb) holds the control pair's gates on the generator's own reference, so the gain law does not follow the common mode of the control driver.
 
 ```
             vga_coupling      vga_stage        vga_coupling      vga_stage
@@ -108,7 +108,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | `make` | netlists the cells, draws the core, sets up .venv, and writes the datasheet's curves in doc/plots from its own `signoff sim` runs on the extracted core (capvega/characterise.py): gain against control with the model at the four locked corners, the response at three gains, noise, compression, the loop gains and the supply ripple. It takes about 20 minutes on 8 cores, most of it the compression runs. `make characterise CURVES="noise cmfb_loop"` draws some of them |
 | `make test` | what CI runs: netlists from source, runs the pytest tests, then `signoff run` whole on every configuration in signoff/ and prints signoff/pending; it fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN |
 | `make record-gain-law`, `make record-noise`, `make record-offset` | outside CI: the model bench at the four locked corners on the extracted core, then from the model the gain law on a fine control grid, the noise spectrum from 30 MHz to 1 GHz or the offset statistics, written to doc/records/; `make records` makes all three from one set of runs |
-| `make crossings` | outside CI: the short benches, one at a time, at the crossings of the ranges that the locked corners leave out (the corners of signoff/vga_crossings.toml), recorded in doc/crossings.rst |
+| `make crossings` | outside CI: the short benches at the crossings of the ranges that the locked corners leave out (the corners of signoff/vga_crossings.toml), CROSSING_JOBS at a time (4 by default), and doc/crossings.rst written from their runs by capvega/crossings.py |
 | `make layout` | runs each script in layout/ in Magic and writes build/layout/CELL.gds |
 | `make layout-plots` | writes doc/plots/layout_CELL.png from the built GDS (layout/plot.py, with KLayout's Python module in `PYTHON_EXE`) |
 | `make mim-area` | prints the bounding-box area of the drawn vga_stage, the summed area of its cap_cmim devices (found on the kit's MIM layer in the GDS) and their share (layout/mim_area.py) |
