@@ -37,11 +37,13 @@ def corners(config=CONFIG):
 
 
 def limits(paths=LIMITS):
-    """min and max of the locked and project rows, by figure as `bench.figure`."""
+    """min and max of the locked and project rows, stretch rows aside, by figure as `bench.figure`."""
     bounds = {}
     for path in paths:
         with open(path, "rb") as handle:
             for row in tomllib.load(handle).get("spec", []):
+                if row.get("stretch"):
+                    continue
                 low, high = bounds.get(row["figure"], (None, None))
                 if "min" in row:
                     low = row["min"] if low is None else max(low, row["min"])
@@ -49,6 +51,12 @@ def limits(paths=LIMITS):
                     high = row["max"] if high is None else min(high, row["max"])
                 bounds[row["figure"]] = (low, high)
     return bounds
+
+
+def crossing_figures(config=CONFIG):
+    """The figures that the rows of the crossing configuration judge."""
+    with open(config, "rb") as handle:
+        return {row["figure"] for row in tomllib.load(handle).get("spec", [])}
 
 
 def read_runs(folder, names):
@@ -63,6 +71,13 @@ def read_runs(folder, names):
                 raise RunError(f"{log} holds no figures of {bench} at {corner}")
             figures[corner, bench] = found
     return figures
+
+
+def grouped(misses):
+    corners_of = {}
+    for name, corner in misses:
+        corners_of.setdefault(name, []).append(corner)
+    return "; ".join(f"{name} at {', '.join(corners)}" for name, corners in corners_of.items())
 
 
 def cell(value, digits, bound):
@@ -100,7 +115,7 @@ def record(folder, commit, date):
                 raise RunError(f"{bench} at {corner['name']} printed no {name}")
             text, missed = cell(values[name], digits, bounds.get(f"{bench}.{name}", (None, None)))
             if missed:
-                misses.append(f"{name} at {corner['name']}")
+                misses.append((f"{bench}.{name}", corner["name"]))
             lines.append(f"     - {text}")
 
     head = f"""Crossing runs
@@ -109,11 +124,19 @@ def record(folder, commit, date):
 The locked corners pair slow devices with slow passives and fast with fast. The ranges of the specification also allow the crossings below. Each short bench ({', '.join(BENCHES)}) was run once at each of them with ``make crossings`` on {date}, on the extracted core of commit {commit} (the drawn cells from their extraction, vga_bias from its schematic), with no mismatch. This page is written by capvega/crossings.py from those runs. CI runs the gain, band, response, cmfb and noise benches at the same corners through signoff/vga_crossings.toml, and its rows are listed there; the compression, function and recovery benches are run here only.
 
 """
+    gated = crossing_figures()
+    pending = [miss for miss in misses if miss[0] in gated]
+    recorded = [miss for miss in misses if miss[0] not in gated]
     if misses:
-        tail = ("A figure in bold misses the limit of its row (" + "; ".join(misses) + "). Such a row of "
-                "signoff/vga_crossings.toml stands in signoff/pending with its attempts.")
+        tail = "A figure in bold lies outside the limit of its row at the locked corners."
+        if pending:
+            tail += (" Those of " + grouped(pending) + " miss a row of "
+                     "signoff/vga_crossings.toml, which stands in signoff/pending with its attempts.")
+        if recorded:
+            tail += (" Those of " + grouped(recorded) + " have no row at "
+                     "the crossings and are recorded here only.")
     else:
-        tail = "Every figure meets the limit of its row."
+        tail = "Every figure meets the limit of its row at the locked corners."
     tail += (" The rise is the largest rise of the gain above its 100 MHz value from 100 MHz to 3 GHz at minimum gain, "
              "where it is largest. The settling time is that of the function bench's step from minimum to maximum gain, "
              "and the recovery time that of the recovery bench; neither gates CI at these corners. The offset and supply "

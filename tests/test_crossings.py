@@ -46,7 +46,7 @@ def test_record_marks_a_missed_row(tmp_path, monkeypatch):
     text = output.read_text()
     assert "commit abc1234" in text and "2026-12-24" in text
     assert text.count("**280**") == len(names)
-    assert "f1db_mhz at " + names[0] in text
+    assert "band.f1db_mhz at " + ", ".join(names) + " miss a row" in text and "signoff/pending" in text
     assert "**0.61**" not in text and "0.61" in text
 
 
@@ -67,3 +67,15 @@ def test_record_stops_on_a_failed_run(tmp_path, monkeypatch):
     (tmp_path / "commit.txt").write_text("abc1234 2026-12-24\n")
     with pytest.raises(RunError):
         crossings.record(tmp_path, "abc1234", "2026-12-24")
+
+
+def test_record_tells_a_miss_without_a_crossing_row_apart(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    names = [corner["name"] for corner in crossings.corners()]
+    figures = dict(FIGURES, band={"f1db_mhz": 330.0}, recovery={"recovery_ns": 310.0})
+    write_runs(tmp_path, names, figures)
+    text = crossings.record(tmp_path, "abc1234", "2026-12-24")
+    assert "**310**" in text
+    assert "recovery.recovery_ns at " + names[0] in text
+    assert "have no row at the crossings" in text
+    assert "signoff/pending" not in text.split("list-table")[-1]
