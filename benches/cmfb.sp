@@ -47,6 +47,9 @@ rlcn cn lvctln 1k
 xload vddl 0 outp outn lvctlp lvctln lvctlcm irefl vga_load
 
 .option method=gear reltol=1e-4
+* from zero volts the first Newton pass never converges and spends its 100 iterations before gmin stepping
+* takes over: noopiter goes to gmin stepping at once
+.option noopiter
 
 .control
 set num_threads=1
