@@ -51,8 +51,10 @@ $(PYTHON): requirements.txt
 
 test: netlist pytest signoff
 
+# numpy's OpenBLAS otherwise starts a spinning thread a core in every test's Python process, which cost
+# as much CPU as the tests; signoff sets the same for its post-scripts
 pytest: $(PYTHON)
-	$(PYTHON) -m pytest -q tests
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
 # every configuration is run whole; OPEN (all failures pending) and PASS pass, anything else fails
 signoff: netlist layout $(PYTHON)
