@@ -27,6 +27,9 @@ vib cbd cb 0
 xmcb cbd vlp vdd vdd sg13_lv_pmos w=18.3u l=0.5u ng=1
 
 .option method=gear reltol=1e-4
+* from zero volts the first Newton pass never converges and spends its 100 iterations before gmin stepping
+* takes over: noopiter goes to gmin stepping at once
+.option noopiter
 
 .control
 set num_threads=1

@@ -41,6 +41,9 @@ iout o1n o1p dc 0 ac 0
 
 * klu gives wrong .noise results
 .option method=gear reltol=1e-4 sparse
+* from zero volts the first Newton pass never converges and spends its 100 iterations before gmin stepping
+* takes over: noopiter goes to gmin stepping at once
+.option noopiter
 
 .control
 set num_threads=1
