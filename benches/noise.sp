@@ -7,7 +7,6 @@ capvega input-referred noise at maximum gain, 100 MHz
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 iref vdd iref 20u
-irefl vddl irefl 20u
 
 * input balun and noiseless 50 ohm legs
 * vsig sees the whole differential input, so the noise is referred to it
@@ -24,11 +23,9 @@ ecp cp halfp vctlcm 0 1
 ecn cn halfn vctlcm 0 1
 rcp cp vctlp 1k
 rcn cn vctln 1k
-rlcp cp lvctlp 1k
-rlcn cn lvctln 1k
 
 xdut vdd 0 inp inn outp outn vctlp vctln vctlcm iref vga_top
-xload vddl 0 outp outn lvctlp lvctln lvctlcm irefl vga_load
+xload vddl 0 outp outn xdut.vtn xdut.vfa xdut.vlp xdut.vcg xdut.vlf xdut.vcmi iref vga_load_buffered
 
 * klu gives wrong .noise results
 .option method=gear reltol=1e-4 sparse

@@ -7,7 +7,6 @@ capvega output offset at maximum gain, inputs at rest
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 iref vdd iref 20u
-irefl vddl irefl 20u
 
 * inputs at rest behind the 50 ohm legs
 vsig sig 0 dc 0
@@ -23,11 +22,9 @@ ecp cp halfp vctlcm 0 1
 ecn cn halfn vctlcm 0 1
 rcp cp vctlp 1k
 rcn cn vctln 1k
-rlcp cp lvctlp 1k
-rlcn cn lvctln 1k
 
 xdut vdd 0 inp inn outp outn vctlp vctln vctlcm iref vga_top
-xload vddl 0 outp outn lvctlp lvctln lvctlcm irefl vga_load
+xload vddl 0 outp outn xdut.vtn xdut.vfa xdut.vlp xdut.vcg xdut.vlf xdut.vcmi iref vga_load_buffered
 
 .option method=gear reltol=1e-4
 * the operating point needs gmin stepping, which noopiter starts at once

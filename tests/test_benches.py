@@ -4,6 +4,8 @@ from pathlib import Path
 from capvega.netlist import subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
+BIAS_LINES = ("vtn", "vfa", "vlp", "vcg", "vlf", "vcmi", "iref")
+BIAS_BLOCKS = ("xbias", "xctrl", "xctlfb")
 
 
 def instances(path, name):
@@ -18,13 +20,45 @@ def test_load_is_the_vga_up_to_the_second_coupling():
     assert len(load) == len(top) - 2
 
 
+def test_buffered_load_is_the_load_without_its_bias_blocks():
+    load = instances("benches/load.sp", "vga_load")
+    buffered = [line for line in instances("benches/load.sp", "vga_load_buffered") if line.startswith("x")]
+    assert buffered == [line for line in load if line.split()[0] not in BIAS_BLOCKS]
+
+
+def test_buffered_load_takes_each_bias_line_from_a_buffer_of_the_vga_line():
+    header = [line.split() for line in (ROOT / "benches/load.sp").read_text().splitlines()
+              if line.startswith(".subckt vga_load_buffered ")]
+    assert header == [[".subckt", "vga_load_buffered", "vdd", "vss", "inp", "inn"] + ["top_" + net for net in BIAS_LINES]]
+    buffers = [line.split() for line in instances("benches/load.sp", "vga_load_buffered") if line.startswith("e")]
+    assert buffers == [["e" + net, net, "vss", "top_" + net, "vss", "1"] for net in BIAS_LINES]
+
+
+def test_buffered_load_buffers_every_line_that_the_left_out_blocks_drive():
+    load = [line.split() for line in instances("benches/load.sp", "vga_load")]
+    left_out = {net for words in load if words[0] in BIAS_BLOCKS for net in words[1:-1]}
+    kept = {net for words in load if words[0] not in BIAS_BLOCKS for net in words[1:-1]}
+    assert left_out & kept - {"vdd", "vss"} == set(BIAS_LINES)
+
+
+# the cmfb loops, the power-up of the function bench and the large signal of the compression bench reach the load's
+# bias lines, so they keep the whole copy, as do the datasheet's noise and supply-ripple curves
+WHOLE_LOAD = {"cmfb.sp", "compression.sp", "function.sp", "noise_spectrum.sp", "supply_rejection.sp"}
+
+
 def test_every_whole_vga_bench_loads_its_output_with_vga_load():
+    taps = " ".join("iref" if net == "iref" else "xdut." + net for net in BIAS_LINES)
     decks = 0
     for deck in sorted((ROOT / "benches").glob("*.sp")):
         text = deck.read_text()
-        if not any(line.startswith("xdut ") and line.split()[-1] == "vga_top" for line in text.splitlines()):
+        lines = text.splitlines()
+        whole = any(line.startswith("xdut ") and line.split()[-1] == "vga_top" for line in lines)
+        if not (whole or any(line.startswith("xcm2 ") and line.split()[-1] == "vga_cmfb" for line in lines)):
             continue
         assert ".include benches/load.sp" in text, deck.name
-        assert "xload vddl 0 outp outn lvctlp lvctln lvctlcm irefl vga_load" in text, deck.name
+        if deck.name in WHOLE_LOAD:
+            assert "xload vddl 0 outp outn lvctlp lvctln lvctlcm irefl vga_load" in text, deck.name
+        else:
+            assert f"xload vddl 0 outp outn {taps} vga_load_buffered" in text, deck.name
         decks += 1
-    assert decks >= 12
+    assert decks >= 13

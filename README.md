@@ -123,7 +123,7 @@ CI (`.ci/run`) installs make, patch and git where they are missing, checks that 
 |---|---|
 | cells/ | leaf cells as xschem schematics (vga_bias, vga_ctrl, vga_ctlfb, vga_stage, vga_cmfb, vga_coupling) and the hand-written vga_top.spice |
 | layout/ | one Magic Tcl script for each drawn cell (vga_coupling, vga_cmfb, vga_stage, vga_ctrl, vga_ctlfb) and the plot script |
-| benches/ | one plain ngspice deck for each bench of the whole VGA (gain, band, compression, noise, offset, supply, function, cmfb, control_cm, op), the output load that they share (load.sp: a copy of the VGA input, vga_top up to its first stage) and one deck for each drawn cell alone (core_*.sp); benches/model/ holds the block decks of the model bench; characterise.toml adds the decks of the datasheet's curves (response, noise_spectrum, supply_rejection), schematic.toml judges the locked rows on the schematics and conditions.toml holds the 24 conditions of the gain-law spread, all outside CI |
+| benches/ | one plain ngspice deck for each bench of the whole VGA (gain, band, compression, noise, offset, supply, function, cmfb, control_cm, op), the output load that they share (load.sp: a copy of the VGA input, vga_top up to its first stage, and the same with its bias lines buffered from the VGA under test for the benches whose figures it leaves unchanged) and one deck for each drawn cell alone (core_*.sp); benches/model/ holds the block decks of the model bench; characterise.toml adds the decks of the datasheet's curves (response, noise_spectrum, supply_rejection), schematic.toml judges the locked rows on the schematics and conditions.toml holds the 24 conditions of the gain-law spread, all outside CI |
 | capvega/ | measurement code that turns what the decks write into figures (post.py, measure.py), the model (model.py), its command bench (model_bench.py, netlist.py), the model records (records.py) and the characterisation script |
 | signoff/ | vga.toml (the locked rows and the project's own on the whole VGA, drawn cells extracted), vga.limits.toml (the locked limits, never edited here), vga_crossings.toml (the crossings of the ranges), vga_op.toml (operating points and headroom on the schematics), vga_core.toml (DRC, LVS and a short bench of each drawn cell), parts/vga_benches.toml (cells and benches that vga.toml and vga_crossings.toml share), and pending |
 | tests/ | pytest tests of the measurement code, the model and the characterisation; tests/cases holds the inputs that the project writes (made by tests/cases/make_cases.py, and the netlists and tables of tests/cases/model written by hand); tests/faults holds the planted faults |

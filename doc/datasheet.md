@@ -22,7 +22,7 @@ Each table names the run and the netlist that its figures come from. There are t
 | Supply | 1.08 to 1.32 V |
 | Temperature | -40 to 85 C |
 | Source | 50 ohm in each input leg |
-| Load | the input of a second VGA: every whole-VGA bench loads the output with vga_load (benches/load.sp), the VGA up to its first stage and second coupling, on its own supply and control |
+| Load | the input of a second VGA: every whole-VGA bench loads the output with the VGA up to its first stage and second coupling on its own supply (benches/load.sp), with its own bias and control generators (vga_load) in the function, compression and CMFB benches, and biased from the VGA's own lines through ideal buffers (vga_load_buffered) in the others |
 | Control | vctl from -0.4 to +0.4 V, common mode within 50 mV of vctlcm, each leg driven through 1 kohm |
 
 ## Results
