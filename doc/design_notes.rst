@@ -343,6 +343,26 @@ Cause: the compression deck's transients had no maximum step, so ngspice held th
 
 A single transient over all the steps, each step 2 periods of settling and 3 kept, cost 490 and 440 s but read 0.848 and 0.583 Vppd. Runs of 3 us at fixed amplitudes near the 1-dB point show why: the gain at maximum gain settles only after about 300 ns (the load damping's coupling nodes, design review B3), and the settled gains give 0.82 Vppd at ss_cold and 0.55 Vppd at ss_hot. The deck's steps from the operating point, 5 periods of settling and 5 kept, read 0.2 to 0.5 dB under the settled gain near the 1-dB point, so its figure is 8 to 11% low; the single transient carries the state of the smaller steps before it and reads 0.1 to 0.14 dB over, 5 to 7% high. The steps from the operating point were kept, because they err on the low side. The slow settling itself is finding B3 of the design review, still open.
 
+Every operating point began with a Newton pass that could not converge
+-----------------------------------------------------------------------
+
+Cause: from zero volts the first Newton pass of an operating point of the whole VGA never converges, and it ran out its 100 iterations before gmin stepping took over, in every op, ac, noise and transient operating point of the decks without noopiter. The cmfb bench has 14 of them, the compression bench one a step and the model's stage block 124. Fix: noopiter in every deck of CI (gain and offset had it). The figures are the same to the printed digits, except the model's control fit at ss_cold, whose operating points converge within reltol from another path (vov0_mv 298.15 against 298.16). The cmfb bench at ss_cold took 96 against 59 CPU-s, the compression bench 591 against 522 and the model 199 against 115. The function bench starts from zero supplies, where the first pass converges.
+
+The offset bench held its operating point for 5 us
+---------------------------------------------------
+
+Cause: with the inputs at rest the transient only held the operating point it started from. Fix: the offset is read from the operating point. Over the 30 samples at each locked corner the two agree to 1e-4 mV. About 3 s of the 4 s that a sample now takes is ngspice reading the netlist.
+
+A sixth of most runs was the load's bias
+----------------------------------------
+
+Cause: vga_load carried its own vga_bias, vga_ctrl and vga_ctlfb, which a copy driven as the VGA is sets to the VGA's own bias voltages. Fix: vga_load_buffered takes the VGA's bias lines through ideal buffers (3272 equations against 3938) in the gain, band, response, noise, offset, op, supply and control_cm benches, whose nominal figures are the same to the printed digits; a gain run took a quarter less. A buffered line is stiffer than a generator against the common mode that reaches it, so the cmfb, function and compression benches keep vga_load: with the buffered load pm_min_deg moved from 65.347 to 65.376 at tt, span_db from 47.949 to 47.961 at ss_cold and op1db_vppd from 0.5122 to 0.5163 at ss_hot. In mismatch samples the gain moves by up to 0.003 dB, because the load's bias carries the VGA's draw.
+
+The function bench's windows are not settled
+--------------------------------------------
+
+The function bench could not be shortened. Runs of its two transients to 3 us, with the tone's amplitude taken over 100 ns windows, show that the power-up at maximum gain reads 1.20 dB under its 2.9 to 3 us value in the 0.9 to 1 us window at ss_cold (0.12 dB under at 1.7 to 1.8 us), 0.22 dB over at ss_hot, 0.09 dB under at tt and 0.05 dB over at ff_hot, and that the power-up at minimum gain still rises by 0.14 dB over the last 50 ns of its window at ss_hot. The window after the control step reads within 0.013 dB of its 3 us value. span_db at ss_cold is therefore 1.2 dB under the settled span, which is why span_step_db reads 49.15 dB there against span_db 47.95 dB. This is the slow settling of design review B3. The bench's transients step at their 0.25 ns maximum throughout, so their cost follows the simulated time alone.
+
 Damping through a control step
 ==============================
 
