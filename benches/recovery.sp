@@ -31,6 +31,9 @@ xdut vdd 0 inp inn outp outn vctlp vctln vctlcm iref vga_top
 xload vddl 0 outp outn lvctlp lvctln lvctlcm irefl vga_load
 
 .option method=gear reltol=1e-4
+* from zero volts the first Newton pass never converges and spends its 100 iterations before gmin stepping
+* takes over: noopiter goes to gmin stepping at once
+.option noopiter
 
 .control
 set num_threads=1

@@ -398,8 +398,15 @@ Steps to maximum gain recover last
 
 On the drawn stage (commit ef0c0ff) the recovery bench gives 100 ns at every locked corner. After a step to minimum gain the overshoot at 100 ns is within 1.1 points of the settled one, and within 4 points already at 50 ns at ss_cold and ss_hot. After a step to maximum gain the overshoot at 50 ns is 13 to 29% against 2 to 14% settled, and at 100 ns it is within 0.6 to 4.7 points, least at ss_hot. Two levers were tried on the edited extraction and neither moved the 100 ns figure: a replica of the whole load current (two NMOS on the load gates into a PMOS mirror in place of the vlp copy) gave 4.5 points at tt and 3.4 at ss_hot, and ideal sinks gave 5.4 points at ss_hot. So that part of the settling is not the triode's nodes. It was not traced further.
 
+At the crossing ff_cold_wcs (ff, 1.32 V, -40 C, wcs) the bench of ``make crossings`` gives 310 ns, its printed value for a step still outside at the last delay: after a step to maximum gain the overshoot is 8.4, 11.0 and 10.3% at 100, 200 and 300 ns against 3.3% settled, while the step to minimum gain is back by 100 ns. The triode's gate stands at its settled 0.386 V above its nodes from 80 ns on, and ideal sinks leave the figures as they are (edited extraction), so the damping nodes are not the cause. With the rhigh of both interstage couplings at half length the steps at 200 and 300 ns lie within 1.3 points of the settled overshoot (which rises to 9.6% with that change), so the slow part follows the common mode that the couplings carry from stage 1 to stage 2 after a control step (design review F5). The couplings were not changed here; no row judges the recovery at the crossings, and the record in doc/crossings.rst shows it in bold.
+
 Model missed by 0.56 dB after the replica halves
 ------------------------------------------------
 
 Cause: model_agreement read 0.56 dB at ss_hot and ff_hot on the drawn stage of commit ef0c0ff, and the model bench stopped at ss_hot because the output impedance near maximum gain gave a zero in the right half-plane. The replica halves and sinks load the triode's nodes, so the damping path's low corner moved from about 0.5 MHz to the tens of MHz, and the impedance at 10 MHz, which the fits took for R, lay 2 to 5% over its value at 50 to 100 MHz. The model's gain was high by that much in each stage, most at mid control. Up to 300 MHz the load at maximum gain now shows no zero at three corners. Fix: R and the fits start at 30 MHz, and a fitted zero in the right half-plane is taken as no zero within the fit (its time constant 0, the two poles fitted again alone). On the same runs the model agrees within 0.15 to 0.25 dB.
+
+Offset sigma fell on the redrawn extraction
+-------------------------------------------
+
+The offset row read 3.4 to 3.9 mV over the locked corners on the extraction of the redrawn stage (commit ef0c0ff), against up to 7.0 mV on the extraction before it (CI run of 27713b7) and 6.54 mV at ss_cold on the schematics of the same circuit (`signoff sim benches/schematic.toml offset`, 30 samples). The new devices are AC-coupled to the output, so the DC point is that of the previous circuit, and the extraction renumbered every device, so each sample draws other values than before. A gap of that size is more than the spread of a 30-sample sigma. Its cause was not traced; the row holds with either figure.
 
