@@ -7,7 +7,6 @@ capvega power-up and gain span in transient, 100 MHz tone
 vdd vdd 0 pwl(0 0 200n {vdd})
 vddl vddl 0 pwl(0 0 200n {vdd})
 iref vdd iref pwl(0 0 200n 20u)
-irefl vddl irefl pwl(0 0 200n 20u)
 
 * tone of 10 mV differential peak, balun and 50 ohm legs
 vsig sig 0 dc 0 sin(0 10m 100meg)
@@ -24,11 +23,9 @@ ecp cp halfp vctlcm 0 1
 ecn cn halfn vctlcm 0 1
 rcp cp vctlp 1k
 rcn cn vctln 1k
-rlcp cp lvctlp 1k
-rlcn cn lvctln 1k
 
 xdut vdd 0 inp inn outp outn vctlp vctln vctlcm iref vga_top
-xload vddl 0 outp outn lvctlp lvctln lvctlcm irefl vga_load
+xload vddl 0 outp outn xdut.vtn xdut.vfa xdut.vlp xdut.vcg xdut.vlf xdut.vcmi iref vga_load_buffered
 
 .option method=gear reltol=1e-4
 
