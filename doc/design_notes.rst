@@ -361,7 +361,7 @@ Cause: vga_load carried its own vga_bias, vga_ctrl and vga_ctlfb, which a copy d
 The function bench's windows are not settled
 --------------------------------------------
 
-The function bench could not be shortened. Runs of its two transients to 3 us, with the tone's amplitude taken over 100 ns windows, show that the power-up at maximum gain reads 1.20 dB under its 2.9 to 3 us value in the 0.9 to 1 us window at ss_cold (0.12 dB under at 1.7 to 1.8 us), 0.22 dB over at ss_hot, 0.09 dB under at tt and 0.05 dB over at ff_hot, and that the power-up at minimum gain still rises by 0.14 dB over the last 50 ns of its window at ss_hot. The window after the control step reads within 0.013 dB of its 3 us value. span_db at ss_cold is therefore 1.2 dB under the settled span, which is why span_step_db reads 49.15 dB there against span_db 47.95 dB. This is the slow settling of design review B3. The bench's transients step at their 0.25 ns maximum throughout, so their cost follows the simulated time alone.
+The function bench could not be shortened. Runs of its two transients to 3 us, with the tone's amplitude taken over 100 ns windows, show that the power-up at maximum gain reads 1.20 dB under its 2.9 to 3 us value in the 0.9 to 1 us window at ss_cold (0.12 dB under at 1.7 to 1.8 us), 0.22 dB over at ss_hot, 0.09 dB under at tt and 0.05 dB over at ff_hot, and that the power-up at minimum gain still rises by 0.14 dB over the last 50 ns of its window at ss_hot. The window after the control step reads within 0.013 dB of its 3 us value. span_db at ss_cold is therefore 1.2 dB under the settled span, which is why span_step_db reads 49.15 dB there against span_db 47.95 dB. The bench's transients step at their 0.25 ns maximum throughout, so their cost follows the simulated time alone. On the circuit of commit ef0c0ff (the damping replica on the triode's nodes, whole vga_load, runs of 2 us from power-up on the extraction) the window at minimum gain reads 0.15, 0.87, 0.59 and 0.04 dB over the 1.9 to 2 us value at tt, ss_cold, ss_hot and ff_hot, and the window at maximum gain 0.16 over, 0.46 under, 0.16 over and 0.09 over, so the span from power-up still errs low by up to 1.3 dB, at ss_cold, and the windows were left where they are. The slow power-up is therefore not the damping's memory of design review B3, which that circuit removes. Power-up takes about a microsecond at the slow corners, which the wake-up of a power-down mode will have to allow for.
 
 Damping through a control step
 ==============================
