@@ -28,6 +28,7 @@ iprobe3 0 skx dc 0 ac 0
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 iref vdd iref 20u
+irefl vddl irefl 20u
 
 * input at rest through the 50 ohm legs
 rsp inp 0 50
@@ -40,8 +41,10 @@ ecp cp halfp vctlcm 0 1
 ecn cn halfn vctlcm 0 1
 rcp cp vctlp 1k
 rcn cn vctln 1k
+rlcp cp lvctlp 1k
+rlcn cn lvctln 1k
 
-xload vddl 0 outp outn xdut.vtn xdut.vfa xdut.vlp xdut.vcg xdut.vlf xdut.vcmi iref vga_load_buffered
+xload vddl 0 outp outn lvctlp lvctln lvctlcm irefl vga_load
 
 .option method=gear reltol=1e-4
 * from zero volts the first Newton pass never converges and spends its 100 iterations before gmin stepping

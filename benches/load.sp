@@ -19,11 +19,12 @@ xcp2 vss o1p o1n g2p g2n vcmi vga_coupling
 * stage, cmfb and couplings take the VGA's own lines through ideal buffers, which load them with nothing.
 * The small-signal and DC figures of the nominal corners are the same to the printed digits with either load.
 * A buffered line is stiffer than a generator of its own against the common mode that reaches it. That moved
-* the cmfb loops' margin by 0.03 deg (65.376 against 65.347 at tt) and the function bench's span by 0.012 dB
-* or less (47.961 against 47.949 at ss_cold), which both take, but the compression steps by 0.8% (op1db_vppd
-* 0.5163 against 0.5122 at ss_hot), so compression, compression_min and recovery, whose control or signal
-* moves that common mode most, keep vga_load. In a mismatch sample the load's bias lines carry the VGA's draw
-* in place of their own, which moved the gain sweeps of five samples at ss_cold by 0.003 dB or less.
+* the function bench's span by 0.012 dB or less (47.961 against 47.949 at ss_cold), which it takes, but the
+* compression steps by 0.8% (op1db_vppd 0.5163 against 0.5122 at ss_hot), so compression, compression_min and
+* recovery, whose control or signal moves that common mode most, keep vga_load. The cmfb bench keeps it too:
+* with the buffered load its operating point did not converge at fs_hot_high_wcs. In a mismatch sample the
+* load's bias lines carry the VGA's draw in place of their own, which moved the gain sweeps of five samples at
+* ss_cold by 0.003 dB or less.
 .subckt vga_load_buffered vdd vss inp inn top_vtn top_vfa top_vlp top_vcg top_vlf top_vcmi top_iref
 evtn vtn vss top_vtn vss 1
 evfa vfa vss top_vfa vss 1

@@ -46,7 +46,7 @@ def test_buffered_load_buffers_every_line_that_the_left_out_blocks_drive():
 
 # the cmfb loops, the power-up of the function bench and the large signal of the compression bench reach the load's
 # bias lines, so they keep the whole copy, as do the datasheet's noise and supply-ripple curves
-WHOLE_LOAD = {"compression.sp", "compression_min.sp", "noise_spectrum.sp", "recovery.sp", "supply_rejection.sp"}
+WHOLE_LOAD = {"cmfb.sp", "compression.sp", "compression_min.sp", "noise_spectrum.sp", "recovery.sp", "supply_rejection.sp"}
 
 
 def test_every_whole_vga_bench_loads_its_output_with_vga_load():
