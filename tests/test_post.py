@@ -145,12 +145,16 @@ def test_function_without_step_response_fails(tmp_path):
     assert "function_settle.txt is missing" in fails("function", tmp_path)
 
 
+def garble(path, index):
+    """Spoils one number of a data file, as a cut or mistyped line would."""
+    lines = path.read_text().splitlines()
+    lines[index] = lines[index].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_function_with_garbled_step_response_fails(tmp_path):
     shutil.copytree(CASES / "function", tmp_path, dirs_exist_ok=True)
-    path = tmp_path / "function_settle.txt"
-    lines = path.read_text().splitlines()
-    lines[500] = lines[500].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "function_settle.txt", 500)
     assert "line 501: not a number" in fails("function", tmp_path)
 
 
@@ -356,8 +360,5 @@ def test_compression_min_step_past_its_sweep_fails(tmp_path):
 
 def test_compression_min_with_garbled_step_fails(tmp_path):
     shutil.copytree(CASES / "compression_min", tmp_path, dirs_exist_ok=True)
-    path = tmp_path / "compression_06.txt"
-    lines = path.read_text().splitlines()
-    lines[40] = lines[40].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "compression_06.txt", 40)
     assert "compression_06.txt, line 41: not a number" in fails("compression_min", tmp_path)

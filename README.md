@@ -48,7 +48,7 @@ The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_h
 
 ## Gain law across conditions
 
-The gain at both ends of the control range, the band at maximum gain, the response at three gains and the CMFB margins were run on the extraction (vga_bias as a schematic) at the four locked corners, the eleven crossings of signoff/vga_crossings.toml and nine more conditions inside the specification's ranges (named more_ below), all listed in benches/conditions.toml, as `signoff sim benches/conditions.toml BENCH --corner NAME --samples 0` for the gain, band, response and cmfb benches, one run each, on the circuit of commit 27713b7. The 819970b columns are the gain and band runs on that commit, before the law was held.
+The gain at both ends of the control range, the band at maximum gain, the response at three gains and the CMFB margins were run on the extraction (vga_bias as a schematic) at the four locked corners, the eleven crossings of signoff/vga_crossings.toml and nine more conditions inside the specification's ranges (named more_ below), all listed in benches/conditions.toml, as `signoff sim benches/conditions.toml BENCH --corner NAME --samples 0` for the gain, band, response and cmfb benches, one run each, on the circuit of commit 27713b7. The 819970b columns are the gain and band runs on that commit, before the law was held. They were not repeated for the present circuit, whose damping replica sits on the triode's nodes (commit ef0c0ff): there gain_max at ff_hot reads 14.13 dB against 14.52 dB and the band at ss_hot 320.0 MHz against 320.1 MHz, and the crossings' figures of the present circuit are in doc/crossings.rst.
 
 Over the 24 conditions gain_max runs from 14.52 to 19.01 dB (a spread of 4.5 dB, against 11.1 dB before and the 4.5 dB that the design aimed at) and gain_min from -23.57 to -30.26 dB (a spread of 6.7 dB, against 13.8 dB before). The extremes are the same over the locked corners and crossings alone. gain_max lies above the 17 dB end of the 12.5 to 17 dB aimed at in 12 of the 24 conditions (tt among them, at 17.15 dB), and gain_min below the -27 dB end of the -20.5 to -27 dB aimed at in 9, all slow, cold or bcs ones, so the range is centred about 1 dB high and is wider than needed at the slow and cold conditions. The band at maximum gain misses 300 MHz at three crossings (257 MHz at ss, 1.08 V, 85 C, bcs, 274 MHz at fs_hot and 276 MHz at sf_hot) and at more_tt_hot_low_bcs (279 MHz), and misses the 360 MHz design target at three more conditions (ff_hot_low, ss_hot and ss_hot_bcs). The largest rise above the 100 MHz gain at any of the three control points is 1.69 dB, against the 1 dB aimed at. The smallest CMFB or control-loop phase margin is 59.3 degrees. On the schematics the control ratio at the ends runs from 8.5 to 14.5 over the 24 conditions, which puts ax at 0.56 to 0.68 through the law with k = 0.1, so the small branch at the slow and cold conditions still runs above the ax of about 0.6 aimed at.
 
@@ -81,7 +81,7 @@ Over the 24 conditions gain_max runs from 14.52 to 19.01 dB (a spread of 4.5 dB,
 
 ## Model
 
-capvega/model.py models both stages by the design's equations: per stage gm_in times the fold split through the fold pole, into the active-inductor load with its rsil zero and output poles, and the two stages in cascade with their couplings and the load of the next input. The command bench model (capvega/model_bench.py) takes every parameter from block simulations at the same corner (vga_ctrl's control sweep for k and a, one vga_stage's operating point and AC response for gm_in, gm_load, the split, the poles and the zero), runs the whole VGA's gain sweep beside them, and prints model.error_db, the largest gap over the 41 points. It is 0.22 to 0.32 dB over the locked corners on the extraction (CI run of 27713b7). The bench also prints k, a, Vov0, A0, the split, the loading, the poles and zero, and the model's noise and offset. The records too long for CI use the model: `make record-gain-law`, `make record-noise` and `make record-offset` (or `make records` for all three) write doc/records/gain_law.md, noise.md and offset.md; those pages were made before the load damping and were not remade for this circuit.
+capvega/model.py models both stages by the design's equations: per stage gm_in times the fold split through the fold pole, into the active-inductor load with its rsil zero and output poles, and the two stages in cascade with their couplings and the load of the next input. The command bench model (capvega/model_bench.py) takes every parameter from block simulations at the same corner (vga_ctrl's control sweep for k and a, one vga_stage's operating point and AC response for gm_in, gm_load, the split, the poles and the zero), runs the whole VGA's gain sweep beside them, and prints model.error_db, the largest gap over the 41 points. It is 0.15 to 0.25 dB over the locked corners on the extraction (`make records` on commit d1c0b98), with the load's fits from 30 MHz, because the damping replica's halves and sinks lift the output impedance by a few percent below that (design notes). The bench also prints k, a, Vov0, A0, the split, the loading, the poles and zero, and the model's noise and offset. The records too long for CI use the model: `make record-gain-law`, `make record-noise` and `make record-offset` (or `make records` for all three) write doc/records/gain_law.md, noise.md and offset.md, made for the present circuit on commit d1c0b98.
 
 The planted circuit fault offset_width_slip draws the control pair's offset devices M15o and M16o at twice their width. On the circuit of commit af7167f it moved the model's k from 0.167 to 0.271 at tt and from 0.197 to 0.298 at ff_hot, and the model's gain at vctl = +0.4 V at ff_hot from 13.0 to 11.7 dB (`signoff sim signoff/vga.toml model` on a patched copy). Since Rl in vga_ctrl was shortened for the gain range, the whole VGA keeps 12.43 dB at ff_hot under the slip (faults check of the run of 58877bd), so gain_max no longer catches it. It is judged in signoff/vga_core.toml, where vga_ctrl's own bench reads k over its 0.28 limit. The model bench's fit of the load stops at 300 MHz, because the damping path adds a pole-zero pair above the band that the model's load form does not carry; model_agreement is 0.22 to 0.32 dB over the locked corners (CI run of 27713b7).
 
