@@ -31,8 +31,8 @@ The DC levels and pin currents are from operating points of the schematics of co
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs), ss_hot (ss, 1.08 V, 85 C, wcs) and ff_hot (ff, 1.32 V, 85 C, bcs). The table gives the worst figure over them, with the mismatch rows over 30 fixed-seed samples.
 
-* Extracted: `signoff run signoff/vga.toml` on commit 91c16f6 (the circuit of ef0c0ff) on 2026-12-24, outside CI. Every row was met except model_agreement, whose bench stopped at ss_hot on a fit that commit 977df54 mended.
-* Model: the model bench at each corner from `make records` on commit d1c0b98 (the same circuit, the mended fits), whose blocks are simulated from their extraction.
+* Extracted: `signoff run signoff/vga.toml`, made by `make test` in a clean clone of commit ebf075a (the circuit of ef0c0ff) on 2026-12-24 (SIGNOFF PASS).
+* Model: the model bench of the same run, whose blocks are simulated from their extraction; its parameters below are from `make records` on commit d1c0b98, which gave the same agreement (0.15 to 0.25 dB).
 * benches/schematic.toml judges the same rows with every cell from its schematic; it was not run for this circuit.
 
 | Figure | Limit | Extracted | Model | Worst corner |
@@ -122,7 +122,7 @@ The planted slip offset_width_slip (tests/faults/offset_width_slip.patch) draws 
 
 ## Gain-step settling
 
-The function bench steps the control from minimum to maximum gain with a 100 MHz tone at the input, and prints the time after the step until the tone's amplitude stays within 0.5 dB of its final value: 135 ns at tt, 143 ns at ss_cold, 107 ns at ss_hot and 108 ns at ff_hot (extracted run above). The step drops stage 1's output common mode, which the coupling passes to stage 2 (review finding F5). A fast AGC loop must allow for it. No row judges it.
+The function bench steps the control from minimum to maximum gain with a 100 MHz tone at the input, and prints the time after the step until the tone's amplitude stays within 0.5 dB of its final value: 137 ns at tt, 143 ns at ss_cold, 107 ns at ss_hot and 108 ns at ff_hot (extracted run above). The step drops stage 1's output common mode, which the coupling passes to stage 2 (review finding F5). A fast AGC loop must allow for it. No row judges it.
 
 ## Damping through a control step
 
@@ -163,7 +163,7 @@ The schematic is symmetric and passes no ripple to the differential output. The 
 
 ## Response away from maximum gain
 
-Each load's rsil has an NMOS triode beside it (Mtp, Mtn, 8.4/0.5 um in two fingers), coupled to the output and to the load gate by two 3 pF cap_cmim. Its gate sits one replica Vgs above its own nodes: the replica PMOS Mrd copies the load current at about 1/20 into two half diodes (Mdp, Mdn, 0.6/0.5 um) whose sources are the triode's nodes, and a second copy (Mrs) into the diode Mq drives the sinks Msp and Msn (0.65/0.5 um) that take the halves' current back off those nodes, which a 108 kohm rhigh holds near ground (0.07 to 0.22 V at tt). The triode's conductance is then a fixed fraction of gm_load at every gain, corner and inversion level, so the damping of the active inductor holds as the gain falls. The table gives the largest rise of the gain above its 100 MHz value from 100 MHz to 3 GHz (response bench, extracted run above, and `make crossings` for the worst crossing):
+Each load's rsil has an NMOS triode beside it (Mtp, Mtn, 8.4/0.5 um in two fingers), coupled to the output and to the load gate by two 3 pF cap_cmim. Its gate sits one replica Vgs above its own nodes: the replica PMOS Mrd copies the load current at about 1/20 into two half diodes (Mdp, Mdn, 0.6/0.5 um) whose sources are the triode's nodes, and a second copy (Mrs) into the diode Mq drives the sinks Msp and Msn (0.65/0.5 um) that take the halves' current back off those nodes, which a 108 kohm rhigh holds near ground (0.07 to 0.22 V at tt). The triode's conductance is then a fixed fraction of gm_load at every gain, corner and inversion level, so the damping of the active inductor holds as the gain falls. The table gives the largest rise of the gain above its 100 MHz value from 100 MHz to 3 GHz (response bench, extracted run above, and `make crossings` on commit 65a2384 for the worst crossing):
 
 | Condition | vctl = +0.4 V | vctl = 0 | vctl = -0.4 V |
 |---|---|---|---|
@@ -171,9 +171,9 @@ Each load's rsil has an NMOS triode beside it (Mtp, Mtn, 8.4/0.5 um in two finge
 | ss_cold | 0.01 dB | 0.77 dB | 1.26 dB |
 | ss_hot | 0.00 dB | 0.74 dB | 1.57 dB |
 | ff_hot | 0.01 dB | 0.97 dB | 1.83 dB |
-| worst crossing (@X_worst@) | @X_max@ dB | @X_mid@ dB | @X_min@ dB |
+| worst crossing (ff_hot_wcs: ff, 1.32 V, 85 C, wcs) | 0.27 dB | 1.44 dB | 2.26 dB |
 
-Before the damping the rise was 7.4 dB at vctl = 0 and 13.2 dB at vctl = -0.4 V at tt, and 18.0 dB at ff, 1.32 V, -40 C, wcs. The rows peaking_max, peaking_mid and peaking_min bound it at 3 dB. The band at maximum gain follows gm_load over the output capacitance, so it is least at hot, slow conditions at 1.08 V (@X_band@ MHz at ss, 1.08 V, 85 C, bcs, in signoff/pending).
+Before the damping the rise was 7.4 dB at vctl = 0 and 13.2 dB at vctl = -0.4 V at tt, and 18.0 dB at ff, 1.32 V, -40 C, wcs. The rows peaking_max, peaking_mid and peaking_min bound it at 3 dB. The band at maximum gain follows gm_load over the output capacitance, so it is least at hot, slow conditions at 1.08 V (251 MHz at ss, 1.08 V, 85 C, bcs, in signoff/pending).
 
 ## Damping path: area, replica and mismatch
 
