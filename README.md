@@ -15,34 +15,35 @@ The ports, operating conditions and the full results are in the [datasheet](doc/
 
 ## Results
 
-The table gives the worst figure of the extracted core over the locked corners tt, ss at 1.08 V and -40 C (ss_cold), ss at 1.08 V and 85 C (ss_hot) and ff at 1.32 V and 85 C (ff_hot), with the mismatch rows over 30 fixed-seed samples. It comes from the run `signoff run signoff/vga.toml` made by `make test` in a clean clone of commit 27713b7 on 2026-12-24 (the circuit of this README; the commits after it change documents and benches only), with vga_coupling, vga_cmfb, vga_stage, vga_ctrl and vga_ctlfb simulated from their extraction (capacitance only) and vga_bias as a schematic. Its verdict was SIGNOFF PASS. The same run on commit df94459, whose benches load the output with a copy of the VGA input in place of a second whole VGA, was also SIGNOFF PASS with every figure within 0.3% or 0.002 dB of these (compression 0.5122 against 0.5134 Vppd at ss_hot). The 819970b column is the same run on that commit, before the gain law was held.
+The table gives the worst figure of the extracted core over the locked corners tt, ss at 1.08 V and -40 C (ss_cold), ss at 1.08 V and 85 C (ss_hot) and ff at 1.32 V and 85 C (ff_hot), with the mismatch rows over 30 fixed-seed samples. It comes from the run `signoff run signoff/vga.toml` made by `make test` in a clean clone of commit ebf075a on 2026-12-24 (the circuit of this README, with the damping replica on the triode's nodes; the commits after it change documents only), with vga_coupling, vga_cmfb, vga_stage, vga_ctrl and vga_ctlfb simulated from their extraction (capacitance only) and vga_bias as a schematic. Its verdict was SIGNOFF PASS. The 27713b7 column is the same run on that commit, before the damping replica moved to the triode's nodes.
 
-| Row | Limit | Extracted | Worst corner | 819970b |
+| Row | Limit | Extracted | Worst corner | 27713b7 |
 |---|---|---|---|---|
 | Gain span in transient from power-up, typical | at least 32 dB | 43.8 dB | tt | 43.8 dB |
-| Gain span in transient from power-up | at least 32 dB | 39.6 dB | ff_hot | 39.2 dB (ss_hot) |
-| Gain at vctl = +0.4 V, 100 MHz | at least 12 dB | 14.52 dB | ff_hot | 13.77 dB |
-| Gain at vctl = -0.4 V, 100 MHz | at most -20 dB | -25.10 dB | ff_hot | -22.74 dB (ss_hot) |
+| Gain span in transient from power-up | at least 32 dB | 39.7 dB | ff_hot | 39.6 dB |
+| Gain at vctl = +0.4 V, 100 MHz | at least 12 dB | 14.13 dB | ff_hot | 14.52 dB |
+| Gain at vctl = -0.4 V, 100 MHz | at most -20 dB | -25.50 dB | ff_hot | -25.10 dB |
 | Gain rises at every control step | every step | every step | every corner | every step |
-| 1-dB band from 30 MHz at maximum gain | at least 300 MHz | 320 MHz | ss_hot | 338 MHz |
-| Error from a dB-linear fit, central 26 dB | at most 1 dB | 0.49 dB | ss_cold | 0.51 dB |
-| Output 1-dB compression at maximum gain | at least 0.3 Vppd | 0.51 Vppd | ss_hot | 0.54 Vppd |
-| Input noise at 100 MHz, maximum gain | at most 8 nV/rtHz | 7.36 nV/rtHz | ss_hot | 7.25 nV/rtHz |
+| 1-dB band from 30 MHz at maximum gain | at least 300 MHz | 320 MHz | ss_hot | 320 MHz |
+| Error from a dB-linear fit, central 26 dB | at most 1 dB | 0.49 dB | ss_cold | 0.49 dB |
+| Output 1-dB compression at maximum gain | at least 0.3 Vppd | 0.53 Vppd | ss_hot | 0.51 Vppd |
+| Input noise at 100 MHz, maximum gain | at most 8 nV/rtHz | 7.40 nV/rtHz | ss_hot | 7.36 nV/rtHz |
 | Monotonic gain under mismatch | every sample | every sample | ss_cold | every sample |
-| Gain range under mismatch | at least 28 dB | 43.3 dB | ss_cold | 43.7 dB |
-| Output offset sigma at maximum gain | at most 20 mV | 7.0 mV | ss_cold | 6.2 mV |
-| Supply current, worst control setting | at most 3.5 mA | 3.13 mA | tt | 2.68 mA |
-| Loop phase margin, CMFB of both stages and the control loop, both gain ends | at least 45 deg | 61.1 deg | ss_cold | 62.5 deg |
-| Model against transistors, 41-point control sweep at 100 MHz | at most 0.5 dB | 0.32 dB | ss_cold | 0.34 dB |
-| Largest rise above the 100 MHz gain, vctl = +0.4 V (project row) | at most 3 dB | 0.03 dB | ss_cold | 0.0 dB |
-| Largest rise above the 100 MHz gain, vctl = 0 (project row) | at most 3 dB | 0.72 dB | tt | 1.22 dB |
-| Largest rise above the 100 MHz gain, vctl = -0.4 V (project row) | at most 3 dB | 1.43 dB | tt | 2.27 dB |
-| Stretch: 1-dB band to 500 MHz | at least 500 MHz | 320 MHz (missed) | ss_hot | 338 MHz (missed) |
-| Stretch: gain range of 40 dB | at least 40 dB | 39.6 dB (missed) | ff_hot | 39.2 dB (missed) |
+| Gain range under mismatch | at least 28 dB | 42.7 dB | ss_cold | 43.3 dB |
+| Output offset sigma at maximum gain | at most 20 mV | 3.9 mV | ss_cold | 7.0 mV |
+| Supply current, worst control setting | at most 3.5 mA | 3.18 mA | tt | 3.13 mA |
+| Loop phase margin, CMFB of both stages and the control loop, both gain ends | at least 45 deg | 61.2 deg | ss_cold | 61.1 deg |
+| Model against transistors, 41-point control sweep at 100 MHz | at most 0.5 dB | 0.25 dB | ff_hot | 0.32 dB |
+| Largest rise above the 100 MHz gain, vctl = +0.4 V (project row) | at most 3 dB | 0.03 dB | tt | 0.03 dB |
+| Largest rise above the 100 MHz gain, vctl = 0 (project row) | at most 3 dB | 0.98 dB | tt | 0.72 dB |
+| Largest rise above the 100 MHz gain, vctl = -0.4 V (project row) | at most 3 dB | 1.83 dB | ff_hot | 1.43 dB |
+| Recovery after a full control step (project row) | at most 100 ns | 100 ns | every corner | not judged (over 300 ns at tt) |
+| Stretch: 1-dB band to 500 MHz | at least 500 MHz | 320 MHz (missed) | ss_hot | 320 MHz (missed) |
+| Stretch: gain range of 40 dB | at least 40 dB | 39.6 dB (missed) | ff_hot | 39.6 dB (missed) |
 
-The held law spends some of the supply and noise margins: the supply at tt rose from 2.68 to 3.13 mA, because the load current no longer falls with the short replicas' drain voltage, and the noise at ss_hot from 7.25 to 7.36 nV/rtHz with rsil at 300 um and a 27 um input pair. The design target of 1 dB of peaking at every gain is still not reached below maximum gain (1.43 dB at tt, 1.69 dB at ff, 1.32 V, 85 C, wcs).
+The damping replica on the triode's nodes costs 0.39 dB of gain_max at ff_hot and some damping below maximum gain (1.83 against 1.43 dB of rise), because its halves load the triode's nodes and the triodes were narrowed to keep the band. The offset sample draws are new, since the extraction renumbered every device, and read lower than before; the schematic of the same circuit gives 6.54 mV at ss_cold, and the gap was not traced (design notes).
 
-The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_hot with the control common mode 50 mV above and below vctlcm: gain_max 14.51 dB or more, gain_min -25.03 dB or less and supply 3.14 mA or less. Each drawn cell passes DRC and LVS in signoff/vga_core.toml, with a short bench of its own (SIGNOFF PASS in that run), the planted layout fault (the CMFB error pair drawn AABB) is caught by LVS, and offset_width_slip is caught by control_k. The operating point of every stage device, the CMFB tails and the fold parts under mismatch are judged on the schematics in signoff/vga_op.toml, because an extraction renumbers the devices that the op bench reads. The crossings of the ranges are judged in signoff/vga_crossings.toml on the extraction; the planted tail-width fault is caught there by crossing_gain_max. Its verdict is SIGNOFF OPEN: every row holds at every crossing (gain_max 14.63 dB or more, gain_min -23.57 dB or less, peaking 1.69 dB or less, loop margin 59.3 degrees or more, noise 7.69 nV/rtHz at ss, 1.08 V, 85 C, bcs) except the band at maximum gain at three slow or hot crossings at 1.08 V (257, 274 and 276 MHz). That row is the one entry of [signoff/pending](signoff/pending), which CI prints, with its cause and six attempt records in doc/attempts. The compression, function, offset and supply benches are run at the crossings by `make crossings` only; doc/crossings.rst holds the last such record, made on the schematics before the load damping, and it was not remade for this circuit.
+The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_hot with the control common mode 50 mV above and below vctlcm: gain_max 14.12 dB or more, gain_min -25.42 dB or less and supply 3.19 mA or less. Each drawn cell passes DRC and LVS in signoff/vga_core.toml, with a short bench of its own (SIGNOFF PASS in that run), the planted layout fault (the CMFB error pair drawn AABB) is caught by LVS, and offset_width_slip is caught by control_k. The operating point of every stage device, the CMFB tails and the fold parts under mismatch are judged on the schematics in signoff/vga_op.toml, because an extraction renumbers the devices that the op bench reads. The crossings of the ranges are judged in signoff/vga_crossings.toml on the extraction; the planted tail-width fault is caught there by crossing_gain_max. Its verdict is SIGNOFF OPEN: every row holds at every crossing (gain_max 14.19 dB or more, gain_min -24.02 dB or less, peaking 2.26 dB or less, loop margin 59.2 degrees or more, noise 7.72 nV/rtHz at ss, 1.08 V, 85 C, bcs) except the band at maximum gain at three slow or hot crossings at 1.08 V (251, 280 and 294 MHz). That row is the one entry of [signoff/pending](signoff/pending), which CI prints, with its cause and six attempt records in doc/attempts. The compression, function and recovery benches are run at the crossings by `make crossings`, whose record doc/crossings.rst was remade for this circuit; there the recovery after a step to maximum gain takes longer than 300 ns at ff_cold_wcs, which follows the interstage couplings (design notes) and which no row judges at the crossings. The offset and supply benches are not run at the crossings.
 
 `signoff` prints "on the schematic" beside every row of a configuration of kind models, also where the run simulates the extraction; the cells that each run simulated are named in its cells.spice ("extracted by Magic").
 
@@ -117,7 +118,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 
 The plots in doc/plots are written by `make` and `make layout-plots`, and doc/records/ by the record targets. All are committed with their generators.
 
-CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit df94459 (the circuit of commit 27713b7, with the benches' lighter output load) with shared/ beside it and an empty HOME passed on 8 cores, with nothing else running, in 17 min 45 s of wall time, with 114.1 CPU-minutes of user time and 0.9 of sys (SIGNOFF PASS for vga, vga_core and vga_op, OPEN for vga_crossings with its one pending row, 167 tests). That is under the 155 CPU-minutes of commit 6f84ac3, which the gain-law work was to keep, and still over the aim of 90. By the run folders' times the function bench at four corners takes 28 CPU-minutes, the gain bench 14 (most of it the 30 mismatch samples at ss_cold), the compression bench at two corners 14, the crossings' loop-gain runs 12 and the offset samples 8. The run of 27713b7 took 190.9 CPU-minutes of user time: each whole-VGA bench then carried a second whole VGA as its load, where a copy of its input now stands (benches/load.sp), and the compression steps ran at a 0.1 ns step (design notes, "Bench time"); those two account for about 55 of the 77 CPU-minutes saved, and the rest (the function bench took 54 CPU-minutes then and 28 now with no change but its load) was not traced. The same work does not take the same CPU time on this machine: a third 8-core run, of commit e456370 (df94459 with documents and a test's parser changed), passed in 21 min 51 s of wall time with 144.2 CPU-minutes of user time and 1.1 of sys, every bench's run folder about 30% slower than in the run of df94459 (function 38 CPU-minutes, gain 19, compression 18), with nothing else of this project running. The CPU time of CI is therefore known only to within about a third, and it is 115 to 145 CPU-minutes for this commit's benches. The same commit held to two cores (`taskset -c 0,1`, otherwise as above) passed in 65 min 14 s of wall time, with 127.7 CPU-minutes of user time and 1.0 of sys; during its first 25 minutes up to six ngspice design runs shared the machine on the other cores. That leaves about 55 minutes under the 120-minute stop of CI on two cores.
+CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit f834e5a with shared/ beside it and an empty HOME passed on 8 cores, with nothing else running, in 16 min 36 s of wall time, with 109.3 CPU-minutes of user time and 1.1 of sys (SIGNOFF PASS for vga, vga_core and vga_op, OPEN for vga_crossings with its one pending row, 187 tests). The same run of commit ebf075a (the same circuit and benches; f834e5a changes documents and the pending text only) held to two cores (`taskset -c 0,1`) passed in 44 min 38 s of wall time, with 86.3 CPU-minutes of user time and 0.9 of sys, while `make crossings` ran six ngspice jobs on the other six cores. So the CPU time is 87 CPU-minutes on two cores and 110 on eight, where every core is busy and each job runs slower; the aim of 90 is met on two cores and missed on eight. The benches' own savings in this work (the offset from the operating point, noopiter in every deck, the load's bias lines buffered from the VGA in the gain, band, response, noise, offset, op, supply, control_cm and function benches, pytest on one BLAS thread) took out about 35 CPU-minutes against the 115 to 145 of commit df94459, and the recovery bench added about 7. The function bench (2 us and 1 us transients at four corners) is the largest item left, and its windows cannot move earlier, because power-up takes about a microsecond at the slow corners (design notes, "Bench time").
 
 ## Layout of the repository
 
