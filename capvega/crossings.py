@@ -31,9 +31,13 @@ COLUMNS = [
 BENCHES = sorted({bench for _, bench, _, _ in COLUMNS})
 
 
-def corners(config=CONFIG):
+def read_config(config=CONFIG):
     with open(config, "rb") as handle:
-        return tomllib.load(handle)["corner"]
+        return tomllib.load(handle)
+
+
+def corners(config=CONFIG):
+    return read_config(config)["corner"]
 
 
 def limits(paths=LIMITS):
@@ -53,10 +57,6 @@ def limits(paths=LIMITS):
     return bounds
 
 
-def crossing_figures(config=CONFIG):
-    """The figures that the rows of the crossing configuration judge."""
-    with open(config, "rb") as handle:
-        return {row["figure"] for row in tomllib.load(handle).get("spec", [])}
 
 
 def read_runs(folder, names):
@@ -93,7 +93,8 @@ def condition(corner):
 
 
 def record(folder, commit, date):
-    crossing = corners()
+    config = read_config()
+    crossing = config["corner"]
     names = [corner["name"] for corner in crossing]
     figures = read_runs(folder, names)
     bounds = limits()
@@ -124,7 +125,7 @@ def record(folder, commit, date):
 The locked corners pair slow devices with slow passives and fast with fast. The ranges of the specification also allow the crossings below. Each short bench ({', '.join(BENCHES)}) was run once at each of them with ``make crossings`` on {date}, on the extracted core of commit {commit} (the drawn cells from their extraction, vga_bias from its schematic), with no mismatch. This page is written by capvega/crossings.py from those runs. CI runs the gain, band, response, cmfb and noise benches at the same corners through signoff/vga_crossings.toml, and its rows are listed there; the compression, function and recovery benches are run here only.
 
 """
-    gated = crossing_figures()
+    gated = {row["figure"] for row in config.get("spec", [])}
     pending = [miss for miss in misses if miss[0] in gated]
     recorded = [miss for miss in misses if miss[0] not in gated]
     if misses:
