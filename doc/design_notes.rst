@@ -130,7 +130,7 @@ Cause: Vov0 is iref times an rppd, so with bcs resistors the load current at max
 #. Capacitance on the load gates. 40 and 100 fF with rsil at 125 um gave 262 and 299 MHz there, but tt and ss at the wcs corners fell to 143 to 260 MHz with 3.5 to 7 dB of peaking.
 #. A cascode bleed and a wider load (the second cut as built). An NMOS sink of 8% of the input current at each output lets the cascode carry more than the load current at maximum gain, which raises the fold pole and the gain there by about 1.5 dB. The load was widened to 24 um and Rl to 48 um to spend that gain on load current. ss_hot rose from 404 to 506 MHz, but ss_cold_bcs is 274 MHz, ss, 1.08 V, 85 C, bcs 217 MHz, sf_hot 246 MHz and fs_hot 262 MHz. More load current (a 26 um load with Rl at 51 um) brought those four over 300 MHz, but took gain_max to 10.8 dB at sf, 1.32 V, 85 C and 11.3 dB at ff_hot.
 
-The cure is a reference current that follows 1/R of rppd (a bandgap voltage across rppd), which the datasheet asks of iref. The misses stand in signoff/pending.
+The cure named then was a reference current that follows 1/R of rppd (a bandgap voltage across rppd). The datasheet no longer asks it of iref, which is a fixed 20 uA, and the misses stand in signoff/pending.
 
 Cascode bleed cost the fold headroom
 ------------------------------------
@@ -408,5 +408,7 @@ Cause: model_agreement read 0.56 dB at ss_hot and ff_hot on the drawn stage of c
 Offset sigma fell on the redrawn extraction
 -------------------------------------------
 
-The offset row read 3.4 to 3.9 mV over the locked corners on the extraction of the redrawn stage (commit ef0c0ff), against up to 7.0 mV on the extraction before it (CI run of 27713b7) and 6.54 mV at ss_cold on the schematics of the same circuit (`signoff sim benches/schematic.toml offset`, 30 samples). The new devices are AC-coupled to the output, so the DC point is that of the previous circuit, and the extraction renumbered every device, so each sample draws other values than before. A gap of that size is more than the spread of a 30-sample sigma. Its cause was not traced; the row holds with either figure.
+The offset row read 3.4 to 3.9 mV over the locked corners on the extraction of the redrawn stage (commit ef0c0ff), against up to 7.0 mV on the extraction before it (CI run of 27713b7) and 6.54 mV at ss_cold on the schematics of the same circuit (`signoff sim benches/schematic.toml offset`, 30 samples).
+
+Cause: the draw set. The new devices are AC-coupled to the output, so the DC point is that of the previous circuit, but the extraction renumbered every device, so the bench's 30 fixed seeds draw other values than before. Run again on the same extraction at ss_cold, the 30 draws give the same offsets draw by draw, and further draws hold larger offsets, so this set of 30 reads low. Fix: none in the circuit. The datasheet gives the extracted figures as the sigma of those 30 draws and the schematic run's 6.54 mV at ss_cold as the estimate to design with. The row holds with either figure.
 

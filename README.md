@@ -1,6 +1,6 @@
 # capvega VGA
 
-A two-stage dB-linear variable gain amplifier for the IF strip of an ultra-wideband receiver, on IHP SG13G2 at 1.2 V. Each stage is a folded-cascode transconductor whose NMOS input pair drives the sources of PMOS common-gate devices, loaded by NMOS active inductors (an rsil resistor from drain to gate), so its gain is gm_in/gm_load and the fold node sees no Miller multiplication. Beside each rsil an NMOS triode, AC-coupled through two cap_cmim so that its source and drain sit near ground, takes its gate from a replica of the load at about 1/20 of its current. The replica's diode is split in two halves whose sources are the triode's own nodes, and a mirrored sink takes their current off those nodes, so the triode's gate stays one replica Vgs above its channel also while a control step moves the output common mode and the caps carry that step onto the triode. Its conductance is then a fixed fraction of the load's gm at every gain, corner and inversion level, so the active inductor's damping holds from maximum to minimum gain and within 100 ns of a full control step. A square-law control pair programs the tail and load currents so that each stage follows ((k + (1 + ax)^2)/(k + (1 - ax)^2))^(1/2) with k near 0.1 (0.14 to 0.20 as built, fitted to the control currents by the model bench). The two stages are AC-coupled through cap_cmim and rhigh, and each has its own common-mode feedback that holds the load at its programmed current. A small NMOS sink at each output takes 8% of the input current through the common-gate device, which raises the fold pole and the output swing at maximum gain. The control pair's overdrive Vov0 is the drop of a current I = UT ln(8 I1/I)/R_rsil across rppd and a little rhigh, where the current comes from a weak-inversion pair fed from iref over rsil, so the slope of the law follows a ratio of resistors rather than the rppd sheet, the supply or the temperature. Every replica of the load-current line vlp is 0.5 um long, so the load current follows the control current rather than the supply, and the stages' short feed-forward fold parts take their gate from a short diode of their own (vlf). A common-mode loop in the control generator (vga_ctrl with its error amplifier vga_ctlfb) holds the control pair's gates on the generator's own reference, so the gain law does not follow the common mode of the control driver.
+A two-stage dB-linear variable gain amplifier for the IF strip of an ultra-wideband receiver, on IHP SG13G2 at 1.2 V. Each stage is a folded-cascode transconductor whose NMOS input pair drives the sources of PMOS common-gate devices, loaded by NMOS active inductors (an rsil resistor from drain to gate), so its gain is gm_in/gm_load and the fold node sees no Miller multiplication. Beside each rsil an NMOS triode, AC-coupled through two cap_cmim so that its source and drain sit near ground, takes its gate from a replica of the load at about 1/20 of its current. The replica's diode is split in two halves whose sources are the triode's own nodes, and a mirrored sink takes their current off those nodes, so the triode's gate stays one replica Vgs above its channel also while a control step moves the output common mode and the caps carry that step onto the triode. Its conductance is then a fixed fraction of the load's gm at every gain, corner and inversion level, so the active inductor's damping holds from maximum to minimum gain and within 100 ns of a full control step. A square-law control pair programs the tail and load currents so that each stage follows ((k + (1 + ax)^2)/(k + (1 - ax)^2))^(1/2) with k near 0.1 (0.14 to 0.20 as built, fitted to the control currents by the model bench). The two stages are AC-coupled through cap_cmim and rhigh, and each has its own common-mode feedback that holds the load at its programmed current. A small NMOS sink at each output takes 8% of the input current through the common-gate device, which raises the fold pole and the output swing at maximum gain. The control pair's overdrive Vov0 is the drop of a current I = UT ln(8 I1/I)/R_rsil across rppd and a little rhigh, where the current comes from a weak-inversion pair fed from iref over rsil, so the slope of the law follows a ratio of resistors rather than the rppd sheet, the supply or the temperature, and follows iref through the logarithm. Every replica of the load-current line vlp is 0.5 um long, so the load current follows the control current rather than the supply, and the stages' short feed-forward fold parts take their gate from a short diode of their own (vlf). A common-mode loop in the control generator (vga_ctrl with its error amplifier vga_ctlfb) holds the control pair's gates on the generator's own reference, so the gain law does not follow the common mode of the control driver.
 
 ```
             vga_coupling      vga_stage        vga_coupling      vga_stage
@@ -25,12 +25,12 @@ The table gives the worst figure of the extracted core over the locked corners t
 | Gain at vctl = -0.4 V, 100 MHz | at most -20 dB | -25.50 dB | ff_hot | -25.10 dB |
 | Gain rises at every control step | every step | every step | every corner | every step |
 | 1-dB band from 30 MHz at maximum gain | at least 300 MHz | 320 MHz | ss_hot | 320 MHz |
-| Error from a dB-linear fit, central 26 dB | at most 1 dB | 0.49 dB | ss_cold | 0.49 dB |
+| Error from a dB-linear fit at the 41 sweep points, central 26 dB | at most 1 dB | 0.49 dB | ss_cold | 0.49 dB |
 | Output 1-dB compression at maximum gain | at least 0.3 Vppd | 0.53 Vppd | ss_hot | 0.51 Vppd |
 | Input noise at 100 MHz, maximum gain | at most 8 nV/rtHz | 7.40 nV/rtHz | ss_hot | 7.36 nV/rtHz |
 | Monotonic gain under mismatch | every sample | every sample | ss_cold | every sample |
 | Gain range under mismatch | at least 28 dB | 42.7 dB | ss_cold | 43.3 dB |
-| Output offset sigma at maximum gain | at most 20 mV | 3.9 mV | ss_cold | 7.0 mV |
+| Output offset sigma at maximum gain | at most 20 mV | 3.9 mV, the sigma of the 30 fixed draws, which read low (the schematics' 6.54 mV is the estimate to design with) | ss_cold | 7.0 mV |
 | Supply current, worst control setting | at most 3.5 mA | 3.18 mA | tt | 3.13 mA |
 | Loop phase margin, CMFB of both stages and the control loop, both gain ends | at least 45 deg | 61.2 deg | ss_cold | 61.1 deg |
 | Model against transistors, 41-point control sweep at 100 MHz | at most 0.5 dB | 0.25 dB | ff_hot | 0.32 dB |
@@ -41,7 +41,9 @@ The table gives the worst figure of the extracted core over the locked corners t
 | Stretch: 1-dB band to 500 MHz | at least 500 MHz | 320 MHz (missed) | ss_hot | 320 MHz (missed) |
 | Stretch: gain range of 40 dB | at least 40 dB | 39.6 dB (missed) | ff_hot | 39.6 dB (missed) |
 
-The damping replica on the triode's nodes costs 0.39 dB of gain_max at ff_hot and some damping below maximum gain (1.83 against 1.43 dB of rise), because its halves load the triode's nodes and the triodes were narrowed to keep the band. The offset sample draws are new, since the extraction renumbered every device, and read lower than before; the schematic of the same circuit gives 6.54 mV at ss_cold, and the gap was not traced (design notes).
+The damping replica on the triode's nodes costs 0.39 dB of gain_max at ff_hot and some damping below maximum gain (1.83 against 1.43 dB of rise), because its halves load the triode's nodes and the triodes were narrowed to keep the band. The offset figure is the sigma of the bench's 30 fixed-seed draws. The extraction renumbered every device, so the same seeds draw other values than before, and this set reads low. The draw set is the cause of the gap (design notes), and the 6.54 mV of the schematics of the same circuit at ss_cold is the estimate to design with.
+
+The fit error is judged at those of the 41 control points, 20 mV apart, that lie within 13 dB of the middle of the span, so the ends of the central 26 dB, where the error is largest, are not judged (datasheet, results). Every row is met with iref at 20 uA. The gain span and the band at maximum gain follow iref, and with iref 10% low the band at maximum gain falls under 300 MHz at ss_hot (datasheet, operating conditions).
 
 The project's own rows of signoff/vga.toml hold on the extraction at tt and ff_hot with the control common mode 50 mV above and below vctlcm: gain_max 14.12 dB or more, gain_min -25.42 dB or less and supply 3.19 mA or less. Each drawn cell passes DRC and LVS in signoff/vga_core.toml, with a short bench of its own (SIGNOFF PASS in that run), the planted layout fault (the CMFB error pair drawn AABB) is caught by LVS, and offset_width_slip is caught by control_k. The operating point of every stage device, the CMFB tails and the fold parts under mismatch are judged on the schematics in signoff/vga_op.toml, because an extraction renumbers the devices that the op bench reads. The crossings of the ranges are judged in signoff/vga_crossings.toml on the extraction; the planted tail-width fault is caught there by crossing_gain_max. Its verdict is SIGNOFF OPEN: every row holds at every crossing (gain_max 14.19 dB or more, gain_min -24.02 dB or less, peaking 2.26 dB or less, loop margin 59.2 degrees or more, noise 7.72 nV/rtHz at ss, 1.08 V, 85 C, bcs) except the band at maximum gain at three slow or hot crossings at 1.08 V (251, 280 and 294 MHz). That row is the one entry of [signoff/pending](signoff/pending), which CI prints, with its cause and six attempt records in doc/attempts. The compression, function and recovery benches are run at the crossings by `make crossings`, whose record doc/crossings.rst was remade for this circuit; there the recovery after a step to maximum gain takes longer than 300 ns at ff_cold_wcs, which follows the interstage couplings (design notes) and which no row judges at the crossings. The offset and supply benches are not run at the crossings.
 

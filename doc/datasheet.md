@@ -1,6 +1,6 @@
 # VGA datasheet
 
-The VGA gives a continuous, dB-linear gain from below -20 dB to above +12 dB at 100 MHz, set by a differential control voltage, with a 1-dB passband above 300 MHz at maximum gain. It runs from the 1.2 V core supply of IHP SG13G2 and draws under 3 mA. It is two folded-cascode stages with NMOS active-inductor loads, each load damped by an NMOS triode that follows its transconductance also through a control step, AC-coupled, each with its own common-mode feedback, and a control-current generator whose square-law pair sets the tail and load currents of both stages. No trim is used.
+The VGA gives a continuous, dB-linear gain from below -20 dB to above +12 dB at 100 MHz, set by a differential control voltage, with a 1-dB passband above 300 MHz at maximum gain. It runs from the 1.2 V core supply of IHP SG13G2. It draws up to 3.18 mA at typical conditions (3.19 mA with the control common mode 50 mV off vctlcm), and more at cold, where no row bounds the current. It is two folded-cascode stages with NMOS active-inductor loads, each load damped by an NMOS triode that follows its transconductance also through a control step, AC-coupled, each with its own common-mode feedback, and a control-current generator whose square-law pair sets the tail and load currents of both stages. No trim is used.
 
 Each table names the run and the netlist that its figures come from. Every figure is of the circuit of commit ef0c0ff, whose stage carries the damping replica on the triode's nodes. There are three sources. The extracted core is vga_coupling, vga_cmfb, vga_stage, vga_ctrl and vga_ctlfb simulated from their Magic extraction (capacitance only) with vga_bias as a schematic. The schematics are every cell from xschem, where the drawn cells carry no estimated wire loads since their layout exists; they serve the operating point, whose bench reads devices by name. The model is capvega/model.py with its parameters from block simulations of the extracted core at the same corner.
 
@@ -13,7 +13,7 @@ Each table names the run and the netlist that its figures come from. Every figur
 | outp, outn | output | differential signal. The DC level is the load's gate-source voltage, 0.37 V at maximum gain, 0.46 V at the centre and 0.55 V at minimum gain at tt (0.29 to 0.46 V at maximum gain and 0.48 to 0.64 V at minimum gain over the locked corners), so the next block must AC-couple, as a second VGA does |
 | vctlp, vctln | input | gain control, vctl = vctlp - vctln from -0.4 V (minimum gain) to +0.4 V (maximum gain), centred on vctlcm. A common-mode loop inside holds the control pair's gates on its own reference, so the driver's common mode may be 50 mV off vctlcm either way. Each pin returns the loop's level-shift current (about 12 uA at tt, 9 to 14 uA over the locked corners and the control range with the common mode on vctlcm), which the driver must sink |
 | vctlcm | output | control common-mode reference (0.36 V at tt, 0.27 to 0.45 V over the locked corners), a tap of the internal reference resistor about 110 mV below the pair's gate level, with about 13 kohm output resistance. Its DC load must stay below 0.1 uA (a MOS gate or an amplifier input) |
-| iref | input | 20 uA reference current sunk into the IP, a fixed bench current. It feeds the bias mirrors and the weak-inversion reference that sets the control overdrive Vov0 (about UT ln 8 times a ratio of rppd and rhigh to rsil), so the slope of the gain law does not follow iref's exact value, the resistor sheets or the supply. The stage currents scale with the device factor K, so the band at maximum gain is least at hot, slow conditions at 1.08 V (see signoff/pending) |
+| iref | input | 20 uA reference current sunk into the IP, a fixed bench current. It feeds the bias mirrors, the vcg and vcmi levels, the CMFB tails and the weak-inversion reference that sets the control overdrive Vov0. That reference's current is UT ln(8 I1/I)/R_rsil with I1 taken from iref, and Vov0 is its drop across rppd and rhigh, so the slope of the gain law follows a ratio of resistors rather than the sheets or the supply, and follows iref through the logarithm. The gain span, the band at maximum gain and the supply current follow iref (see the operating conditions). The stage currents scale with the device factor K, so the band at maximum gain is least at hot, slow conditions at 1.08 V (see signoff/pending) |
 
 The DC levels and pin currents are from operating points of the schematics of commit 9a8181a (the op bench of signoff/vga_op.toml, and copies of it that print the control pins' currents).
 
@@ -26,6 +26,7 @@ The DC levels and pin currents are from operating points of the schematics of co
 | Source | 50 ohm in each input leg |
 | Load | the input of a second VGA: every whole-VGA bench loads the output with the VGA up to its first stage and second coupling on its own supply (benches/load.sp), with its own bias and control generators (vga_load) in the compression, recovery and CMFB benches, and biased from the VGA's own lines through ideal buffers (vga_load_buffered) in the others |
 | Control | vctl from -0.4 to +0.4 V, common mode within 50 mV of vctlcm, each leg driven through 1 kohm |
+| Reference current | iref at 20 uA. Every row is met at that value. The gain span and the band at maximum gain follow iref, and with iref 10% low the band at maximum gain falls under 300 MHz at ss_hot |
 
 ## Results
 
@@ -33,7 +34,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capa
 
 * Extracted: `signoff run signoff/vga.toml`, made by `make test` in a clean clone of commit ebf075a (the circuit of ef0c0ff) on 2026-12-24 (SIGNOFF PASS).
 * Model: the model bench of the same run, whose blocks are simulated from their extraction; its parameters below are from `make records` on commit d1c0b98, which gave the same agreement (0.15 to 0.25 dB).
-* benches/schematic.toml judges the same rows with every cell from its schematic; it was not run for this circuit.
+* benches/schematic.toml judges the same rows with every cell from its schematic; for this circuit only its offset deck was run (below).
 
 | Figure | Limit | Extracted | Model | Worst corner |
 |---|---|---|---|---|
@@ -42,13 +43,13 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capa
 | Gain rises at every control step | every step | yes | | every corner |
 | Gain span in transient from power-up, typical | at least 32 dB | 43.8 dB | | tt |
 | Gain span in transient from power-up | at least 32 dB | 39.7 dB | | ff_hot |
-| Error from a dB-linear fit, central 26 dB | at most 1 dB | 0.49 dB | 0.50 dB | ss_cold |
+| Error from a dB-linear fit at the 41 sweep points, central 26 dB | at most 1 dB | 0.49 dB | 0.50 dB | ss_cold |
 | 1-dB band from 30 MHz at maximum gain | at least 300 MHz | 320 MHz | | ss_hot |
 | Output 1-dB compression at maximum gain | at least 0.3 Vppd | 0.53 Vppd | | ss_hot |
 | Input noise at 100 MHz, maximum gain | at most 8 nV/rtHz | 7.40 nV/rtHz | 7.42 nV/rtHz | ss_hot |
 | Monotonic gain under mismatch | every sample | every sample | | ss_cold |
 | Gain range under mismatch | at least 28 dB | 42.7 dB | | ss_cold |
-| Output offset sigma at maximum gain | at most 20 mV | 3.9 mV | 4.5 mV | ss_cold |
+| Output offset sigma at maximum gain | at most 20 mV | 3.9 mV, the sigma of the 30 fixed draws, which read low (the schematics' 6.54 mV is the estimate to design with) | 4.5 mV | ss_cold |
 | Supply current, worst control setting | at most 3.5 mA | 3.18 mA | | tt |
 | Loop phase margin, both CMFB loops and the control loop, both gain ends | at least 45 deg | 61.2 deg | | ss_cold |
 | Model against transistors, 41-point sweep | at most 0.5 dB | 0.25 dB | | ff_hot |
@@ -57,7 +58,9 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capa
 | Stretch: 1-dB band to 500 MHz | at least 500 MHz | 320 MHz (missed) | | ss_hot |
 | Stretch: gain range of 40 dB | at least 40 dB | 39.6 dB (missed) | | ff_hot |
 
-The model's offset takes threshold mismatch alone. The 30 transistor samples draw every device's threshold and current factor, the replica halves, sinks and triodes among them, but the damping path reaches the output only through its caps, so those devices cannot move the offset (see the damping path below). The extraction renumbered every device when the stage was redrawn, so these samples are other draws than those of earlier runs, which read up to 7.0 mV on the previous circuit (the CI run of commit 27713b7). A gap that large is more than the spread of a 30-sample sigma, and its cause was not traced. A blank model cell is a figure that the model does not compute.
+The fit error is the largest gap between the gain and its least-squares line at those of the 41 control points, 20 mV apart, that lie within 13 dB of the middle of the span. The ends of the central 26 dB, up to one step on each side, fall between those points and are not judged, and the error is largest there (see the model's fine grid below).
+
+The model's offset takes threshold mismatch alone. The 30 transistor samples draw every device's threshold and current factor, the replica halves, sinks and triodes among them, but the damping path reaches the output only through its caps, so those devices cannot move the offset (see the damping path below). The extracted offset figures are the sigma of the offset bench's 30 fixed-seed draws, and this set of draws reads low. The extraction renumbered every device when the stage was redrawn, so the same seeds draw other values than in earlier runs, which read up to 7.0 mV on the previous circuit (the CI run of commit 27713b7). The gap comes from the draw set. Run again on the same extraction, the 30 draws give the same offsets draw by draw, and further draws hold larger ones. The estimate to design with is 6.54 mV at ss_cold, from 30 samples on the schematics of the same circuit (`signoff sim benches/schematic.toml offset`). The row holds with either figure. A blank model cell is a figure that the model does not compute.
 
 Extracted, at each corner:
 
@@ -66,11 +69,11 @@ Extracted, at each corner:
 | Gain at vctl = +0.4 V (dB) | at least 12 | 16.77 | 18.26 | 15.84 | 14.13 |
 | Gain at vctl = -0.4 V (dB) | at most -20 | -26.98 | -27.70 | -26.11 | -25.50 |
 | Gain span from power-up, transient (dB) | at least 32 | 43.8 | 44.7 | 41.6 | 39.7 |
-| Fit error over the central 26 dB (dB) | at most 1 | 0.39 | 0.49 | 0.46 | 0.43 |
+| Fit error at the 41 sweep points, central 26 dB (dB) | at most 1 | 0.39 | 0.49 | 0.46 | 0.43 |
 | 1-dB band from 30 MHz at maximum gain (MHz) | at least 300 | 480 | 583 | 320 | 402 |
 | Output 1-dB compression at maximum gain (Vppd) | at least 0.3 | | 0.69 | 0.53 | |
 | Input noise at 100 MHz, maximum gain (nV/rtHz) | at most 8 | | | 7.40 | |
-| Output offset sigma, 30 samples (mV) | at most 20 | 3.7 | 3.9 | 3.5 | 3.4 |
+| Output offset sigma, 30 fixed draws, which read low (mV) | at most 20 | 3.7 | 3.9 | 3.5 | 3.4 |
 | Supply current, worst control setting (mA) | at most 3.5 | 3.18 | | | |
 | Loop phase margin (deg) | at least 45 | 65.3 | 61.2 | 65.6 | 70.9 |
 | Model against transistors (dB) | at most 0.5 | 0.15 | 0.17 | 0.22 | 0.25 |
@@ -109,14 +112,14 @@ Model parameters from `make records` on commit d1c0b98 (the model bench at each 
 | Fold pole at maximum gain (MHz) | 1745 | 2133 | 1269 | 1490 |
 | Input coupling corner (MHz) | 1.62 | 1.02 | 1.36 | 2.72 |
 | Gain at vctl = +0.4 / -0.4 V (dB) | 16.7 / -26.9 | 18.1 / -27.8 | 15.6 / -26.0 | 14.0 / -25.3 |
-| Fit error, central 26 dB (dB) | 0.47 | 0.50 | 0.48 | 0.54 |
+| Fit error at the 41 sweep points, central 26 dB (dB) | 0.47 | 0.50 | 0.48 | 0.54 |
 | Input noise at 100 MHz, maximum gain (nV/rtHz) | 5.55 | 4.00 | 7.42 | 7.45 |
 | Output offset sigma, threshold mismatch (mV) | 4.1 | 4.5 | 3.9 | 3.6 |
 | Largest gap to the transistors (dB) | 0.15 | 0.17 | 0.22 | 0.25 |
 
 The fits now start at 30 MHz, and up to 300 MHz the load at maximum gain shows no zero at three corners, so its poles are fitted alone there (design notes, "Model missed by 0.56 dB after the replica halves").
 
-k here is read from the mirrored copies that the stages receive. The op bench of signoff/vga_op.toml reads the control pair's own branches at three points and gives an effective k of 0.082 to 0.097 and an end ratio of 9.0 to 12.2 (schematics of commit 9a8181a). The model's records that are too long for CI are in doc/records: the law on a fine control grid (gain_law.md, written by `make record-gain-law`), the noise spectrum from 30 MHz to 1 GHz (noise.md, `make record-noise`) and offset statistics (offset.md, `make record-offset`). On the fine grid of 801 points the model's gain rises at every step at every locked corner, with a fit error of 0.53 to 0.58 dB. At ss_hot, where the noise row is judged at 100 MHz, the model's input noise is 8.06 nV/rtHz at 30 MHz, 7.37 at 300 MHz and 10.23 at 1 GHz.
+k here is read from the mirrored copies that the stages receive. The op bench of signoff/vga_op.toml reads the control pair's own branches at three points and gives an effective k of 0.082 to 0.097 and an end ratio of 9.0 to 12.2 (schematics of commit 9a8181a). The model's records that are too long for CI are in doc/records: the law on a fine control grid (gain_law.md, written by `make record-gain-law`), the noise spectrum from 30 MHz to 1 GHz (noise.md, `make record-noise`) and offset statistics (offset.md, `make record-offset`). On the fine grid of 801 points the model's gain rises at every step at every locked corner, with a fit error of 0.53 to 0.58 dB over the whole central 26 dB. At ss_hot, where the noise row is judged at 100 MHz, the model's input noise is 8.06 nV/rtHz at 30 MHz, 7.37 at 300 MHz and 10.23 at 1 GHz.
 
 The planted slip offset_width_slip (tests/faults/offset_width_slip.patch) draws the control pair's offset devices M15o and M16o at twice their width, which raises k; CI applies it to a copy and signoff/vga_core.toml catches it by control_k.
 
