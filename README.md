@@ -41,7 +41,7 @@ The table gives the worst figure of the extracted core over the locked corners t
 | Stretch: 1-dB band to 500 MHz | at least 500 MHz | 320 MHz (missed) | ss_hot | 320 MHz (missed) |
 | Stretch: gain range of 40 dB | at least 40 dB | 39.6 dB (missed) | ff_hot | 39.6 dB (missed) |
 
-The damping replica on the triode's nodes costs 0.39 dB of gain_max at ff_hot and some damping below maximum gain (1.83 against 1.43 dB of rise), because its halves load the triode's nodes and the triodes were narrowed to keep the band. The offset figure is the sigma of the bench's 30 fixed-seed draws. The extraction renumbered every device, so the same seeds draw other values than before, and this set reads low. The draw set is the cause of the gap (design notes), and the 6.54 mV of the schematics of the same circuit at ss_cold is the estimate to design with.
+The damping replica on the triode's nodes costs 0.39 dB of gain_max at ff_hot and some damping below maximum gain (1.83 against 1.43 dB of rise), because its halves load the triode's nodes and the triodes were narrowed to keep the band. The offset figure is the sigma of the bench's 30 fixed-seed draws. The extraction renumbered every device, so the same seeds draw other values than before, and this set reads low. The draw set is the cause of the gap (design notes).
 
 The fit error is judged at those of the 41 control points, 20 mV apart, that lie within 13 dB of the middle of the span, so the ends of the central 26 dB, where the error is largest, are not judged (datasheet, results). Every row is met with iref at 20 uA. The gain span and the band at maximum gain follow iref, and with iref 10% low the band at maximum gain falls under 300 MHz at ss_hot (datasheet, operating conditions).
 

@@ -13,7 +13,7 @@ Each table names the run and the netlist that its figures come from. Every figur
 | outp, outn | output | differential signal. The DC level is the load's gate-source voltage, 0.37 V at maximum gain, 0.46 V at the centre and 0.55 V at minimum gain at tt (0.29 to 0.46 V at maximum gain and 0.48 to 0.64 V at minimum gain over the locked corners), so the next block must AC-couple, as a second VGA does |
 | vctlp, vctln | input | gain control, vctl = vctlp - vctln from -0.4 V (minimum gain) to +0.4 V (maximum gain), centred on vctlcm. A common-mode loop inside holds the control pair's gates on its own reference, so the driver's common mode may be 50 mV off vctlcm either way. Each pin returns the loop's level-shift current (about 12 uA at tt, 9 to 14 uA over the locked corners and the control range with the common mode on vctlcm), which the driver must sink |
 | vctlcm | output | control common-mode reference (0.36 V at tt, 0.27 to 0.45 V over the locked corners), a tap of the internal reference resistor about 110 mV below the pair's gate level, with about 13 kohm output resistance. Its DC load must stay below 0.1 uA (a MOS gate or an amplifier input) |
-| iref | input | 20 uA reference current sunk into the IP, a fixed bench current. It feeds the bias mirrors, the vcg and vcmi levels, the CMFB tails and the weak-inversion reference that sets the control overdrive Vov0. That reference's current is UT ln(8 I1/I)/R_rsil with I1 taken from iref, and Vov0 is its drop across rppd and rhigh, so the slope of the gain law follows a ratio of resistors rather than the sheets or the supply, and follows iref through the logarithm. The gain span, the band at maximum gain and the supply current follow iref (see the operating conditions). The stage currents scale with the device factor K, so the band at maximum gain is least at hot, slow conditions at 1.08 V (see signoff/pending) |
+| iref | input | 20 uA reference current sunk into the IP, a fixed bench current. It feeds the bias mirrors, the vcg and vcmi levels, the CMFB tails and the weak-inversion reference that sets the control overdrive Vov0. That reference's current is UT ln(8 I1/I)/R_rsil with I1 taken from iref, and Vov0 is its drop across rppd and rhigh, so the slope of the gain law follows a ratio of resistors rather than the sheets or the supply, and follows iref through the logarithm. What follows iref is given under the operating conditions. The stage currents scale with the device factor K, so the band at maximum gain is least at hot, slow conditions at 1.08 V (see signoff/pending) |
 
 The DC levels and pin currents are from operating points of the schematics of commit 9a8181a (the op bench of signoff/vga_op.toml, and copies of it that print the control pins' currents).
 
@@ -26,7 +26,7 @@ The DC levels and pin currents are from operating points of the schematics of co
 | Source | 50 ohm in each input leg |
 | Load | the input of a second VGA: every whole-VGA bench loads the output with the VGA up to its first stage and second coupling on its own supply (benches/load.sp), with its own bias and control generators (vga_load) in the compression, recovery and CMFB benches, and biased from the VGA's own lines through ideal buffers (vga_load_buffered) in the others |
 | Control | vctl from -0.4 to +0.4 V, common mode within 50 mV of vctlcm, each leg driven through 1 kohm |
-| Reference current | iref at 20 uA. Every row is met at that value. The gain span and the band at maximum gain follow iref, and with iref 10% low the band at maximum gain falls under 300 MHz at ss_hot |
+| Reference current | iref at 20 uA. Every row is met at that value. The gain span, the band at maximum gain and the supply current follow iref, and with iref 10% low the band at maximum gain falls under 300 MHz at ss_hot |
 
 ## Results
 
@@ -60,7 +60,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capa
 
 The fit error is the largest gap between the gain and its least-squares line at those of the 41 control points, 20 mV apart, that lie within 13 dB of the middle of the span. The ends of the central 26 dB, up to one step on each side, fall between those points and are not judged, and the error is largest there (see the model's fine grid below).
 
-The model's offset takes threshold mismatch alone. The 30 transistor samples draw every device's threshold and current factor, the replica halves, sinks and triodes among them, but the damping path reaches the output only through its caps, so those devices cannot move the offset (see the damping path below). The extracted offset figures are the sigma of the offset bench's 30 fixed-seed draws, and this set of draws reads low. The extraction renumbered every device when the stage was redrawn, so the same seeds draw other values than in earlier runs, which read up to 7.0 mV on the previous circuit (the CI run of commit 27713b7). The gap comes from the draw set. Run again on the same extraction, the 30 draws give the same offsets draw by draw, and further draws hold larger ones. The estimate to design with is 6.54 mV at ss_cold, from 30 samples on the schematics of the same circuit (`signoff sim benches/schematic.toml offset`). The row holds with either figure. A blank model cell is a figure that the model does not compute.
+The model's offset takes threshold mismatch alone. The 30 transistor samples draw every device's threshold and current factor, the replica halves, sinks and triodes among them, but the damping path reaches the output only through its caps, so those devices cannot move the offset (see the damping path below). The extracted offset figures are the sigma of the offset bench's 30 fixed-seed draws, and this set of draws reads low. The extraction renumbered every device when the stage was redrawn, so the same seeds draw other values than in earlier runs, which read up to 7.0 mV on the previous circuit (the CI run of commit 27713b7). The gap comes from the draw set. Run again on the same extraction, the 30 draws give the same offsets draw by draw, and further draws hold larger ones. The 6.54 mV in the table is from 30 samples at ss_cold on the schematics of the same circuit (`signoff sim benches/schematic.toml offset`). The row holds with either figure. A blank model cell is a figure that the model does not compute.
 
 Extracted, at each corner:
 
