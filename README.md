@@ -120,7 +120,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 
 The plots in doc/plots are written by `make` and `make layout-plots`, and doc/records/ by the record targets. All are committed with their generators.
 
-CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit f834e5a with shared/ beside it and an empty HOME passed on 8 cores, with nothing else running, in 16 min 36 s of wall time, with 109.3 CPU-minutes of user time and 1.1 of sys (SIGNOFF PASS for vga, vga_core and vga_op, OPEN for vga_crossings with its one pending row, 187 tests). The same run of commit ebf075a (the same circuit and benches; f834e5a changes documents and the pending text only) held to two cores (`taskset -c 0,1`) passed in 44 min 38 s of wall time, with 86.3 CPU-minutes of user time and 0.9 of sys, while `make crossings` ran six ngspice jobs on the other six cores. So the CPU time is 87 CPU-minutes on two cores and 110 on eight, where every core is busy and each job runs slower; the aim of 90 is met on two cores and missed on eight. A later `.ci/run` of commit 07b2897 (the same circuit and benches, documents changed) in a clean clone with shared/ beside it and an empty HOME, on 8 cores of another machine with nothing else running, passed with the same verdicts in 34 min 9 s of wall time, with 215.5 CPU-minutes of user time and 1.6 of sys, so the aim of 90 was missed by more there. It was not run on two cores. The benches' own savings in this work (the offset from the operating point, noopiter in every deck, the load's bias lines buffered from the VGA in the gain, band, response, noise, offset, op, supply, control_cm and function benches, pytest on one BLAS thread) took out about 35 CPU-minutes against the 115 to 145 of commit df94459, and the recovery bench added about 7. The function bench (2 us and 1 us transients at four corners) is the largest item left, and its windows cannot move earlier, because power-up takes about a microsecond at the slow corners (design notes, "Bench time").
+CI (`.ci/run`) installs make, patch and git where they are missing, checks that ngspice, xschem, Magic and signoff are on the path, and calls `make test`. A whole `.ci/run` in a clean clone of commit f834e5a with shared/ beside it and an empty HOME passed on 8 cores, with nothing else running, in 16 min 36 s of wall time, with 109.3 CPU-minutes of user time and 1.1 of sys (SIGNOFF PASS for vga, vga_core and vga_op, OPEN for vga_crossings with its one pending row, 187 tests). The same run of commit ebf075a (the same circuit and benches; f834e5a changes documents and the pending text only) held to two cores (`taskset -c 0,1`) passed in 44 min 38 s of wall time, with 86.3 CPU-minutes of user time and 0.9 of sys, while `make crossings` ran six ngspice jobs on the other six cores. So the CPU time is 87 CPU-minutes on two cores and 110 on eight, where every core is busy and each job runs slower; the aim of 90 is met on two cores and missed on eight. A later `.ci/run` of commit 07b2897 (the same circuit and benches, documents changed) in a clean clone with shared/ beside it and an empty HOME, on 8 cores with nothing else running, passed with the same verdicts in 34 min 9 s of wall time, with 215.5 CPU-minutes of user time and 1.6 of sys, so the aim of 90 was missed by more in that run; its cause was not traced, and the commits since ebf075a change no circuit or bench. It was not run on two cores. The benches' own savings in this work (the offset from the operating point, noopiter in every deck, the load's bias lines buffered from the VGA in the gain, band, response, noise, offset, op, supply, control_cm and function benches, pytest on one BLAS thread) took out about 35 CPU-minutes against the 115 to 145 of commit df94459, and the recovery bench added about 7. The function bench (2 us and 1 us transients at four corners) is the largest item left, and its windows cannot move earlier, because power-up takes about a microsecond at the slow corners (design notes, "Bench time").
 
 ## Layout of the repository
 
